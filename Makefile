@@ -1,0 +1,42 @@
+PYTHON ?= python3.11
+VENV := .venv
+VENV_PYTHON := $(VENV)/bin/python
+CONFIG := signoff/quench_frontend.toml
+CELLS := anode_stage
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all setup netlist cells layout signoff test clean
+
+all: signoff
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: design/%.yaml templates/%.spice.j2 templates/device.j2 $(VENV)/.installed
+	$(VENV_PYTHON) -m kotsa netlist $< $@
+
+# copies fresh renders over the committed netlists; sign-off's rebuilt check holds them equal
+cells: $(NETLISTS)
+	cp $(NETLISTS) cells/
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: design/%.yaml $(wildcard kotsa/layout/*.py) $(VENV)/.installed
+	$(VENV_PYTHON) -m kotsa layout $< $@
+
+signoff: netlist layout
+	signoff run $(CONFIG)
+
+test: $(VENV)/.installed
+	$(VENV_PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

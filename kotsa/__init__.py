@@ -1,0 +1,3 @@
+"""Sizing, drawing and sign-off of SPAD front ends on sky130."""
+
+KIT = "sky130"

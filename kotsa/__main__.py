@@ -1,0 +1,3 @@
+from kotsa.cli import main
+
+raise SystemExit(main())

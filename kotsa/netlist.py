@@ -1,0 +1,41 @@
+"""Rendering schematic netlists from design points."""
+
+from pathlib import Path
+
+import jinja2
+
+from kotsa import design
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates"
+
+
+def render(point, source):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    try:
+        template = environment.get_template(f"{point.cell}.spice.j2")
+    except jinja2.TemplateNotFound as error:
+        raise design.DesignError(f"{point.cell}: no netlist template {error.name}") from error
+    try:
+        return template.render(
+            generator="kotsa netlist",
+            source=source,
+            cell=point.cell,
+            ports=point.ports,
+            devices={d.name: d for d in point.devices},
+        )
+    except jinja2.UndefinedError as error:
+        raise design.DesignError(f"{point.cell}: the template needs {error.message}") from error
+
+
+def write(design_path, output):
+    point = design.load(design_path)
+    text = render(point, Path(design_path).as_posix())
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    return output
