@@ -1,0 +1,171 @@
+Design review of the first-release plan
+=======================================
+
+The plan of the first release was reviewed once before this repository began, and a second
+set of cases was raised later. This table keeps each finding with the case that shows it, its
+severity, the fix, and the test or run that covers it. Severity is critical (a binding row, the
+flow or CI cannot work), major (a row, check or fault detection is likely to fail or is unsound)
+or minor. A finding whose part is not built yet names that part, and its row in
+``signoff/pending`` stays until the part lands.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 26 8 22 17
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The cascode fault cannot fail the latency row.
+     - At ss, -20 C and Vex 2 V, cutting five 0.42 um cascode fingers to one adds 37 to 67 ps,
+       which leaves latency far under 500 ps.
+     - critical
+     - An own budget row, sense_lag at most 40 ps, catches the fault. Cascode finger counts are
+       multiples of five.
+     - The design-point reader refuses other counts (``tests/test_design.py``). The row, the
+       fault cascode_fifth and the latency figure of the patched copy wait for the block
+       (pending ``kotsa:own-row:sense_lag``, ``kotsa:fault:cascode_fifth``).
+   * - R2
+     - The native cascode does not clamp the sense node to 1.2 V.
+     - With the anode at vq and the cascode gate at vdd, the sense node reaches 1.6 V at tt and
+       2.0 V at ff, 85 C and 1.32 V.
+     - major
+     - The cascode gate sits at vcas below vdd, and the sense node stays at or below 1.8 V in
+       every state.
+     - Own row anode_sense_max on the anode stage bench at every corner, with vcas at 0.8 V
+       from a bench source. The row over every bench of the block waits for the block
+       (pending ``kotsa:own-row:sense_max``).
+   * - R3
+     - Every wake-up gives a false ``out`` edge and can short vq to vss.
+     - The parked anode holds the sense node at 1.4 to 2.0 V, so ``out`` rises with ``en``, and
+       the quench request overlaps the wake recharge pulse.
+     - major
+     - An armed flag, set at the end of the wake recharge, gates ``out`` and the hold-off
+       start. The timer is held expired in sleep.
+     - Not built. The control logic and its enable bench wait for the block (pending
+       ``kotsa:cell:quench_frontend``).
+   * - R4
+     - An avalanche during the recharge pulse locks the block with ``out`` high.
+     - An avalanche 0.6 ns into a 3 ns one-shot leaves the anode at 0.86 V (Vex 2 V) with no
+       new edge to start a quench.
+     - major
+     - A new quench and hold-off start when the one-shot ends with the discriminator
+       asserted. The detector model latches smoothly.
+     - The anode stage bench prints ``reset_hold_v``, the anode level during an avalanche
+       while the reset switch conducts. The detector model's tests show it self-quenching on a
+       passive load. The dead-time cases at 25, 50 and 75 % of the recharge wait for the
+       block (pending ``kotsa:cell:quench_frontend``).
+   * - R5
+     - The prediction band cannot catch a sizer that reads ff tables for ss.
+     - ff over ss gives ratios of 0.73 to 1.3 for latency, jitter, dead time and armed
+       current, all inside 0.7 to 1.4.
+     - major
+     - Predict the discriminator delay too, re-predict the committed design point with
+       ``kotsa predict``, and compare one table lookup per device and corner with a direct
+       operating point.
+     - Not built (pending ``kotsa:check-prediction``, ``kotsa:fault:sizer_ff_for_ss``).
+   * - R6
+     - The noise-source check decides on the update step, not on the sizing.
+     - Against the band integral, spot sizing gives 1.77 at a 10 ps step and 1.00 at 2 ps.
+     - major
+     - Compare the transient RMS at the discriminator output with the ``.noise`` output
+       integral over the same band, with the step at 2 ps or less.
+     - Not built (pending ``kotsa:check-noise``).
+   * - R7
+     - CI runs past 60 minutes on 2 cores.
+     - 157 bench runs and six faults, with one jitter run of 16 long avalanches taking
+       2.7 minutes.
+     - critical
+     - Jitter over 64 short windows in one run, and a budget in CPU-minutes with the time of
+       each stage printed.
+     - ``.ci/run`` prints the time of each stage. The jitter bench waits for the block.
+   * - R8
+     - The level shifters lack headroom at ss and -20 C.
+     - A thick NMOS at a 1.08 V gate carries 9 to 10 uA/um against 132 to 152 uA/um for the
+       thick PMOS, so a 2 um pull-down never flips.
+     - major
+     - A flip condition and edge delays in the sizer from ss, -20 C tables, critical
+       transitions on the NMOS-driven edge, and LVT pull-downs under a cascode allowed.
+     - Not built (pending ``kotsa:cell:level_shifter``, ``kotsa:size``).
+   * - R9
+     - The leakage budgets miss the off current of pfet_01v8_lvt at L = 0.35 um.
+     - A 0.42/0.35 um device leaks 2.4 nA at tt and 27 C and 250 nA at ff and 85 C.
+     - major
+     - PMOS off the timing path at L of 1 um or more, and leakage summed device by device
+       from the tables.
+     - The anode stage has no thin-oxide PMOS. The rest waits for the tables and the sizer
+       (pending ``kotsa:tables``, ``kotsa:size``).
+   * - R10
+     - The power-down fault cannot be seen with an ideal bias source.
+     - An ideal 1 uA ``ibias`` keeps flowing in sleep and drives the pin to 7.8 V.
+     - major
+     - The bench feeds ``ibias`` from a PMOS mirror, and currents are counted at the block's
+       own pins.
+     - Not built (pending ``kotsa:cell:bias``, ``kotsa:check-sleep``,
+       ``kotsa:fault:powerdown_stuck_on``).
+   * - R11
+     - A predicted miss in the sizer stops CI before sign-off.
+     - The best trial predicts 510 ps at ss_cold, and ``make size`` exits 1.
+     - major
+     - The sizer prints the miss, writes its best point and exits 0. It exits non-zero only on
+       missing or garbled input or a crash.
+     - Not built (pending ``kotsa:size``).
+   * - R12
+     - A 16-sample jitter estimate is too noisy for its band.
+     - 16 samples give about 18 % error on the RMS.
+     - minor
+     - 64 windows, about 9 % error.
+     - Not built (pending ``quench_frontend:spec:jitter``).
+
+Second review
+-------------
+
+These cases were found by reading the plan. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 26 8 22 17
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - No row checks that the block quenches the diode or holds it off.
+     - With a 2 ns hold-off at ``dt`` = 7, the quench request ends before the anode reaches
+       vq. The bench avalanche still stops by itself near Vex, recharge follows and the dead
+       time reads about 6.4 ns, so every row passes without a hold-off. Codes 0 to 6 are never
+       measured.
+     - major
+     - Own rows at every corner and excess bias for the least time the anode stays within
+       0.1 V of vq at ``dt`` = 7, and for a hold-off that lengthens at each code from 7 to 0.
+     - Not built. The rows need the block and its hold-off timer (pending
+       ``kotsa:own-row:quench_hold``).
+   * - S2
+     - The dead-time figure ends while the reset switch still blocks detection.
+     - An avalanche that arrives while the reset switch conducts holds the anode at
+       Vex Ron / (Ron + Rd) until the one-shot ends, so the block is not armed although the
+       anode is below 10 % of Vex.
+     - major
+     - End the dead time at the earliest instant from which a second avalanche gives a
+       latency within its row and a full hold-off. The 20 ns limit stays.
+     - The anode stage bench prints ``reset_hold_v`` for that state. The row waits for the
+       block (pending ``kotsa:own-row:dead_time_rearm``).
+   * - S3
+     - Thin-oxide pull-downs in the level shifters can exceed 1.8 V with nothing measuring
+       them.
+     - An nfet_01v8_lvt pull-down under a native cascode whose gate is at vdd, with its latch
+       node at vq, sits above 1.8 V at ff and 85 C.
+     - major
+     - The 1.8 V own row extends to the drain of every thin-oxide device below a cascode, in
+       the armed, hold-off and sleep states at every corner.
+     - ``tests/test_review_cases.py`` runs that connection at three corners. The row waits for
+       the level shifters (pending ``kotsa:own-row:thin_oxide_drain_max``).
