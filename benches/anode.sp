@@ -25,6 +25,7 @@ xprobe anode_probe sense_probe quench_probe 0 keeper_gate vcas vq 0 anode_stage
 vgate_level gate_level 0 {vq / 2}
 vanode_level anode_level 0 {0.1 * vex}
 vhold_time hold_time 0 {(t_photon + t_reset_end) / 2}
+vparked_time parked_time 0 {t_release - 1n}
 
 .control
 * the detector model needs a step cap of trise / 2
@@ -36,6 +37,10 @@ meas tran recharge_s trig v(reset_gate) val=$&gate_level rise=1 targ v(anode) va
 let recharge_ns = recharge_s * 1e9
 let hold_time = v(hold_time)[0]
 meas tran reset_hold_v find v(anode) at=$&hold_time
+let parked_time = v(parked_time)[0]
+meas tran parked_current find i(vvq) at=$&parked_time
+let parked_current_ua = -parked_current * 1e6
+echo "parked_current_ua = $&parked_current_ua"
 echo "recharge_ns = $&recharge_ns"
 ac lin 1 10meg 10meg
 let added_capacitance_ff = -imag(i(vprobe)) / (2 * pi * 10e6) * 1e15

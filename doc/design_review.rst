@@ -1,7 +1,7 @@
 Design review of the first-release plan
 =======================================
 
-The plan of the first release was reviewed once before this repository began, and a second
+The plan of the first release went through one design review before this repository began, and a second
 set of cases was raised later. This table keeps each finding with the case that shows it, its
 severity, the fix, and the test or run that covers it. Severity is critical (a binding row, the
 flow or CI cannot work), major (a row, check or fault detection is likely to fail or is unsound)
