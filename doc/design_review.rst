@@ -39,7 +39,7 @@ First review
      - The cascode gate sits at vcas below vdd, and the sense node stays at or below 1.8 V in
        every state.
      - Own row anode_sense_max on the anode stage bench at every corner, with vcas at 0.8 V
-       from a bench source. The row over every bench of the block waits for the block
+       from a bench source, worst 1.557 V at sf_hot after extraction. The row over every bench of the block waits for the block
        (pending ``kotsa:own-row:sense_max``).
    * - R3
      - Every wake-up gives a false ``out`` edge and can short vq to vss.
@@ -58,7 +58,8 @@ First review
      - A new quench and hold-off start when the one-shot ends with the discriminator
        asserted. The detector model latches smoothly.
      - The anode stage bench prints ``reset_hold_v``, the anode level during an avalanche
-       while the reset switch conducts. The detector model's tests show it self-quenching on a
+       while the reset switch conducts, 0.54 to 0.78 V at Vex 2 V after extraction. The
+       detector model's tests show it self-quenching on a
        passive load. The dead-time cases at 25, 50 and 75 % of the recharge wait for the
        block (pending ``kotsa:cell:quench_frontend``).
    * - R5
@@ -157,8 +158,9 @@ These cases were found by reading the plan. Each held for the plan as written.
      - major
      - End the dead time at the earliest instant from which a second avalanche gives a
        latency within its row and a full hold-off. The 20 ns limit stays.
-     - The anode stage bench prints ``reset_hold_v`` for that state. The row waits for the
-       block (pending ``kotsa:own-row:dead_time_rearm``).
+     - The anode stage bench prints ``reset_hold_v`` for that state, 0.54 to 0.78 V at
+       Vex 2 V and 0.95 to 1.38 V at Vex 3 V after extraction, so whether ``out`` rises
+       depends on the discriminator threshold. The row waits for the block (pending ``kotsa:own-row:dead_time_rearm``).
    * - S3
      - Thin-oxide pull-downs in the level shifters can exceed 1.8 V with nothing measuring
        them.
@@ -167,5 +169,6 @@ These cases were found by reading the plan. Each held for the plan as written.
      - major
      - The 1.8 V own row extends to the drain of every thin-oxide device below a cascode, in
        the armed, hold-off and sleep states at every corner.
-     - ``tests/test_review_cases.py`` runs that connection at three corners. The row waits for
-       the level shifters (pending ``kotsa:own-row:thin_oxide_drain_max``).
+     - ``tests/test_review_cases.py`` runs that connection and finds the drain above 1.8 V at
+       ff and 85 C and below it at tt and at ss and -20 C. The row waits for the level
+       shifters (pending ``kotsa:own-row:thin_oxide_drain_max``).

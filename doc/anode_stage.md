@@ -58,10 +58,20 @@ The anode carries the detector's 0.2 pF. Every size below starts from that capac
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below come from `signoff run signoff/quench_frontend.toml`, as `.ci/run` calls it, on the netlist extracted from the layout. The cell measures 25.06 by 4.29 um, 107.4 um2, and its wiring adds 14.8 fF over all nets.
+
+| row | limit | worst | where | range over corners |
+|---|---|---|---|---|
+| anode_sense_max | at most 1.8 V | 1.557 V | sf_hot | 1.154 to 1.557 V |
+| anode_recharge | at most 1.5 ns | 1.045 ns | ss_hot, Vex 2 V | 0.652 to 1.045 ns |
+| anode_added_capacitance | at most 30 fF | 26.4 fF | ss_hot | 25.1 to 26.4 fF |
+
+The same run gives reset_hold_v from 0.54 to 0.78 V at Vex 2 V and from 0.95 to 1.38 V at Vex 3 V, and parked_current_ua from 0.91 uA at ss_cold to 5.4 uA at ff_cold.
+
+On the schematic (`signoff sim signoff/quench_frontend.toml anode --schematic`) the added capacitance is 15.3 to 15.8 fF, so the layout's wiring adds about 10 fF to the anode. That leaves 12 % of margin on the row. The layout runs the met2 anode bus over the top walls of the guard rings, with the gate wires passing under it. How the 10 fF splits between those was not extracted separately.
 
 ## Known limits
 
-The sense node reaches its highest value while the reset switch pulls the anode through the sense level, not in the parked state. On the schematic the transient adds about 0.13 V at sf_hot. The block's discriminator load will lower that overshoot, but the row is judged on the stage alone.
+The sense node reaches its highest value while the reset switch pulls the anode through the sense level, not in the parked state. On the schematic the transient adds about 0.13 V at sf_hot, and the extracted sense node, which carries more capacitance, shows less. The block's discriminator load will lower that overshoot further, but the row is judged on the stage alone.
 
 An avalanche that starts while the reset switch conducts holds the anode at reset_hold_v until the reset pulse ends. That level sits near or above a 0.5 V discriminator threshold, so the block's control must start a new quench when the one-shot ends with the discriminator asserted, as the plan's control rules require.
