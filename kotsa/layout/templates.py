@@ -18,8 +18,8 @@ class MosGeometry:
     width: int
     length: int
     pitch: int
-    a: int  # column centre to the left edge of the next gate
-    e: int  # column centre to the right edge of the previous gate
+    gate_after: int  # column centre to the left edge of the next gate
+    gate_before: int  # column centre to the right edge of the previous gate
     inner: tuple  # ring interior in device coordinates (x0, y0, x1, y1)
     shift: tuple  # device coordinates + shift = template coordinates
     source_to_ring: bool
@@ -37,7 +37,7 @@ class MosGeometry:
 
     @property
     def diff(self):
-        return -self.e, 0, self.fingers * self.pitch + self.a, self.width
+        return -self.gate_before, 0, self.fingers * self.pitch + self.gate_after, self.width
 
     def column_x(self, index):
         """Centre of a source/drain column: the columns sit on the poly grid of this length."""
@@ -54,7 +54,7 @@ class MosGeometry:
         return self.is_drain(index) or not self.source_to_ring
 
     def gate_x(self, index):
-        x0 = self.column_x(index) + self.a
+        x0 = self.column_x(index) + self.gate_after
         return x0, x0 + self.length
 
     @property
@@ -75,14 +75,14 @@ def geometry(params):
         raise ValueError(f"{model}: cannot draw {fingers} fingers of {width} x {length} nm")
     pitch = tech.gate_pitch(length)
     sd = pitch - length
-    a = tech.snap(sd / 2)
-    e = sd - a
-    x0 = -e - tech.DIFF_TO_TAP - int(params.get("extra_left", 0))
-    x1 = fingers * pitch + a + tech.DIFF_TO_TAP + int(params.get("extra_right", 0))
+    gate_after = tech.snap(sd / 2)
+    gate_before = sd - gate_after
+    x0 = -gate_before - tech.DIFF_TO_TAP - int(params.get("extra_left", 0))
+    x1 = fingers * pitch + gate_after + tech.DIFF_TO_TAP + int(params.get("extra_right", 0))
     y0 = -tech.DIFF_TO_TAP
     y1 = max(width + tech.GATE_TO_RING, int(params.get("inner_top", 0)))
     shift = (-(x0 - tech.TAP_WIDTH), -(y0 - tech.TAP_WIDTH))
-    return MosGeometry(model, fingers, width, length, pitch, a, e, (x0, y0, x1, y1), shift,
+    return MosGeometry(model, fingers, width, length, pitch, gate_after, gate_before, (x0, y0, x1, y1), shift,
                        bool(params.get("source_to_ring", True)))
 
 
