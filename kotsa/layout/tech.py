@@ -171,40 +171,32 @@ def placement_grid():
     )
 
 
+def _routing_grid(name, vertical, horizontal, via):
+    """vertical and horizontal: (layer, pitch, wire width, wire extension), all in nm."""
+    (vlayer, vpitch, vwidth, vextension), (hlayer, hpitch, hwidth, hextension) = vertical, horizontal
+    return RoutingGrid(
+        name=name,
+        vgrid=OneDimGrid(name=f"{vlayer}_x", scope=[0, vpitch], elements=[0]),
+        hgrid=OneDimGrid(name=f"{hlayer}_y", scope=[0, hpitch], elements=[0]),
+        vwidth=CM([vwidth]),
+        hwidth=CM([hwidth]),
+        vextension=CM([vextension]),
+        hextension=CM([hextension]),
+        vlayer=CM([[vlayer, "drawing"]], dtype=object),
+        hlayer=CM([[hlayer, "drawing"]], dtype=object),
+        pin_vlayer=CM([[vlayer, "pin"]], dtype=object),
+        pin_hlayer=CM([[hlayer, "pin"]], dtype=object),
+        viamap=CMA(elements=np.array([[via]], dtype=object), dtype=object),
+        primary_grid="horizontal",
+    )
+
+
 def routing_grid_m1m2():
     """Vertical met1 on the met1 pitch, horizontal met2 on the met2 pitch, via1 where they meet.
     Vertical wires are 0.26 wide (room for via1), horizontal ones 0.32 (via1 with 0.085 of met2)."""
-    return RoutingGrid(
-        name="routing_m1m2",
-        vgrid=OneDimGrid(name="met1_x", scope=[0, PITCH["met1"]], elements=[0]),
-        hgrid=OneDimGrid(name="met2_y", scope=[0, PITCH["met2"]], elements=[0]),
-        vwidth=CM([260]),
-        hwidth=CM([320]),
-        vextension=CM([160]),
-        hextension=CM([160]),
-        vlayer=CM([["met1", "drawing"]], dtype=object),
-        hlayer=CM([["met2", "drawing"]], dtype=object),
-        pin_vlayer=CM([["met1", "pin"]], dtype=object),
-        pin_hlayer=CM([["met2", "pin"]], dtype=object),
-        viamap=CMA(elements=np.array([[VIA1]], dtype=object), dtype=object),
-        primary_grid="horizontal",
-    )
+    return _routing_grid("routing_m1m2", ("met1", PITCH["met1"], 260, 160), ("met2", PITCH["met2"], 320, 160), VIA1)
 
 
 def routing_grid_li1m1():
     """Vertical li1 on the li1 x pitch, horizontal met1 on the met1 pitch, mcon where they meet."""
-    return RoutingGrid(
-        name="routing_li1m1",
-        vgrid=OneDimGrid(name="li1_x", scope=[0, PITCH["li1_x"]], elements=[0]),
-        hgrid=OneDimGrid(name="met1_y", scope=[0, PITCH["met1"]], elements=[0]),
-        vwidth=CM([LI_WIDTH]),
-        hwidth=CM([290]),
-        vextension=CM([85]),
-        hextension=CM([115]),
-        vlayer=CM([["li1", "drawing"]], dtype=object),
-        hlayer=CM([["met1", "drawing"]], dtype=object),
-        pin_vlayer=CM([["li1", "pin"]], dtype=object),
-        pin_hlayer=CM([["met1", "pin"]], dtype=object),
-        viamap=CMA(elements=np.array([[MCON_VIA]], dtype=object), dtype=object),
-        primary_grid="horizontal",
-    )
+    return _routing_grid("routing_li1m1", ("li1", PITCH["li1_x"], LI_WIDTH, 85), ("met1", PITCH["met1"], 290, 115), MCON_VIA)
