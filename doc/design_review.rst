@@ -2,7 +2,7 @@ Design review of the first-release plan
 =======================================
 
 The plan of the first release went through one design review before this repository began, and a second
-set of cases was raised later. This table keeps each finding with the case that shows it, its
+set of cases was raised later. Findings on cells after they landed follow. This table keeps each finding with the case that shows it, its
 severity, the fix, and the test or run that covers it. Severity is critical (a binding row, the
 flow or CI cannot work), major (a row, check or fault detection is likely to fail or is unsound)
 or minor. A finding whose part is not built yet names that part, and its row in
@@ -39,8 +39,8 @@ First review
      - The cascode gate sits at vcas below vdd, and the sense node stays at or below 1.8 V in
        every state.
      - Own row anode_sense_max on the anode stage bench at every corner, with vcas at 0.8 V
-       from a bench source, worst 1.557 V at sf_hot after extraction. The row over every bench of the block waits for the block
-       (pending ``kotsa:own-row:sense_max``).
+       from a bench source, worst 1.322 V at ff_hot after extraction (see F1). The row over
+       every bench of the block waits for the block (pending ``kotsa:own-row:sense_max``).
    * - R3
      - Every wake-up gives a false ``out`` edge and can short vq to vss.
      - The parked anode holds the sense node at 1.4 to 2.0 V, so ``out`` rises with ``en``, and
@@ -172,3 +172,36 @@ These cases were found by reading the plan. Each held for the plan as written.
      - ``tests/test_review_cases.py`` runs that connection and finds the drain above 1.8 V at
        ff and 85 C and below it at tt and at ss and -20 C. The row waits for the level
        shifters (pending ``kotsa:own-row:thin_oxide_drain_max``).
+
+Findings on landed cells
+------------------------
+
+These were found by probing cells after they landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 26 8 22 17
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The parked sense node of ``anode_stage`` floats, so anode_sense_max depends on gmin.
+     - On the extracted stage with vcas at 0.8 V, Vex 2 V and nothing on the sense node, the
+       parked level at gmin 1e-12, 1e-15 and 1e-18 was 1.402, 1.513 and 1.514 V at ss_hot,
+       1.540, 1.658 and 1.659 V at ff_hot, and 1.293, 1.467 and 1.615 V at ff_cold, still
+       rising at -20 C. At sf_hot it reached 1.672 V at 1e-15 against the 1.557 V the row
+       reported at the default.
+     - major
+     - An always-on thick PMOS pull-up from vdd, 1 x 1.5/4 um with its gate at vss, holds the
+       parked sense node at vdd. The configuration sets gmin to 1e-15, and the anode bench
+       repeats its transient at 1e-18 and prints the change, held by the own row
+       anode_sense_convergence at most 10 mV. Every later bench that prints a sense-node or
+       thin-oxide drain figure judges it at a gmin where it has converged in the same way.
+     - Rows anode_sense_max (1.322 V at ff_hot) and anode_sense_convergence (at most
+       0.005 mV) after extraction. ``tests/test_sense_convergence.py`` runs the bench on the
+       design and on ``tests/cases/anode_stage_floating.spice``, the stage without the
+       pull-up, which moves 160 mV at ff_cold and fails.

@@ -1,17 +1,15 @@
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import jinja2
 import pytest
 
 from kotsa import design, hand, spice
+from tests.simulate import simulate_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 RUNS = ROOT / "build" / "tests" / "anode_figures"
-VALUES = ROOT / "build" / "signoff" / "quench_frontend.sim.anode" / "spec" / "values.csv"
 
 VDD = 1.2
 VQ = 3.3
@@ -42,20 +40,14 @@ def agrees(ratio):
 
 
 @pytest.fixture(scope="module")
-def bench():
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", "signoff/quench_frontend.toml", "anode", "--schematic", "--corner", "tt", "--at", f"vex={VEX}"]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{' '.join(command)} ran past 300 s")
-    if result.returncode != 0:
-        pytest.fail(f"{' '.join(command)} exited {result.returncode}:\n{(result.stdout + result.stderr)[-2000:]}")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("anode_bench")
+    simulate_bench(folder, "anode", "tt", at=f"vex={VEX}")
+    values = folder / "build" / "signoff" / "quench_frontend.sim.anode" / "spec" / "values.csv"
     figures = {}
     for row in ("anode_recharge", "anode_added_capacitance"):
         try:
-            figures[row] = hand.read_value(VALUES, row, WHERE)
+            figures[row] = hand.read_value(values, row, WHERE)
         except hand.ValuesError as error:
             pytest.fail(str(error))
     return figures

@@ -98,8 +98,8 @@ def test_model_without_finger_width_fails(anode_data):
 
 
 def test_port_reaching_no_device_fails(anode_data):
-    anode_data["ports"].append("vdd")
-    with pytest.raises(design.DesignError, match=r"ports \['vdd'\] reach no device"):
+    anode_data["ports"].append("spare")
+    with pytest.raises(design.DesignError, match=r"ports \['spare'\] reach no device"):
         design.parse(anode_data)
 
 

@@ -18,7 +18,7 @@ def _variant(tmp_path, change):
     data = yaml.safe_load(DESIGN.read_text())
     change(data)
     path = tmp_path / "variant.yaml"
-    path.write_text(yaml.safe_dump(data))
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
     return path
 
 
@@ -121,3 +121,37 @@ def test_the_command_line_reports_a_bad_design_point(tmp_path, capsys):
 
     assert main(["layout", str(tmp_path / "absent.yaml"), str(tmp_path / "out.gds")]) == 1
     assert "no such design point" in capsys.readouterr().err
+
+
+def test_a_ring_listed_in_two_places_fails(tmp_path):
+    def interleave(data):
+        devices = data["devices"]
+        data["devices"] = {name: devices[name] for name in ("reset", "quench", "keeper", "cascode", "pullup")}
+
+    with pytest.raises(design.DesignError, match="nMOS devices on body vss are not listed together"):
+        cells.write(_variant(tmp_path, interleave), tmp_path / "out.gds")
+
+
+def test_a_gate_on_a_ring_that_is_not_on_its_left_fails(tmp_path):
+    def far(data):
+        devices = data["devices"]
+        devices["pullup"]["gate"] = "vq"
+
+    with pytest.raises(design.DesignError, match="gate of pullup is on the ring net vq"):
+        cells.write(_variant(tmp_path, far), tmp_path / "out.gds")
+
+
+def test_the_sense_bus_joins_the_cascode_and_the_pullup(written):
+    layout = _read(written)
+    top = layout.top_cell()
+    met1 = db.Region(top.begin_shapes_rec(layout.layer(68, 20))).merged()
+    labels = _labels(layout, top)
+    point = design.load(DESIGN)
+    drains = {d.name: d for d in point.devices}
+    assert drains["pullup"].drain == drains["cascode"].source == "sense"
+    position = labels["sense"][1]
+    sense = [polygon for polygon in met1.each() if polygon.bbox().contains(db.Point(position.x, position.y))]
+    assert len(sense) == 1, "the sense label sits on no single met1 shape"
+    diffusion = db.Region(top.begin_shapes_rec(layout.layer(65, 20))).merged()
+    last = max(polygon.bbox().left for polygon in diffusion.each())
+    assert sense[0].bbox().right > last, "the sense bus ends short of the last row, the pull-up"

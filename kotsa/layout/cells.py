@@ -36,27 +36,32 @@ class Ladder:
 
 
 def _ladders(point):
-    """The devices grouped by ring type, PMOS first, each group sharing one ring net."""
+    """Runs of devices of one ring type and body in the order of the design point, each run in one ring net."""
+    down = _down_nets(point)
     ladders = []
-    for kind in ("p", "n"):
-        devices = [d for d in point.devices if d.model in tech.FAMILIES and tech.FAMILIES[d.model]["type"] == kind]
-        if not devices:
-            continue
-        bodies = {d.body for d in devices}
-        if len(bodies) > 1:
-            raise DesignError(f"{point.cell}: the {kind}MOS devices sit in one ring net but have bodies {sorted(bodies)}")
-        ladders.append(Ladder(kind, bodies.pop()))
-        for device in devices:
-            params = {
-                "model": device.model,
-                "fingers": device.fingers,
-                "width": tech.nm(device.width_um),
-                "length": tech.nm(device.length_um),
-                "source_to_ring": device.source == device.body,
-                "cellname": device.name,
-            }
-            ladders[-1].rows.append(Row(device, params))
+    for device in point.devices:
+        kind = tech.FAMILIES[device.model]["type"]
+        if not ladders or (ladders[-1].kind, ladders[-1].ring_net) != (kind, device.body):
+            if any((ladder.kind, ladder.ring_net) == (kind, device.body) for ladder in ladders):
+                raise DesignError(f"{point.cell}: the {kind}MOS devices on body {device.body} are not listed together")
+            ladders.append(Ladder(kind, device.body))
+        params = {
+            "model": device.model,
+            "fingers": device.fingers,
+            "width": tech.nm(device.width_um),
+            "length": tech.nm(device.length_um),
+            "source_to_ring": device.source == device.body,
+            # a falling drain joins a bus that starts at the rows on its left
+            "drain_first": device.drain in down,
+            "cellname": device.name,
+        }
+        ladders[-1].rows.append(Row(device, params))
     return ladders
+
+
+def _down_nets(point):
+    """Nets that run in met1 over the bottom ring walls: every source off its ring."""
+    return {d.source for d in point.devices if d.source != d.body}
 
 
 def _check(point):
@@ -64,20 +69,19 @@ def _check(point):
     if unknown:
         raise DesignError(f"{point.cell}: no layout template for the models of {unknown}; "
                           f"templates exist for {sorted(tech.FAMILIES)}")
-    drains = {d.drain for d in point.devices}
+    drains = {d.drain for d in point.devices} - _down_nets(point)
     if len(drains) != 1:
-        raise DesignError(f"{point.cell}: the row generator joins all drains in one bus, but they are on {sorted(drains)}")
-    gates = [d.gate for d in point.devices]
+        raise DesignError(f"{point.cell}: the row generator joins the drains that rise in one bus, but they are on {sorted(drains)}")
+    bodies = {d.body for d in point.devices}
+    gates = [d.gate for d in point.devices if d.gate not in bodies]
     if len(set(gates)) != len(gates):
         raise DesignError(f"{point.cell}: the row generator draws one gate wire per device; gates {gates} repeat a net")
     routed_sources = [d.source for d in point.devices if d.source != d.body]
     if len(set(routed_sources)) != len(routed_sources):
         raise DesignError(f"{point.cell}: sources {routed_sources} repeat a net off the rings")
     for device in point.devices:
-        for terminal in ("drain", "gate", "source"):
-            net = getattr(device, terminal)
-            if terminal != "source" and net in {d.body for d in point.devices}:
-                raise DesignError(f"{point.cell}: device {device.name} has its {terminal} on the ring net {net}")
+        if device.drain in bodies:
+            raise DesignError(f"{point.cell}: device {device.name} has its drain on the ring net {device.drain}")
     try:
         for device in point.devices:
             tech.nm(device.width_um)
@@ -124,8 +128,9 @@ def _pin(xy, layer, net):
     return Pin(xy=np.asarray(xy), layer=[layer, "pin"], netname=net)
 
 
-# The rows of one ring type abut and share ring walls. Drains rise in met1 to a met2 bus over the top
-# wall, and sources off the ring fall to a met1 bus over the bottom wall of their own ring.
+# The rows of one ring abut and share ring walls. Drains rise in met1 to a met2 bus over the top
+# walls. Sources off the ring, and drains on the same nets, fall to one met1 bus per net over the
+# bottom walls.
 def _build(point):
     ladders = _ladders(point)
     margin_y = tech.NWELL_TAP_ENCLOSURE if any(l.kind == "p" for l in ladders) else tech.HVNTM_ENCLOSURE
@@ -152,9 +157,12 @@ def _build(point):
     n_bus = int(m1m2.mn([0, y_bus])[1])
     labels = {}
 
+    down = _down_nets(point)
+    rising = [row for row in rows if row.device.drain not in down]
+
     # drains: met1 up to the met2 bus, via1 at the bus
     drain_tracks = []
-    for row in rows:
+    for row in rising:
         for key in row.instance.pins:
             if key.startswith("D"):
                 (x0, y0), (x1, _) = absolute(row, key)
@@ -166,34 +174,51 @@ def _build(point):
     bus = m1m2.route(mn=[[min(drain_tracks), n_bus], [max(drain_tracks), n_bus]])
     bus = bus[0] if isinstance(bus, list) else bus
     drawing.append(bus)
-    drain_net = rows[0].device.drain
+    drain_net = rising[0].device.drain
     box = gds.box(bus)
     labels[drain_net] = _pin([[box.left, box.bottom], [box.right, box.top]], "met2", drain_net)
 
-    # gates: met1 from the pad, under the bus, to a pin on the next met2 track
+    # gates: met1 from the pad, under the bus, to a pin on the next met2 track; a gate on the ring net
+    # of the ladder to its left runs across to that ladder's right wall instead
     y_pin = y_bus + tech.PITCH["met2"]
-    for row in rows:
-        (x0, y0), (x1, _) = absolute(row, "G")
-        drawing.append(rect(x0, y0, x1, y_pin + 145, "met1"))
-        labels[row.device.gate] = _pin([[x0, y_pin - 145], [x1, y_pin + 145]], "met1", row.device.gate)
+    for index, ladder in enumerate(ladders):
+        for position, row in enumerate(ladder.rows):
+            (x0, y0), (x1, y1) = absolute(row, "G")
+            if row.device.gate in {l.ring_net for l in ladders}:
+                left = ladders[index - 1] if index > 0 and position == 0 else None
+                if left is None or left.ring_net != row.device.gate:
+                    raise DesignError(f"{point.cell}: the gate of {row.device.name} is on the ring net "
+                                      f"{row.device.gate}, which the generator reaches only from the first row "
+                                      f"right of that ring")
+                wall = left.rows[-1].box()[2] - tech.TAP_WIDTH // 2
+                y = (y0 + y1) // 2
+                drawing.append(rect(wall - tech.MCON // 2, y - tech.MCON // 2, wall + tech.MCON // 2,
+                                    y + tech.MCON // 2, "mcon"))
+                drawing.append(rect(wall - tech.MCON // 2 - tech.M1_MCON_ENCLOSURE_DIR, y0, x1, y1, "met1"))
+                continue
+            drawing.append(rect(x0, y0, x1, y_pin + 145, "met1"))
+            labels[row.device.gate] = _pin([[x0, y_pin - 145], [x1, y_pin + 145]], "met1", row.device.gate)
 
-    # sources off the ring: met1 down to a bus over the bottom wall of their ring
+    # sources off the ring, and drains on their nets: met1 down to one bus per net over the bottom walls
     y_wall = margin_y + tech.TAP_WIDTH // 2
     wall_half = 145  # met1 on the bottom walls, 0.29 wide
-    busy = {}
+    spans = {}
     for row in rows:
-        keys = [k for k in row.instance.pins if k.startswith("S") and row.geometry.routed(int(k[1:]))]
-        if not keys:
-            continue
-        xs = []
+        keys = [k for k in row.instance.pins
+                if (k.startswith("S") and row.geometry.routed(int(k[1:])))
+                or (k.startswith("D") and row.device.drain in down)]
         for key in keys:
             (x0, _), (x1, y1) = absolute(row, key)
             drawing.append(rect(x0, y_wall - wall_half, x1, y1, "met1"))
-            xs += [x0, x1]
+            net = row.device.source if key.startswith("S") else row.device.drain
+            spans.setdefault(net, []).extend([x0, x1])
+    busy = []
+    for net, xs in spans.items():
         box = [[min(xs), y_wall - wall_half], [max(xs), y_wall + wall_half]]
         drawing.append(rect(*box[0], *box[1], "met1"))
-        labels[row.device.source] = _pin(box, "met1", row.device.source)
-        busy[row.device.name] = (min(xs) - M1_CLEARANCE, max(xs) + M1_CLEARANCE)
+        labels[net] = _pin(box, "met1", net)
+        busy.append((min(xs) - M1_CLEARANCE, max(xs) + M1_CLEARANCE))
+    busy.sort()
 
     # ring nets: a met1 strap on a met1 track over the free stretches of each ladder's bottom walls,
     # dropping to the ring's li1 through an mcon on every li1 track
@@ -204,11 +229,10 @@ def _build(point):
         left = ladder.rows[0].x
         right = ladder.rows[-1].box()[2]
         stretches, start = [], left
-        for row in ladder.rows:
-            if row.device.name in busy:
-                x0, x1 = busy[row.device.name]
+        for x0, x1 in busy:
+            if x1 > left and x0 < right:
                 stretches.append((start, x0))
-                start = x1
+                start = max(start, x1)
         stretches.append((start, right))
         straps = []
         for x0, x1 in stretches:

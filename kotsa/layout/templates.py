@@ -10,7 +10,7 @@ from kotsa.layout.tech import rect
 
 # Template coordinates put the ring's outer lower-left corner at (0, 0). Device coordinates inside put
 # the centre of source/drain column 0 at x = 0 and the bottom of the diffusion at y = 0. Even columns
-# are sources and odd columns drains.
+# are sources and odd columns drains, or the other way round with drain_first.
 @dataclass(frozen=True)
 class MosGeometry:
     model: str
@@ -23,6 +23,7 @@ class MosGeometry:
     inner: tuple  # ring interior in device coordinates (x0, y0, x1, y1)
     shift: tuple  # device coordinates + shift = template coordinates
     source_to_ring: bool
+    drain_first: bool = False
 
     @property
     def outer(self):
@@ -48,7 +49,7 @@ class MosGeometry:
         return range(self.fingers + 1)
 
     def is_drain(self, index):
-        return index % 2 == 1
+        return index % 2 == (0 if self.drain_first else 1)
 
     def routed(self, index):
         return self.is_drain(index) or not self.source_to_ring
@@ -65,7 +66,7 @@ class MosGeometry:
 
 def geometry(params):
     """The numbers that place everything in a row, from the template parameters:
-    model, fingers, width and length (nm), source_to_ring, and optional extra_left, extra_right (nm of
+    model, fingers, width and length (nm), source_to_ring, and optional drain_first, extra_left, extra_right (nm of
     interior added beside the row) and inner_top (nm, the least top of the ring's interior, device y)."""
     model = params["model"]
     if model not in tech.FAMILIES:
@@ -83,7 +84,7 @@ def geometry(params):
     y1 = max(width + tech.GATE_TO_RING, int(params.get("inner_top", 0)))
     shift = (-(x0 - tech.TAP_WIDTH), -(y0 - tech.TAP_WIDTH))
     return MosGeometry(model, fingers, width, length, pitch, gate_after, gate_before, (x0, y0, x1, y1), shift,
-                       bool(params.get("source_to_ring", True)))
+                       bool(params.get("source_to_ring", True)), bool(params.get("drain_first", False)))
 
 
 def _draw(g):

@@ -7,11 +7,12 @@ armed anode stage capacitance from a triangular anode drive
 
 * armed bias, sense node open
 vvq vq 0 {vq}
+vvdd vdd 0 {vdd}
 vvcas vcas 0 {vcas_bias}
 vquench quench_gate 0 {vq}
 vreset reset_gate 0 0
 vkeeper keeper_gate 0 {vdd}
-xdut anode sense quench_gate reset_gate keeper_gate vcas vq 0 anode_stage
+xdut anode sense quench_gate reset_gate keeper_gate vcas vdd vq 0 anode_stage
 
 * triangle on the anode, turning at its peak
 vdrive anode 0 pwl(0 0 {settle} 0 {settle + ramp} {amplitude} {settle + 2 * ramp} 0)

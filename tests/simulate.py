@@ -1,0 +1,53 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RESULT_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<items>.+)$")
+
+
+def bench_figures(output, bench):
+    """{where: {figure: value or None}} from the lines that `signoff sim` prints for one bench."""
+    found = {}
+    for line in output.splitlines():
+        match = RESULT_LINE.match(line.strip())
+        if not match or match["bench"] != bench:
+            continue
+        figures = {}
+        for item in match["items"].split(", "):
+            name, _, text = item.partition("=")
+            if not name or not text:
+                raise ValueError(f"unreadable figure {item!r} in {line!r}")
+            figures[name.strip()] = None if text.strip() == "none" else float(text)
+        found[match["where"].strip()] = figures
+    if not found:
+        raise ValueError(f"signoff sim printed no figures for the bench {bench!r}")
+    return found
+
+
+def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False, timeout=300):
+    """Run `signoff sim` on the schematic in a copy of the project's configuration, benches and cells,
+    with any cell netlists replaced by netlists ({cell: text}); returns bench_figures of its output.
+    signoff sim exits 1 when a row is missed, which may_miss accepts."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    folder = Path(folder)
+    for part in ("signoff", "benches", "cells"):
+        shutil.copytree(ROOT / part, folder / part)
+    for cell, text in (netlists or {}).items():
+        (folder / "cells" / f"{cell}.spice").write_text(text)
+    command = ["signoff", "sim", "signoff/quench_frontend.toml", bench, "--schematic", "--corner", corner]
+    if at:
+        command += ["--at", at]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{' '.join(command)} ran past {timeout} s")
+    output = result.stdout + result.stderr
+    missed = result.returncode == 1 and re.search(r"^row \w+, missed", output, re.MULTILINE)
+    if result.returncode != 0 and not (may_miss and missed):
+        pytest.fail(f"{' '.join(command)} exited {result.returncode}:\n{output[-2000:]}")
+    return bench_figures(output, bench)
