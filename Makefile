@@ -6,10 +6,11 @@ CELLS := anode_stage
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+TABLES := build/tables/manifest.json
 
-.PHONY: all setup netlist cells layout signoff test clean
+.PHONY: all setup tables check-tables doc-tables netlist cells layout signoff test clean
 
-all: signoff
+all: check-tables signoff
 
 setup: $(VENV)/.installed
 
@@ -17,6 +18,18 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+tables: $(TABLES)
+
+$(TABLES): design/devices.yaml templates/tables.sp.j2 kotsa/tables.py kotsa/spice.py $(VENV)/.installed
+	$(VENV_PYTHON) -m kotsa tables build/tables
+
+check-tables: $(TABLES)
+	$(VENV_PYTHON) -m kotsa check-tables
+
+# rewrites doc/device_tables.md and its plots from the tables
+doc-tables: $(TABLES)
+	$(VENV_PYTHON) -m kotsa doc-tables doc
 
 netlist: $(NETLISTS)
 
@@ -35,7 +48,7 @@ build/gds/%.gds: design/%.yaml $(wildcard kotsa/layout/*.py) $(VENV)/.installed
 signoff: netlist layout
 	signoff run $(CONFIG)
 
-test: $(VENV)/.installed
+test: $(VENV)/.installed $(TABLES)
 	$(VENV_PYTHON) -m pytest -q
 
 clean:

@@ -70,7 +70,10 @@ First review
      - Predict the discriminator delay too, re-predict the committed design point with
        ``kotsa predict``, and compare one table lookup per device and corner with a direct
        operating point.
-     - Not built (pending ``kotsa:check-prediction``, ``kotsa:fault:sizer_ff_for_ss``).
+     - ``make check-tables`` compares an on point and an off point per device and corner with
+       a direct ngspice operating point within 1 %, and the gate and drain capacitance with an
+       AC run within 10 %. The rest is not built (pending ``kotsa:check-prediction``,
+       ``kotsa:fault:sizer_ff_for_ss``).
    * - R6
      - The noise-source check decides on the update step, not on the sizing.
      - Against the band integral, spot sizing gives 1.77 at a 10 ps step and 1.00 at 2 ps.
@@ -93,15 +96,21 @@ First review
      - major
      - A flip condition and edge delays in the sizer from ss, -20 C tables, critical
        transitions on the NMOS-driven edge, and LVT pull-downs under a cascode allowed.
-     - Not built (pending ``kotsa:cell:level_shifter``, ``kotsa:size``).
+     - ``make check-tables`` prints the two currents from the tables at ss_cold, L 0.5 um and
+       3.3 V on the drain: 10.4 uA/um for the thick NMOS at a 1.08 V gate against 153 uA/um for
+       the thick PMOS at 3.3 V, a ratio of 14.7. The flip condition waits for the sizer and the
+       shifters (pending ``kotsa:cell:level_shifter``, ``kotsa:size``).
    * - R9
      - The leakage budgets miss the off current of pfet_01v8_lvt at L = 0.35 um.
      - A 0.42/0.35 um device leaks 2.4 nA at tt and 27 C and 250 nA at ff and 85 C.
      - major
      - PMOS off the timing path at L of 1 um or more, and leakage summed device by device
        from the tables.
-     - The anode stage has no thin-oxide PMOS. The rest waits for the tables and the sizer
-       (pending ``kotsa:tables``, ``kotsa:size``).
+     - The anode stage has no thin-oxide PMOS. ``make check-tables`` prints the off current of
+       a 0.42 um pfet_01v8_lvt from the tables, 2.44 nA at L 0.35 um and 0.0045 nA at 1 um at
+       tt, 27 C and 1.2 V, and 267 nA and 1.93 nA at ff_hot, and compares one off point per
+       device and corner with a direct run. The sum device by device waits for the sizer
+       (pending ``kotsa:size``).
    * - R10
      - The power-down fault cannot be seen with an ideal bias source.
      - An ideal 1 uA ``ibias`` keeps flowing in sleep and drives the pin to 7.8 V.

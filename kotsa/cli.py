@@ -2,6 +2,10 @@ import argparse
 import sys
 
 from kotsa import design
+from kotsa.spice import SimulationError
+from kotsa.devices import DeviceError
+from kotsa.table_check import CheckError
+from kotsa.tables import TableError
 
 
 def main(argv=None):
@@ -13,6 +17,13 @@ def main(argv=None):
     layout = commands.add_parser("layout", help="draw a cell's layout from a design point")
     layout.add_argument("design")
     layout.add_argument("output")
+    tables = commands.add_parser("tables", help="sweep the device families of design/devices.yaml at every corner")
+    tables.add_argument("output")
+    tables.add_argument("--jobs", type=int, help="ngspice runs at once; default, the usable cores")
+    check = commands.add_parser("check-tables", help="compare the device tables with direct ngspice runs")
+    check.add_argument("--jobs", type=int, help="ngspice runs at once; default, the usable cores")
+    plots = commands.add_parser("doc-tables", help="write doc/device_tables.md and its plots from the tables")
+    plots.add_argument("output")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -21,7 +32,21 @@ def main(argv=None):
         elif arguments.command == "layout":
             from kotsa.layout import cells
             cells.write(arguments.design, arguments.output)
-    except design.DesignError as error:
+        elif arguments.command == "tables":
+            from kotsa import tables as module
+            summary = module.build(arguments.output, jobs=arguments.jobs)
+            print(f"tables: {summary['corners']} corners in {summary['wall_s']:.0f} s, "
+                  f"ngspice CPU {summary['cpu_s']:.0f} s")
+        elif arguments.command == "doc-tables":
+            from kotsa import table_plots
+            for path in table_plots.write(arguments.output):
+                print(path)
+        elif arguments.command == "check-tables":
+            from kotsa import table_check
+            text, passed = table_check.report(*table_check.run(jobs=arguments.jobs))
+            print(text)
+            return 0 if passed else 1
+    except (design.DesignError, TableError, SimulationError, DeviceError, CheckError) as error:
         print(f"kotsa: {error}", file=sys.stderr)
         return 1
     return 0
