@@ -7,8 +7,10 @@ CELLS := anode_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 TABLES := build/tables/manifest.json
+DESIGN := design/quench_frontend.yaml
+SIZED := build/size/quench_frontend.yaml
 
-.PHONY: all setup tables check-tables doc-tables netlist cells layout signoff test clean
+.PHONY: all setup tables check-tables doc-tables size design predict netlist cells layout signoff test clean
 
 all: check-tables signoff
 
@@ -31,10 +33,21 @@ check-tables: $(TABLES)
 doc-tables: $(TABLES)
 	$(VENV_PYTHON) -m kotsa doc-tables doc
 
+# the search always runs, so that CI holds its result against the committed design point
+size: $(TABLES)
+	$(VENV_PYTHON) -m kotsa size $(SIZED)
+
+# copies the sizer's design point over the committed one; sign-off's rebuilt check holds them equal
+design: size
+	cp $(SIZED) $(DESIGN)
+
+predict: $(TABLES)
+	$(VENV_PYTHON) -m kotsa predict $(DESIGN)
+
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: design/%.yaml templates/%.spice.j2 templates/device.j2 $(VENV)/.installed
-	$(VENV_PYTHON) -m kotsa netlist $< $@
+build/netlist/%.spice: $(DESIGN) templates/%.spice.j2 templates/device.j2 $(VENV)/.installed
+	$(VENV_PYTHON) -m kotsa netlist $(DESIGN) $@ --cell $*
 
 # copies fresh renders over the committed netlists; sign-off's rebuilt check holds them equal
 cells: $(NETLISTS)
@@ -42,8 +55,8 @@ cells: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: design/%.yaml $(wildcard kotsa/layout/*.py) $(VENV)/.installed
-	$(VENV_PYTHON) -m kotsa layout $< $@
+build/gds/%.gds: $(DESIGN) $(wildcard kotsa/layout/*.py) $(VENV)/.installed
+	$(VENV_PYTHON) -m kotsa layout $(DESIGN) $@ --cell $*
 
 signoff: netlist layout
 	signoff run $(CONFIG)

@@ -98,8 +98,9 @@ First review
        transitions on the NMOS-driven edge, and LVT pull-downs under a cascode allowed.
      - ``make check-tables`` prints the two currents from the tables at ss_cold, L 0.5 um and
        3.3 V on the drain: 10.4 uA/um for the thick NMOS at a 1.08 V gate against 153 uA/um for
-       the thick PMOS at 3.3 V, a ratio of 14.7. The flip condition waits for the sizer and the
-       shifters (pending ``kotsa:cell:level_shifter``, ``kotsa:size``).
+       the thick PMOS at 3.3 V, a ratio of 14.7. ``make size`` holds a flip ratio of at least 2 at every
+       corner, and ``tests/test_sizing.py`` rejects a shifter of one pull-down finger against four
+       latch fingers. The shifters' benches wait for the cell (pending ``kotsa:cell:level_shifter``).
    * - R9
      - The leakage budgets miss the off current of pfet_01v8_lvt at L = 0.35 um.
      - A 0.42/0.35 um device leaks 2.4 nA at tt and 27 C and 250 nA at ff and 85 C.
@@ -109,8 +110,9 @@ First review
      - The anode stage has no thin-oxide PMOS. ``make check-tables`` prints the off current of
        a 0.42 um pfet_01v8_lvt from the tables, 2.44 nA at L 0.35 um and 0.0045 nA at 1 um at
        tt, 27 C and 1.2 V, and 267 nA and 1.93 nA at ff_hot, and compares one off point per
-       device and corner with a direct run. The sum device by device waits for the sizer
-       (pending ``kotsa:size``).
+       device and corner with a direct run. ``make size`` sums the leakage device by device
+       in the armed and sleep currents, and keeps every PMOS off the timing path at 1 um. The
+       current bench waits for the block (pending ``quench_frontend:spec:armed_current``).
    * - R10
      - The power-down fault cannot be seen with an ideal bias source.
      - An ideal 1 uA ``ibias`` keeps flowing in sleep and drives the pin to 7.8 V.
@@ -125,7 +127,9 @@ First review
      - major
      - The sizer prints the miss, writes its best point and exits 0. It exits non-zero only on
        missing or garbled input or a crash.
-     - Not built (pending ``kotsa:size``).
+     - ``make size`` prints every miss with the best value any trial reached, writes its best
+       point and exits 0; ``tests/test_sizing.py`` gives it a latency limit of 1 ps and checks
+       the printed miss, the exit code and the unchanged limit.
    * - R12
      - A 16-sample jitter estimate is too noisy for its band.
      - 16 samples give about 18 % error on the RMS.

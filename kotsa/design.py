@@ -125,12 +125,72 @@ def parse(data, source="design point"):
     return DesignPoint(cell, tuple(ports), tuple(devices), values)
 
 
-def load(path):
+@dataclass(frozen=True)
+class Block:
+    name: str
+    ports: tuple
+    cells: dict
+    instances: dict
+    sizes: dict
+    inputs: dict
+    wiring: dict
+
+
+def parse_block(data, source="design point"):
+    """The block's design point: every cell as a DesignPoint, and the instances that join them."""
+    if not isinstance(data, dict):
+        raise DesignError(f"{source}: expected a mapping at the top level")
+    for key in ("kit", "block", "ports", "finger_width_um", "sizes", "inputs", "wiring", "cells", "instances"):
+        if key not in data:
+            raise DesignError(f"{source}: missing key {key!r}")
+    for key in ("inputs", "wiring"):
+        if not isinstance(data[key], dict) or not all(
+                isinstance(v, (int, float)) and not isinstance(v, bool) and v >= 0 for v in data[key].values()):
+            raise DesignError(f"{source}: {key} must map names to numbers of at least 0")
+    if not isinstance(data["cells"], dict) or not data["cells"]:
+        raise DesignError(f"{source}: cells must map cell names to their ports and devices")
+    cells = {}
+    for name, entry in data["cells"].items():
+        if not isinstance(entry, dict):
+            raise DesignError(f"{source}: cell {name}: expected a mapping")
+        cell = {"kit": data["kit"], "cell": name, "ports": entry.get("ports"),
+                "finger_width_um": data["finger_width_um"], "devices": entry.get("devices")}
+        cells[name] = parse(cell, f"{source}: cell {name}")
+    instances = data["instances"]
+    if not isinstance(instances, dict):
+        raise DesignError(f"{source}: instances must map instance names to a cell and its nets")
+    for name, entry in instances.items():
+        where = f"{source}: instance {name}"
+        if not isinstance(entry, dict) or entry.get("cell") not in cells:
+            raise DesignError(f"{where}: names no cell of the design point")
+        nets = entry.get("nets")
+        ports = cells[entry["cell"]].ports
+        if not isinstance(nets, dict) or sorted(nets) != sorted(ports):
+            raise DesignError(f"{where}: must connect exactly the ports {list(ports)} of {entry['cell']}")
+    return Block(data["block"], tuple(data["ports"]), cells, instances, dict(data["sizes"]), dict(data["inputs"]),
+                 dict(data["wiring"]))
+
+
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path}: no such design point")
     try:
-        data = yaml.safe_load(path.read_text())
+        return yaml.safe_load(path.read_text())
     except yaml.YAMLError as error:
         raise DesignError(f"{path}: not readable as YAML: {error}") from error
-    return parse(data, str(path))
+
+
+def load_block(path):
+    return parse_block(_read(path), str(path))
+
+
+def load(path, cell=None):
+    """One cell's design point, from a cell's own file or, with cell, from the block's."""
+    data = _read(path)
+    if cell is None:
+        return parse(data, str(path))
+    block = parse_block(data, str(path))
+    if cell not in block.cells:
+        raise DesignError(f"{path}: no cell {cell!r}; it holds {', '.join(block.cells)}")
+    return block.cells[cell]

@@ -1,3 +1,4 @@
+import bisect
 import hashlib
 import json
 import math
@@ -80,6 +81,9 @@ class Tables:
                 raise DeviceError(f"no table for corner {corner} at {self.folder / entry['file']}; run make tables")
         self._arrays = {}
         self._interpolators = {}
+        self._slices = {}
+        self._lists = {}
+        self._axes = {}
 
     def _check_models(self, manifest):
         try:
@@ -122,9 +126,11 @@ class Tables:
         return self._arrays[corner]
 
     def axes(self, device):
-        family = self.family(device)
-        return {"length": family.lengths, "vgs": family.vgs, "vds": family.vds, "vsb": family.vsb,
-                "temperature": self.grid.temperatures}
+        if device not in self._axes:
+            family = self.family(device)
+            self._axes[device] = {"length": family.lengths, "vgs": family.vgs, "vds": family.vds, "vsb": family.vsb,
+                                  "temperature": self.grid.temperatures}
+        return self._axes[device]
 
     def _array(self, device, quantity, corner):
         arrays = self._corner(corner)
@@ -154,7 +160,9 @@ class Tables:
         for name in AXES:
             value = values[name]
             axis = axes[name]
-            if not _is_number(value):
+            if value.__class__ is not float and not _is_number(value):
+                raise DeviceError(f"{device}: {name} {value!r} is not a number")
+            if value != value:
                 raise DeviceError(f"{device}: {name} {value!r} is not a number")
             if len(axis) == 1:
                 if value != axis[0]:
@@ -177,9 +185,101 @@ class Tables:
                 (2 * math.pi * self.value(device, "cgg", corner, length, vgs, vds, temperature, vsb))
         if quantity not in STORED:
             raise DeviceError(f"no quantity {quantity!r}; the tables give {', '.join(STORED + DERIVED)}")
-        kept, interpolator = self._interpolator(device, quantity, corner)
-        result = float(interpolator([[point[name] for name in kept]])[0])
+        result = self._on_grid(device, quantity, corner, point)
+        if result is None:
+            kept, interpolator = self._interpolator(device, quantity, corner)
+            result = float(interpolator([[point[name] for name in kept]])[0])
         return math.exp(result) if quantity in LOGARITHMIC else result
+
+    def _on_grid(self, device, quantity, corner, point):
+        """Interpolation in the gate, drain and body voltages alone, when the length and temperature
+        are grid values; the sizer asks thousands of such questions, and this path is quicker."""
+        axes = self.axes(device)
+        try:
+            length = axes["length"].index(point["length"])
+            temperature = axes["temperature"].index(point["temperature"])
+        except ValueError:
+            return None
+        key = (device, quantity, corner, length, temperature)
+        if key not in self._lists:
+            if key not in self._slices:
+                array = self._array(device, quantity, corner)[length, :, :, :, temperature]
+                if quantity in LOGARITHMIC:
+                    array = np.log(np.maximum(array, FLOOR))
+                self._slices[key] = array
+            # nested lists index far quicker than numpy arrays one element at a time
+            self._lists[key] = self._slices[key].tolist()
+        array = self._lists[key]
+        weights = []
+        for name in ("vgs", "vds", "vsb"):
+            axis = axes[name]
+            if len(axis) == 1:
+                weights.append(((0, 1.0),))
+                continue
+            index = min(max(bisect.bisect_right(axis, point[name]) - 1, 0), len(axis) - 2)
+            fraction = (point[name] - axis[index]) / (axis[index + 1] - axis[index])
+            weights.append(((index, 1.0 - fraction), (index + 1, fraction)))
+        total = 0.0
+        for i, wi in weights[0]:
+            for j, wj in weights[1]:
+                for k, wk in weights[2]:
+                    total += wi * wj * wk * array[i][j][k]
+        return float(total)
+
+    def values(self, device, quantity, corner, length, vgs, vds, temperature, vsb=0.0):
+        """A stored quantity at many biases at once: vgs, vds and vsb may be arrays that broadcast."""
+        if quantity not in STORED:
+            raise DeviceError(f"no quantity {quantity!r}; values() gives {', '.join(STORED)}")
+        vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float), np.asarray(vsb, float))
+        axes = self.axes(device)
+        for name, array in (("vgs", vgs), ("vds", vds), ("vsb", vsb)):
+            axis = axes[name]
+            low, high = float(np.min(array)), float(np.max(array))
+            if not (axis[0] <= low and high <= axis[-1]) or np.isnan(array).any():
+                raise DeviceError(f"{device}: {name} from {low} to {high} is outside the table's range {axis[0]} to {axis[-1]}")
+        self._point(device, length=length, vgs=float(vgs.flat[0]), vds=float(vds.flat[0]), vsb=float(vsb.flat[0]),
+                    temperature=temperature)
+        fast = self._gate_sweep(device, quantity, corner, length, vgs, vds, vsb, temperature)
+        if fast is not None:
+            return fast
+        kept, interpolator = self._interpolator(device, quantity, corner)
+        columns = {"length": np.full(vgs.shape, float(length)), "vgs": vgs, "vds": vds, "vsb": vsb,
+                   "temperature": np.full(vgs.shape, float(temperature))}
+        result = interpolator(np.stack([columns[name] for name in kept], axis=-1))
+        return np.exp(result) if quantity in LOGARITHMIC else result
+
+    def _gate_sweep(self, device, quantity, corner, length, vgs, vds, vsb, temperature):
+        """values() along the gate voltage alone, with one drain and body voltage and the length and
+        temperature on the grid: linear interpolation in the slices either side of the drain voltage."""
+        if vds.size and (vds.min() != vds.max() or vsb.min() != vsb.max()):
+            return None
+        axes = self.axes(device)
+        try:
+            length_index = axes["length"].index(length)
+            temperature_index = axes["temperature"].index(temperature)
+        except ValueError:
+            return None
+        key = (device, quantity, corner, length_index, temperature_index)
+        if key not in self._slices:
+            array = self._array(device, quantity, corner)[length_index, :, :, :, temperature_index]
+            if quantity in LOGARITHMIC:
+                array = np.log(np.maximum(array, FLOOR))
+            self._slices[key] = array
+        array = self._slices[key]
+        result = np.zeros(vgs.shape)
+        gate_axis = np.asarray(axes["vgs"])
+        for index, weight in self._weights(axes["vds"], float(vds.flat[0])):
+            for body, body_weight in self._weights(axes["vsb"], float(vsb.flat[0])):
+                result += weight * body_weight * np.interp(vgs, gate_axis, array[:, index, body])
+        return np.exp(result) if quantity in LOGARITHMIC else result
+
+    @staticmethod
+    def _weights(axis, value):
+        if len(axis) == 1:
+            return ((0, 1.0),)
+        index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+        fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
+        return ((index, 1.0 - fraction), (index + 1, fraction))
 
     def _curve(self, device, quantity, corner, length, vds, temperature, vsb):
         """quantity over a fine gate-voltage axis at one length, drain voltage, body bias and temperature."""

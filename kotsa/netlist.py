@@ -10,14 +10,18 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 
 
-def render(point, source):
+def render(point, source, generic=False):
+    """The cell's netlist from its own template, or with generic from templates/cell.spice.j2,
+    which lists every device in the design point's order."""
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
+        trim_blocks=generic,
     )
+    name = "cell.spice.j2" if generic else f"{point.cell}.spice.j2"
     try:
-        template = environment.get_template(f"{point.cell}.spice.j2")
+        template = environment.get_template(name)
     except jinja2.TemplateNotFound as error:
         raise design.DesignError(f"{point.cell}: no netlist template {error.name}") from error
     try:
@@ -32,8 +36,8 @@ def render(point, source):
         raise design.DesignError(f"{point.cell}: the template needs {error.message}") from error
 
 
-def write(design_path, output):
-    point = design.load(design_path)
+def write(design_path, output, cell=None):
+    point = design.load(design_path, cell)
     text = render(point, Path(design_path).as_posix())
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -11,6 +11,16 @@ def root():
     return ROOT
 
 
+DESIGN = ROOT / "design" / "quench_frontend.yaml"
+
+
+def cell_data(cell="anode_stage"):
+    """One cell of the block's design point as a design point of its own."""
+    block = yaml.safe_load(DESIGN.read_text())
+    return {"kit": block["kit"], "cell": cell, "ports": block["cells"][cell]["ports"],
+            "finger_width_um": block["finger_width_um"], "devices": block["cells"][cell]["devices"]}
+
+
 @pytest.fixture
 def anode_data():
-    return yaml.safe_load((ROOT / "design/anode_stage.yaml").read_text())
+    return cell_data()

@@ -55,7 +55,7 @@ def bench(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def stage():
-    return design.load(ROOT / "design" / "anode_stage.yaml")
+    return design.load(ROOT / "design" / "quench_frontend.yaml", "anode_stage")
 
 
 def test_recharge_matches_switch_estimate(bench, stage):

@@ -5,7 +5,7 @@ from kotsa import design
 
 
 def test_committed_point_reads(root):
-    point = design.load(root / "design/anode_stage.yaml")
+    point = design.load(root / "design/quench_frontend.yaml", "anode_stage")
     assert point.cell == "anode_stage"
     assert point.device("cascode").fingers % 5 == 0
     assert point.device("quench").body == "vq"

@@ -6,16 +6,17 @@ import yaml
 
 from kotsa import design
 from kotsa.layout import cells
+from tests.conftest import cell_data
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "design" / "anode_stage.yaml"
+BLOCK = ROOT / "design" / "quench_frontend.yaml"
 
 LABEL_LAYERS = {(67, 5), (68, 5), (69, 5)}  # li1, met1, met2 labels
 METAL_LAYERS = {(68, 5): (68, 20), (69, 5): (69, 20)}
 
 
 def _variant(tmp_path, change):
-    data = yaml.safe_load(DESIGN.read_text())
+    data = cell_data()
     change(data)
     path = tmp_path / "variant.yaml"
     path.write_text(yaml.safe_dump(data, sort_keys=False))
@@ -48,7 +49,7 @@ def _gates(layout, cell):
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     path = tmp_path_factory.mktemp("gds") / "anode_stage.gds"
-    cells.write(DESIGN, path)
+    cells.write(BLOCK, path, "anode_stage")
     return path
 
 
@@ -57,7 +58,7 @@ def test_gds_is_readable_and_labels_every_port_on_metal(written):
     top = layout.top_cell()
     assert top.name == "anode_stage"
     labels = _labels(layout, top)
-    point = design.load(DESIGN)
+    point = design.load(BLOCK, "anode_stage")
     for port in point.ports:
         assert port in labels, f"port {port} has no label in the top cell"
         (layer, purpose), where = labels[port]
@@ -71,7 +72,7 @@ def test_gds_is_readable_and_labels_every_port_on_metal(written):
 
 def test_drawn_gates_match_the_design_point(written):
     layout = _read(written)
-    point = design.load(DESIGN)
+    point = design.load(BLOCK, "anode_stage")
     assert _gates(layout, layout.top_cell()) == sum(d.fingers for d in point.devices)
 
 
@@ -146,7 +147,7 @@ def test_the_sense_bus_joins_the_cascode_and_the_pullup(written):
     top = layout.top_cell()
     met1 = db.Region(top.begin_shapes_rec(layout.layer(68, 20))).merged()
     labels = _labels(layout, top)
-    point = design.load(DESIGN)
+    point = design.load(BLOCK, "anode_stage")
     drains = {d.name: d for d in point.devices}
     assert drains["pullup"].drain == drains["cascode"].source == "sense"
     position = labels["sense"][1]

@@ -1,9 +1,9 @@
 import tomllib
 
 import pytest
-import yaml
 
 from kotsa import design, netlist
+from tests.conftest import cell_data
 from tests.simulate import ROOT, bench_figures, simulate_bench
 
 CASES = ROOT / "tests" / "cases"
@@ -40,9 +40,9 @@ def test_floating_sense_node_fails_convergence(tmp_path):
 
 
 def test_one_finger_reset_still_gives_a_recharge_figure(tmp_path):
-    data = yaml.safe_load((ROOT / "design" / "anode_stage.yaml").read_text())
+    data = cell_data()
     data["devices"]["reset"]["fingers"] = 1
-    text = netlist.render(design.parse(data), "a test copy of design/anode_stage.yaml")
+    text = netlist.render(design.parse(data), "a test copy of design/quench_frontend.yaml")
     figures = simulate_bench(tmp_path, "anode", SLOW_CORNER, netlists={"anode_stage": text}, may_miss=True)
     limit = row("anode_recharge")["max"]
     for where, values in figures.items():

@@ -29,7 +29,7 @@ def test_committed_grid_reads(grid_data):
 
 
 def test_finger_widths_match_the_anode_stage(root, grid_data):
-    point = yaml.safe_load((root / "design" / "anode_stage.yaml").read_text())
+    point = yaml.safe_load((root / "design" / "quench_frontend.yaml").read_text())
     for model, width in point["finger_width_um"].items():
         assert grid_data["families"][model]["finger_width_um"] == width, model
 

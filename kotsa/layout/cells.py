@@ -277,7 +277,7 @@ def draw(point):
 GENERATORS = {"anode_stage": _build}
 
 
-def write(design_path, output):
-    """Draw the cell of the design point at design_path and write it to output (GDS); returns the path."""
-    point = design_module.load(design_path)
+def write(design_path, output, cell=None):
+    """Draw a cell of the design point at design_path and write it to output (GDS); returns the path."""
+    point = design_module.load(design_path, cell)
     return gds.write(draw(point), output)

@@ -1,0 +1,781 @@
+import functools
+import math
+import re
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from kotsa import hand
+from kotsa.design import DesignError
+from kotsa.devices import DeviceError
+from kotsa.layout import tech, templates
+
+ROOT = Path(__file__).resolve().parent.parent
+DETECTOR = ROOT / "benches" / "spad.sp"
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+# The shifter's pull-down must carry this many times the latch PMOS current at the trip point (R8).
+FLIP_RATIO = 2.0
+# Excess noise factor of the discriminator's input pair; short channels sit near 1.
+NOISE_GAMMA = 1.0
+# The anode must pass this far below vq, as a fraction of Vex, for the recharge to count.
+RECHARGE_END = 0.1
+# An armed anode reaches its final level within 2 %: ln(1 / 0.02) time constants.
+SETTLED = math.log(50)
+# Thin-oxide devices have no layout template yet. Their footprint is the gate pitches of their
+# fingers plus 0.8 um of contact and spacing, by their width plus 1.2 um of implant and tap.
+THIN_EXTRA_LENGTH_UM = 0.8
+THIN_EXTRA_WIDTH_UM = 1.2
+# Wells, spacing and routing between the device rows, as a share of the rows' own area.
+AREA_ALLOWANCE = 1.5
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+
+class EquationError(RuntimeError):
+    pass
+
+
+def _spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk]?)", text.strip().lower())
+    if not match:
+        raise EquationError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * UNITS[match.group(2)]
+
+
+def detector(path=DETECTOR):
+    """The detector model's parameters (cd, rd, vbd, ilatch, trise) in SI units, from its subcircuit line."""
+    path = Path(path)
+    if not path.is_file():
+        raise EquationError(f"{path}: no detector model")
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".subckt spad "):
+            values = dict(re.findall(r"(\w+)=(\S+)", line))
+            try:
+                return {name: _spice_number(values[name]) for name in ("cd", "rd", "vbd", "ilatch", "trise")}
+            except KeyError as error:
+                raise EquationError(f"{path}: the spad subcircuit has no parameter {error}") from error
+    raise EquationError(f"{path}: no .subckt spad line")
+
+
+@dataclass(frozen=True)
+class Condition:
+    corner: str
+    process: str
+    temperature: float
+    vdd: float
+    vq: float
+    vex: float
+
+    @classmethod
+    def of(cls, corner, vex=None):
+        return cls(corner.name, corner.process, corner.temperature, corner.vdd, corner.vq,
+                   corner.vex if vex is None else vex)
+
+
+def cached(vex=True):
+    """Keep a figure per circuit, condition and arguments; a figure that does not depend on Vex is
+    kept once for both excess biases."""
+    def decorate(function):
+        @functools.wraps(function)
+        def wrapper(circuit, c, *arguments, **keywords):
+            key = (function.__name__, c if vex else replace(c, vex=0.0), arguments, tuple(sorted(keywords.items())))
+            if key not in circuit.cache:
+                circuit.cache[key] = function(circuit, c, *arguments, **keywords)
+            return circuit.cache[key]
+        return wrapper
+    return decorate
+
+
+def bisect(function, low, high, where, steps=16):
+    """The root of function between low and high, where it changes sign."""
+    f_low, f_high = function(low), function(high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    if (f_low > 0) == (f_high > 0):
+        raise EquationError(f"{where}: no root between {low:g} and {high:g}")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        f_middle = function(middle)
+        if (f_middle > 0) == (f_low > 0):
+            low, f_low = middle, f_middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def charge_time(times, current, charge, where):
+    """First instant of times at which current, integrated over times, has delivered charge."""
+    step = times[1] - times[0]
+    reached = np.nonzero(np.cumsum(current) * step >= charge)[0]
+    if not len(reached):
+        raise EquationError(f"{where}: the load does not move within {times[-1] * 1e9:.1f} ns")
+    return float(times[reached[0]])
+
+
+class Circuit:
+    """The block's design point seen through the device tables at one condition."""
+
+    def __init__(self, tables, block, detector_values=None):
+        self.tables = tables
+        self.block = block
+        self.detector = detector_values or detector()
+        self.inputs = block.inputs
+        self.wiring = block.wiring
+        self.cache = {}
+        self.devices = {(cell.cell, device.name): device for cell in block.cells.values() for device in cell.devices}
+        for name in ("ibias_ua", "out_load_ff"):
+            if name not in self.inputs:
+                raise DesignError(f"the design point's inputs lack {name}")
+        for name in ("anode_ff", "sense_ff"):
+            if name not in self.wiring:
+                raise DesignError(f"the design point's wiring lacks {name}")
+
+    def device(self, cell, name):
+        if (cell, name) not in self.devices:
+            if cell not in self.block.cells:
+                raise DesignError(f"no cell {cell!r} in the design point")
+            return self.block.cells[cell].device(name)
+        return self.devices[(cell, name)]
+
+    def least_vds(self, cell, name):
+        return self.tables.family(self.device(cell, name).model).vds[0]
+
+    def current(self, cell, name, c, vgs, vds, vsb=0.0):
+        device = self.device(cell, name)
+        return self.tables.drive_current(device.model, c.process, device.length_um, vgs, vds, c.temperature,
+                                         device.fingers, vsb)
+
+    def capacitance(self, cell, name, quantity, c, vgs, vds, vsb=0.0):
+        device = self.device(cell, name)
+        per_um = self.tables.value(device.model, quantity, c.process, device.length_um, vgs, vds, c.temperature, vsb)
+        return per_um * device.fingers * device.width_um
+
+    # gm and gds are stored per um like the capacitances
+    conductance = capacitance
+
+    def off_current(self, cell, name, c, vds, vsb=0.0):
+        return self.current(cell, name, c, 0.0, vds, vsb)
+
+    def currents(self, cell, name, c, vgs, vds, vsb=0.0):
+        """Drain currents at many biases at once; vgs, vds and vsb may be arrays."""
+        device = self.device(cell, name)
+        return self.tables.values(device.model, "id", c.process, device.length_um, vgs, vds, c.temperature, vsb) \
+            * device.width_um * device.fingers
+
+
+def _diode_voltage(circuit, cell, name, c, current):
+    """Gate voltage of a diode-connected device that carries current."""
+    device = circuit.device(cell, name)
+    axis = circuit.tables.family(device.model).vgs
+    low = max(axis[0], circuit.tables.family(device.model).vds[0])
+    return bisect(lambda v: circuit.current(cell, name, c, v, v) - current, low, axis[-1],
+                  f"{cell}.{name} as a diode at {current:.3g} A, {c.corner}")
+
+
+def reference_current(circuit):
+    return circuit.inputs["ibias_ua"] * 1e-6
+
+
+@cached(vex=False)
+def nbias(circuit, c):
+    return _diode_voltage(circuit, "bias", "reference", c, reference_current(circuit))
+
+
+@cached(vex=False)
+def vcas_current(circuit, c):
+    """Current the PMOS mirror puts into the vcas diode: the reference current times the leg's ratio."""
+    reference = circuit.device("bias", "reference").fingers
+    leg = circuit.device("bias", "vcas_leg").fingers
+    mirror = circuit.device("bias", "mirror_out").fingers / circuit.device("bias", "mirror_diode").fingers
+    return reference_current(circuit) * leg / reference * mirror
+
+
+@cached(vex=False)
+def vcas(circuit, c):
+    return _diode_voltage(circuit, "bias", "vcas_diode", c, vcas_current(circuit, c))
+
+
+def inverter_threshold(circuit, cell, n_name, p_name, c):
+    """Input voltage at which the NMOS and PMOS of an inverter carry equal current, output at vdd / 2."""
+    half = c.vdd / 2
+
+    def balance(v):
+        return circuit.current(cell, n_name, c, v, half) - circuit.current(cell, p_name, c, c.vdd - v, half)
+
+    return bisect(balance, 0.05, c.vdd - 0.05, f"{cell} threshold at {c.corner}")
+
+
+@cached(vex=False)
+def discriminator_threshold(circuit, c):
+    return inverter_threshold(circuit, "discriminator", "input_n", "input_p", c)
+
+
+def _schematic(circuit, cell, name, c, vgs, vds, vsb=0.0):
+    """A device's drain capacitance as the schematic simulates it, without the junction, because the
+    schematic gives no junction areas; the extraction adds the junctions with the wires."""
+    return (circuit.capacitance(cell, name, "cdd", c, vgs, vds, vsb)
+            - circuit.capacitance(cell, name, "cjd", c, vgs, vds, vsb))
+
+
+@cached(vex=False)
+def sense_capacitance(circuit, c, v_sense=0.0, wiring=True, inputs=True):
+    """Sense node: cascode source, pull-up drain, the discriminator's gates, and what the extraction of
+    the anode stage adds to the node."""
+    bias = vcas(circuit, c)
+    least = circuit.least_vds("anode_stage", "cascode")
+    cascode = _schematic(circuit, "anode_stage", "cascode", c, bias - v_sense, least, v_sense)
+    pullup = _schematic(circuit, "anode_stage", "pullup", c, c.vdd, c.vdd - v_sense)
+    gates = (circuit.capacitance("discriminator", "input_n", "cgg", c, v_sense, c.vdd / 2)
+             + circuit.capacitance("discriminator", "input_p", "cgg", c, c.vdd - v_sense, c.vdd / 2))
+    return cascode + pullup + (gates if inputs else 0.0) + (circuit.wiring["sense_ff"] * 1e-15 if wiring else 0.0)
+
+
+@cached(vex=False)
+def added_capacitance(circuit, c):
+    """Capacitance the armed stage adds to the anode, as its own bench measures it with the sense node
+    open: every drain on it, the sense node through the conducting cascode, and what the extraction
+    adds over the schematic."""
+    bias = vcas(circuit, c)
+    least = circuit.least_vds("anode_stage", "reset")
+    drains = (_schematic(circuit, "anode_stage", "quench", c, 0.0, c.vq)
+              + _schematic(circuit, "anode_stage", "reset", c, 0.0, least)
+              + _schematic(circuit, "anode_stage", "keeper", c, c.vdd, least)
+              + _schematic(circuit, "anode_stage", "cascode", c, bias, circuit.least_vds("anode_stage", "cascode")))
+    # the anode's extraction already holds the sense wire
+    return drains + sense_capacitance(circuit, c, wiring=False, inputs=False) + circuit.wiring["anode_ff"] * 1e-15
+
+
+@cached(vex=False)
+def anode_capacitance(circuit, c):
+    """Everything on the anode in the block: the detector, the stage and the discriminator's gates,
+    which the anode sees through the conducting cascode."""
+    gates = sense_capacitance(circuit, c) - sense_capacitance(circuit, c, inputs=False)
+    return circuit.detector["cd"] + added_capacitance(circuit, c) + gates
+
+
+@cached()
+def time_to_threshold(circuit, c):
+    """Avalanche onset to the anode at the discriminator threshold: the avalanche current (Vex - V) / Rd
+    charges the anode, so V(t) = Vex (1 - exp(-t / (Rd C))), after half the avalanche's rise."""
+    threshold = discriminator_threshold(circuit, c)
+    if threshold >= c.vex:
+        raise EquationError(f"the threshold {threshold:.3f} V is not below Vex {c.vex} V at {c.corner}")
+    tau = circuit.detector["rd"] * anode_capacitance(circuit, c)
+    return circuit.detector["trise"] / 2 + tau * math.log(c.vex / (c.vex - threshold))
+
+
+@cached()
+def anode_slope(circuit, c):
+    """Anode slope in V/s as it crosses the threshold."""
+    threshold = discriminator_threshold(circuit, c)
+    return (c.vex - threshold) / (circuit.detector["rd"] * anode_capacitance(circuit, c))
+
+
+@cached(vex=False)
+def sense_lag(circuit, c):
+    """The sense node follows the ramping anode through the conducting cascode with a lag of its time
+    constant C / g, with g the cascode's channel conductance at the threshold."""
+    threshold = discriminator_threshold(circuit, c)
+    least = circuit.least_vds("anode_stage", "cascode")
+    conductance = circuit.conductance("anode_stage", "cascode", "gds", c, vcas(circuit, c) - threshold, least, threshold)
+    return sense_capacitance(circuit, c, threshold) / conductance
+
+
+def _unit_gate_capacitance(circuit, c):
+    """Input capacitance of a unit logic gate, from the control's detect inverter."""
+    half = c.vdd / 2
+    return (circuit.capacitance("control", "detect_n", "cgg", c, half, half)
+            + circuit.capacitance("control", "detect_p", "cgg", c, half, half))
+
+
+def _unit_drain_capacitance(circuit, c):
+    half = c.vdd / 2
+    return (circuit.capacitance("control", "detect_n", "cdd", c, half, half)
+            + circuit.capacitance("control", "detect_p", "cdd", c, half, half))
+
+
+@cached(vex=False)
+def gate_delay(circuit, c, series=1, fanout=1, load=0.0):
+    """Delay of a unit gate whose slower side has series devices in a stack, driving fanout unit gates
+    and load: the load moves half the supply on the average of the rising and falling currents."""
+    half = c.vdd / 2
+    capacitance = fanout * _unit_gate_capacitance(circuit, c) + _unit_drain_capacitance(circuit, c) + load
+
+    def current(name):
+        return 0.5 * (circuit.current("control", name, c, c.vdd, c.vdd) + circuit.current("control", name, c, c.vdd, half))
+
+    falling, rising = current("detect_n"), current("detect_p")
+    return 0.5 * (capacitance * half * series / falling + capacitance * half / rising)
+
+
+@cached(vex=False)
+def nor_delay(circuit, c, fanout=1, load=0.0):
+    """A NOR's rising edge goes through its two series PMOS."""
+    half = c.vdd / 2
+    capacitance = fanout * _unit_gate_capacitance(circuit, c) + 2 * _unit_drain_capacitance(circuit, c) + load
+
+    def current(name):
+        return 0.5 * (circuit.current("control", name, c, c.vdd, c.vdd) + circuit.current("control", name, c, c.vdd, half))
+
+    return 0.5 * (capacitance * half / current("detect_n") + capacitance * half * 2 / current("detect_p"))
+
+
+@cached()
+def discriminator_delays(circuit, c):
+    """(first stage, output stage) in seconds. The skewed NAND's net current grows as the sense node
+    ramps on past the threshold, with its armed NMOS taken as a closed switch. The output inverter's
+    PMOS only gains drive as detect_b falls, so its current follows detect_b's fall, taken as straight
+    lines through vdd / 2 at the first stage's delay and 0.1 vdd where its charge is 0.9 vdd."""
+    threshold = discriminator_threshold(circuit, c)
+    slope = anode_slope(circuit, c)
+    half = c.vdd / 2
+    detect_b = (circuit.capacitance("discriminator", "input_n", "cdd", c, threshold, half)
+                + circuit.capacitance("discriminator", "input_p", "cdd", c, c.vdd - threshold, half)
+                + circuit.capacitance("discriminator", "armed_p", "cdd", c, 0.0, half)
+                + circuit.capacitance("discriminator", "buffer_p", "cgg", c, half, half)
+                + circuit.capacitance("discriminator", "buffer_n", "cgg", c, half, half)
+                + _unit_gate_capacitance(circuit, c))
+    # A node moving from its rail to vdd / 2 leaves its driving device with 3/4 of vdd on average
+    # and the opposing one with 1/4; those are the drain voltages of the currents below.
+    drive, oppose = 0.75 * c.vdd, 0.25 * c.vdd
+    times = np.arange(1, 1501) * 2e-12
+    gate = np.minimum(threshold + slope * times, c.vdd)
+    net = circuit.currents("discriminator", "input_n", c, gate, drive) \
+        - circuit.currents("discriminator", "input_p", c, c.vdd - gate, oppose)
+    where = f"discriminator first stage at {c.corner}"
+    first = charge_time(times, net, detect_b * half, where)
+    full = charge_time(times, net, detect_b * 0.9 * c.vdd, where)
+    level = np.interp(times, [0.0, first, full, 2 * full], [c.vdd, half, 0.1 * c.vdd, 0.0])
+    out = (circuit.inputs["out_load_ff"] * 1e-15
+           + circuit.capacitance("discriminator", "buffer_p", "cdd", c, half, half)
+           + circuit.capacitance("discriminator", "buffer_n", "cdd", c, half, half))
+    lift = circuit.currents("discriminator", "buffer_p", c, c.vdd - level, drive) \
+        - circuit.currents("discriminator", "buffer_n", c, level, oppose)
+    rising = charge_time(times, lift, out * half, f"discriminator output at {c.corner}")
+    return first, rising - first
+
+
+def discriminator_delay(circuit, c):
+    return sum(discriminator_delays(circuit, c))
+
+
+@cached()
+def latency(circuit, c):
+    return time_to_threshold(circuit, c) + sense_lag(circuit, c) + discriminator_delay(circuit, c)
+
+
+@cached()
+def latency_shift(circuit, c):
+    base = latency(circuit, c)
+    return max(abs(latency(circuit, replace(c, vdd=round(c.vdd + step, 6))) - base) for step in (-0.1, 0.1))
+
+
+@cached()
+def jitter(circuit, c):
+    """RMS timing noise: the sense node's kT/C and the first stage's input-referred channel noise,
+    4 k T gamma / gm over the stage's noise bandwidth 1 / (4 t), divided by the sense-node slope."""
+    temperature = c.temperature + KELVIN
+    threshold = discriminator_threshold(circuit, c)
+    half = c.vdd / 2
+    transconductance = (circuit.conductance("discriminator", "input_n", "gm", c, threshold, half)
+                        + circuit.conductance("discriminator", "input_p", "gm", c, c.vdd - threshold, half))
+    first, _ = discriminator_delays(circuit, c)
+    ktc = BOLTZMANN * temperature / sense_capacitance(circuit, c, threshold)
+    channel = 4 * BOLTZMANN * temperature * NOISE_GAMMA / transconductance / (4 * first)
+    return math.sqrt(ktc + channel) / anode_slope(circuit, c)
+
+
+@cached(vex=False)
+def _shifter_middle(circuit, c, side, v_output):
+    """Voltage between a shifter's pull-down and its cascode, and the current, with the pull-down on."""
+    cascode, pull = ("cascode_left", "pull_left") if side == "left" else ("cascode_right", "pull_right")
+    bias = vcas(circuit, c)
+    least = circuit.least_vds("level_shifter", pull)
+
+    def balance(v):
+        return circuit.current("level_shifter", pull, c, c.vdd, v) - \
+            circuit.current("level_shifter", cascode, c, bias - v, v_output - v, v)
+
+    high = min(v_output - least - 1e-9, 1.8)
+    # Near the bottom of the swing one device drops less than the tables' least drain voltage;
+    # the other then sets the current alone.
+    if balance(high) < 0:
+        return high, circuit.current("level_shifter", pull, c, c.vdd, high)
+    if balance(least) > 0:
+        return least, circuit.current("level_shifter", cascode, c, bias - least, v_output - least, least)
+    middle = bisect(balance, least, high, f"shifter pull-down at {c.corner}")
+    return middle, circuit.current("level_shifter", pull, c, c.vdd, middle)
+
+
+@cached(vex=False)
+def _shifter_output_capacitance(circuit, c, instance):
+    """The output node: its own latch drain, cascode drain and the other latch PMOS's gate, and the
+    switch gate, whose drain and source both sit at vq while the gate moves."""
+    half = c.vq / 2
+    least = circuit.least_vds("anode_stage", "quench")
+    own = (circuit.capacitance("level_shifter", "latch_right", "cdd", c, half, half)
+           + circuit.capacitance("level_shifter", "cascode_right", "cdd", c, 0.0, half)
+           + circuit.capacitance("level_shifter", "latch_left", "cgg", c, half, half))
+    switch = "quench" if instance == "quench_shifter" else "reset"
+    return own + circuit.capacitance("anode_stage", switch, "cgg", c, half, least)
+
+
+@cached(vex=False)
+def _shifter_middle_capacitance(circuit, c, middle):
+    """The node between a pull-down and its cascode."""
+    bias = vcas(circuit, c)
+    least = circuit.least_vds("level_shifter", "cascode_left")
+    return (circuit.capacitance("level_shifter", "pull_left", "cdd", c, c.vdd, middle)
+            + circuit.capacitance("level_shifter", "cascode_left", "cdd", c, bias - middle, least, middle))
+
+
+@cached(vex=False)
+def shifter(circuit, c, instance):
+    """Flip ratio and edge delays of a level shifter. A latch node falls on its pull-down path's current
+    less that of the latch PMOS at full drive, with the charge of the node under the cascode, which
+    sat at its off level. The other node rises on its latch PMOS, whose gate drive grows only as the
+    falling node comes down, taken as a straight line to 0.1 vq; it also charges its own cascode's
+    lower node back to the off level."""
+    half = c.vq / 2
+    least = circuit.least_vds("level_shifter", "latch_left")
+    latch_full = circuit.current("level_shifter", "latch_left", c, c.vq, half)
+    middle_half, pull_half = _shifter_middle(circuit, c, "left", half)
+    ratio = pull_half / latch_full
+    nets = []
+    for level in (c.vq - least, half, 0.1 * c.vq):
+        _, pull = _shifter_middle(circuit, c, "left", level)
+        nets.append(pull - circuit.current("level_shifter", "latch_left", c, c.vq, max(c.vq - level, least)))
+    if min(nets) <= 0:
+        return {"flip_ratio": ratio, "rise": math.inf, "fall": math.inf}
+    off_level = thin_oxide_drain_max(circuit, c)
+    middle = _shifter_middle_capacitance(circuit, c, middle_half)
+    complement = (circuit.capacitance("level_shifter", "latch_left", "cdd", c, half, half)
+                  + circuit.capacitance("level_shifter", "cascode_left", "cdd", c, 0.0, half)
+                  + circuit.capacitance("level_shifter", "latch_right", "cgg", c, half, half))
+    output = _shifter_output_capacitance(circuit, c, instance)
+    middle_charge = middle * max(off_level - middle_half, 0.0)
+    upper = 0.5 * (nets[0] + nets[1])
+    whole = sum(nets) / 3
+
+    def falling(load):
+        return (load * half + middle_charge) / upper
+
+    complement_down = (complement * 0.9 * c.vq + middle_charge) / whole
+    times = np.arange(1, 2501) * 2e-12
+    level = np.interp(times, [0.0, complement_down, 2 * complement_down], [c.vq, 0.1 * c.vq, 0.0])
+    lift = circuit.currents("level_shifter", "latch_right", c, np.maximum(c.vq - level, 0.0), half)
+    rise = charge_time(times, lift, output * half + middle * off_level, f"{instance} rising at {c.corner}")
+    return {"flip_ratio": ratio, "rise": rise, "fall": falling(output)}
+
+
+@cached()
+def recharge(circuit, c):
+    """Reset gate at vq to the anode below 10 % of Vex, from vq: the reset switch's saturated current,
+    then its on-resistance at the least drain voltage of the tables (kotsa.hand.recharge_time)."""
+    least = circuit.least_vds("anode_stage", "reset")
+    saturated = circuit.current("anode_stage", "reset", c, c.vq, c.vq)
+    resistance = least / circuit.current("anode_stage", "reset", c, c.vq, least)
+    return hand.recharge_time(anode_capacitance(circuit, c), c.vq, RECHARGE_END * c.vex, saturated, resistance)
+
+
+@cached()
+def quench(circuit, c):
+    """The quench switch lifts the anode from where the avalanche stops by itself, Vex - Ilatch Rd,
+    to within 0.1 V of vq, on the average of its current at the start and the end."""
+    start = max(c.vex - circuit.detector["ilatch"] * circuit.detector["rd"], 0.0)
+    end = c.vq - 0.1
+    current = 0.5 * (circuit.current("anode_stage", "quench", c, c.vq, c.vq - start)
+                     + circuit.current("anode_stage", "quench", c, c.vq, 0.1))
+    return anode_capacitance(circuit, c) * (end - start) / current
+
+
+@cached(vex=False)
+def timer_threshold(circuit, c):
+    return inverter_threshold(circuit, "holdoff_timer", "sharpen_n", "sharpen_p", c)
+
+
+def _nbias_capacitance(circuit, c, gate):
+    """Gates on the bias node: the reference, the vcas leg and the timer's mirror legs, at the bias."""
+    diode = max(gate, circuit.least_vds("bias", "reference"))
+    legs = sum(circuit.capacitance("holdoff_timer", f"leg{leg}_mirror", "cgg", c, gate, c.vdd / 2) for leg in range(4))
+    return (circuit.capacitance("bias", "reference", "cgg", c, gate, diode)
+            + circuit.capacitance("bias", "vcas_leg", "cgg", c, gate, diode) + legs)
+
+
+@cached(vex=False)
+def _timer(circuit, c):
+    """What every code's hold-off shares: the comparator's threshold, the timing node's capacitance,
+    the switches' coupling, the bias, the reference's settling and each leg's figures."""
+    trip = timer_threshold(circuit, c)
+    middle = 0.5 * (c.vdd + trip)
+    gate = nbias(circuit, c)
+    least = circuit.least_vds("holdoff_timer", "capacitor")
+    node = (circuit.capacitance("holdoff_timer", "capacitor", "cgg", c, middle, least)
+            + circuit.capacitance("holdoff_timer", "precharge", "cdd", c, c.vdd - middle, c.vdd - middle)
+            + sum(circuit.capacitance("holdoff_timer", f"leg{leg}_switch", "cdd", c, 0.0, middle) for leg in range(4))
+            + circuit.capacitance("holdoff_timer", "sharpen_n", "cgg", c, middle, c.vdd / 2)
+            + circuit.capacitance("holdoff_timer", "sharpen_p", "cgg", c, c.vdd - middle, c.vdd / 2))
+    coupling = sum(circuit.capacitance("holdoff_timer", f"leg{leg}_switch", "cgd", c, c.vdd, least) for leg in range(4))
+    bias_node = _nbias_capacitance(circuit, c, gate)
+    legs = []
+    for leg in range(4):
+        lower = circuit.capacitance("holdoff_timer", f"leg{leg}_mirror", "cdd", c, gate, middle)
+        if leg:
+            lower += 2 * circuit.capacitance("holdoff_timer", f"leg{leg}_enable", "cdd", c, c.vdd, least)
+        legs.append({
+            "lower": lower,
+            "current": circuit.current("holdoff_timer", f"leg{leg}_mirror", c, gate, middle),
+            "coupling": circuit.capacitance("holdoff_timer", f"leg{leg}_mirror", "cgd", c, gate, middle),
+            "gm": circuit.conductance("holdoff_timer", f"leg{leg}_mirror", "gm", c, gate, middle),
+        })
+    load = (circuit.capacitance("holdoff_timer", "level_n", "cgg", c, c.vdd / 2, c.vdd / 2)
+            + circuit.capacitance("holdoff_timer", "level_p", "cgg", c, c.vdd / 2, c.vdd / 2)
+            + circuit.capacitance("holdoff_timer", "sharpen_n", "cdd", c, trip, c.vdd / 2)
+            + circuit.capacitance("holdoff_timer", "sharpen_p", "cdd", c, c.vdd - trip, c.vdd / 2))
+    return {
+        "trip": trip, "node": node, "coupling": coupling, "bias_node": bias_node, "legs": legs, "load": load,
+        "settling": bias_node / circuit.conductance("bias", "reference", "gm", c, gate, gate),
+        "comparator_gm": circuit.conductance("holdoff_timer", "sharpen_p", "gm", c, c.vdd - trip, c.vdd / 2),
+    }
+
+
+@cached(vex=False)
+def holdoff(circuit, c, code):
+    """The timing node falls from its start level to the comparator's threshold on the enabled legs, then
+    the comparator's first inverter switches on the slow ramp and the second inverter and the NAND follow.
+    Three effects of the start edge are counted. It lifts the timing node through the leg switches'
+    gate-drain capacitance. The enabled legs' lower nodes, held at vss by their mirrors, share the node's
+    charge. And the mirrors' drains, jumping up with them, kick the bias node through their gate-drain
+    capacitance, which adds a current that decays with the reference's time constant."""
+    if code not in range(8):
+        raise EquationError(f"hold-off code {code} is not 0 to 7")
+    timer = _timer(circuit, c)
+    trip, node = timer["trip"], timer["node"]
+    legs = [timer["legs"][0]] + [timer["legs"][leg] for leg, bit in ((1, 1), (2, 2), (3, 4)) if code & bit]
+    total = node + sum(leg["lower"] for leg in legs)
+    start = (node + timer["coupling"]) * c.vdd / total
+    current = sum(leg["current"] for leg in legs)
+    kick = start * sum(leg["coupling"] for leg in legs) / timer["bias_node"]
+    extra = kick * timer["settling"] * sum(leg["gm"] for leg in legs)
+    ramp = max(total * (start - trip) - extra, 0.0) / current
+    # the first inverter on the falling ramp, integrated like the discriminator's first stage; its
+    # delay grows like sqrt(C V / (gm S)), and the steps follow that scale
+    slope = current / total
+    scale = math.sqrt(timer["load"] * c.vdd / (slope * timer["comparator_gm"]))
+    times = np.arange(1, 801) * scale / 50
+    level = np.maximum(trip - slope * times, 0.0)
+    net = circuit.currents("holdoff_timer", "sharpen_p", c, c.vdd - level, 0.75 * c.vdd) \
+        - circuit.currents("holdoff_timer", "sharpen_n", c, level, 0.25 * c.vdd)
+    first = charge_time(times, net, timer["load"] * c.vdd / 2, f"hold-off comparator at {c.corner}")
+    return ramp + first + gate_delay(circuit, c) + first / 2 + gate_delay(circuit, c, series=2)
+
+
+@cached(vex=False)
+def holdoff_step(circuit, c):
+    """Least step, over codes 6 down to 0, of the hold-off over that at the code above, less one."""
+    times = [holdoff(circuit, c, code) for code in range(8)]
+    return min(times[code] / times[code + 1] - 1 for code in range(7))
+
+
+def _stages(circuit, name):
+    return circuit.block.sizes[name]
+
+
+@cached()
+def timeline(circuit, c, code=7):
+    """Instants in seconds from the avalanche onset of one detection at hold-off code code."""
+    inverter = gate_delay(circuit, c)
+    nand2 = gate_delay(circuit, c, series=2)
+    nor2 = nor_delay(circuit, c)
+    quench_shifter = shifter(circuit, c, "quench_shifter")
+    reset_shifter = shifter(circuit, c, "reset_shifter")
+    first, _ = discriminator_delays(circuit, c)
+    detected = time_to_threshold(circuit, c) + sense_lag(circuit, c) + first
+    start = detected + inverter + 2 * nand2
+    quench_on = start + nor2 + inverter + quench_shifter["fall"]
+    quenched = quench_on + quench(circuit, c)
+    expired = start + holdoff(circuit, c, code)
+    released = expired + inverter + 2 * nand2
+    quench_off = released + nor2 + quench_shifter["rise"]
+    pulse_begin = expired + inverter + 2 * nand2 + nand2 + _stages(circuit, "break_stages") * inverter
+    reset_on = pulse_begin + nor2 + reset_shifter["rise"]
+    width = _stages(circuit, "pulse_stages") * inverter
+    recharged = reset_on + recharge(circuit, c)
+    pulse_end = pulse_begin + width + nor2 + reset_shifter["fall"]
+    return {
+        "detected": detected, "start": start, "quench_on": quench_on, "quenched": quenched, "expired": expired,
+        "quench_off": quench_off, "pulse_begin": pulse_begin, "reset_on": reset_on, "recharged": recharged,
+        "pulse_end": pulse_end,
+    }
+
+
+def dead_time(circuit, c):
+    """At code 7, the onset to the later of the anode recharged and the reset pulse's end."""
+    events = timeline(circuit, c)
+    return max(events["recharged"], events["pulse_end"])
+
+
+def quench_hold(circuit, c):
+    """At code 7, the anode stays near vq from the end of the quench until the reset switch turns on."""
+    events = timeline(circuit, c)
+    return events["reset_on"] - events["quenched"]
+
+
+def break_before_make(circuit, c):
+    """Time from the quench switch off to the reset switch on; negative is an overlap."""
+    events = timeline(circuit, c)
+    return events["reset_on"] - events["quench_off"]
+
+
+def pulse_margin(circuit, c):
+    """Reset pulse end less the recharge end; negative leaves the anode above 10 % of Vex."""
+    events = timeline(circuit, c)
+    return events["pulse_end"] - events["recharged"]
+
+
+@cached(vex=False)
+def bias_wakeup(circuit, c):
+    """en to nbias within 2 %: ibias charges the bias node's gates to the diode voltage, which then
+    settles on the reference's gm; vcas follows on the mirrored current in the same way. The gates
+    gain capacitance as they turn on, so the charge is Simpson's mean of the capacitance at 0, half
+    and the full voltage."""
+    def mean(capacitance, level):
+        return (capacitance(0.0) + 4 * capacitance(level / 2) + capacitance(level)) / 6
+
+    gate = nbias(circuit, c)
+    current = reference_current(circuit)
+    nodes = mean(lambda v: _nbias_capacitance(circuit, c, v)
+                 + circuit.capacitance("bias", "sleep_nbias", "cdd", c, 0.0, max(v, circuit.least_vds("bias", "sleep_nbias"))),
+                 gate)
+    settled = _nbias_capacitance(circuit, c, gate)
+    transconductance = circuit.conductance("bias", "reference", "gm", c, gate, gate)
+    nbias_time = nodes * gate / current + SETTLED * settled / transconductance
+    level = vcas(circuit, c)
+
+    def cascodes(v):
+        return (circuit.capacitance("anode_stage", "cascode", "cgg", c, v, c.vq)
+                + 4 * circuit.capacitance("level_shifter", "cascode_left", "cgg", c, v, c.vq / 2)
+                + circuit.capacitance("bias", "vcas_diode", "cgg", c, v, max(v, circuit.least_vds("bias", "vcas_diode"))))
+
+    vcas_time = mean(cascodes, level) * level / vcas_current(circuit, c) \
+        + SETTLED * cascodes(level) / circuit.conductance("bias", "vcas_diode", "gm", c, level, level)
+    return nbias_time + vcas_time
+
+
+@cached()
+def enable_to_armed(circuit, c):
+    """en rising to the later of the bias settled and the wake recharge done."""
+    inverter = gate_delay(circuit, c)
+    nand2 = gate_delay(circuit, c, series=2)
+    nor2 = nor_delay(circuit, c)
+    reset_shifter = shifter(circuit, c, "reset_shifter")
+    wake = nand2 + _stages(circuit, "break_stages") * inverter + nor2 + reset_shifter["rise"] + recharge(circuit, c)
+    return max(bias_wakeup(circuit, c), wake)
+
+
+@cached(vex=False)
+def sense_max(circuit, c):
+    """Parked sense node with vcas at its armed value: the cascode's current from vq flows back through
+    the pull-up into vdd, lifting the node above vdd until the two match."""
+    bias = vcas(circuit, c)
+    least = circuit.least_vds("anode_stage", "pullup")
+
+    def surplus(v):
+        cascode = circuit.current("anode_stage", "cascode", c, bias - v, c.vq - v, v)
+        return cascode - circuit.current("anode_stage", "pullup", c, v, v - c.vdd)
+
+    ceiling = circuit.tables.family(circuit.device("anode_stage", "cascode").model).vsb[-1]
+    if surplus(c.vdd + least) <= 0:
+        return c.vdd + least
+    if surplus(ceiling) > 0:
+        # above the tables, so the figure is only known to exceed their top
+        return ceiling + least
+    return bisect(surplus, c.vdd + least, ceiling, f"parked sense node at {c.corner}")
+
+
+@cached(vex=False)
+def thin_oxide_drain_max(circuit, c):
+    """Drain of an off shifter pull-down under its cascode, with the latch node at vq: it rises until the
+    cascode's current equals the pull-down's off current."""
+    bias = vcas(circuit, c)
+    least = circuit.least_vds("level_shifter", "pull_left")
+
+    def surplus(v):
+        return circuit.current("level_shifter", "cascode_left", c, bias - v, c.vq - v, v) - \
+            circuit.off_current("level_shifter", "pull_left", c, v)
+
+    if surplus(1.8) > 0:
+        return 1.8 + least
+    return bisect(surplus, least, 1.8, f"shifter pull-down drain at {c.corner}")
+
+
+def _thin_leakage(circuit, c, skip):
+    """Every thin-oxide device of every instance counted off with vdd across it: an upper bound, since
+    in a static gate only one side is off."""
+    widths = {}
+    for instance in circuit.block.instances.values():
+        cell = circuit.block.cells[instance["cell"]]
+        for device in cell.devices:
+            if device.model not in ("nfet_01v8_lvt", "pfet_01v8_lvt") or (cell.cell, device.name) in skip \
+                    or cell.cell in skip:
+                continue
+            key = (device.model, device.length_um)
+            widths[key] = widths.get(key, 0.0) + device.width_um * device.fingers
+    return sum(width * circuit.tables.value(model, "id", c.process, length, 0.0, c.vdd, c.temperature)
+               for (model, length), width in widths.items())
+
+
+BIAS_BRANCH = {("bias", "reference"), ("bias", "vcas_leg"), ("bias", "mirror_diode"), ("bias", "mirror_out")}
+# start is low whenever the block idles or sleeps, so the timer's precharge PMOS conducts and cannot leak
+PRECHARGE = {("holdoff_timer", "precharge")}
+
+
+@cached(vex=False)
+def armed_current(circuit, c):
+    """Into vdd, vq and ibias while armed and idle: the bias current and its vcas branch, the sense
+    pull-up through the cascode and keeper, and the leakage of every device. With the sense node low
+    and out low, the discriminator's off devices are its input NMOS and its output PMOS."""
+    bias = reference_current(circuit) * (1 + circuit.device("bias", "vcas_leg").fingers
+                                         / circuit.device("bias", "reference").fingers) + vcas_current(circuit, c)
+    pullup = circuit.current("anode_stage", "pullup", c, c.vdd, c.vdd)
+    thick = (circuit.off_current("anode_stage", "quench", c, c.vq)
+             + 2 * circuit.off_current("level_shifter", "latch_left", c, c.vq))
+    discriminator = (circuit.off_current("discriminator", "input_n", c, c.vdd)
+                     + circuit.off_current("discriminator", "buffer_p", c, c.vdd))
+    return bias + pullup + thick + discriminator + _thin_leakage(circuit, c, BIAS_BRANCH | PRECHARGE | {"discriminator"})
+
+
+@cached(vex=False)
+def sleep_current(circuit, c):
+    """Into vdd, vq and ibias asleep: no branch conducts, so it is the leakage of every device, with the
+    anode and the shifters' latch nodes at vq and the cascode's gate at vss."""
+    anode = (circuit.off_current("anode_stage", "reset", c, c.vq)
+             + circuit.off_current("anode_stage", "keeper", c, c.vq)
+             + circuit.current("anode_stage", "cascode", c, -c.vdd, c.vq - c.vdd, c.vdd))
+    shifters = 2 * circuit.off_current("level_shifter", "latch_right", c, c.vq)
+    # sense at vdd and the block disarmed: the armed NMOS and the output PMOS are off
+    discriminator = (circuit.off_current("discriminator", "armed_n", c, c.vdd)
+                     + circuit.off_current("discriminator", "buffer_p", c, c.vdd))
+    return anode + shifters + discriminator + _thin_leakage(circuit, c, PRECHARGE | {"discriminator"})
+
+
+def _row_area(model, fingers, width, length):
+    if model in tech.FAMILIES:
+        size = templates.geometry({"model": model, "fingers": fingers, "width": tech.nm(width),
+                                   "length": tech.nm(length)}).size
+        return size[0] * size[1] * 1e-6
+    pitch = tech.gate_pitch(tech.nm(length)) / 1000
+    return (fingers * pitch + THIN_EXTRA_LENGTH_UM) * (width + THIN_EXTRA_WIDTH_UM)
+
+
+def area(circuit):
+    """Footprints of every device row in um2, from the project's templates where they exist, times the
+    allowance for wells, spacing and routing."""
+    total = 0.0
+    for instance in circuit.block.instances.values():
+        for device in circuit.block.cells[instance["cell"]].devices:
+            total += _row_area(device.model, device.fingers, device.width_um, device.length_um)
+    return total * AREA_ALLOWANCE

@@ -1,0 +1,126 @@
+import math
+import os
+import time
+from pathlib import Path
+
+import optuna
+
+from kotsa import design, predict, specification, topology
+from kotsa import equations as eq
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build" / "size" / "quench_frontend.yaml"
+SEED = 20261220
+# Fixed from a timed run: 600 trials took 145 s of CPU on an 8-core machine of the project's kind,
+# so 500 stay inside the 3 CPU-minutes of the plan with room for a slower one.
+TRIALS = 500
+PROGRESS = 100
+# Every binding and own row must be predicted at least this far inside its limit, as a share of it.
+MARGIN = 0.10
+LANDED_ROWS = "anode_"
+
+
+def required(spec):
+    """The rows the search must hold: every binding and own row with an equation, and the checks. The
+    anode stage's rows are measured on its own bench, with vcas from a bench source, and the stage
+    keeps the landed sizes that its sign-off meets, so they are predicted and printed but not held."""
+    rows = [row.name for row in spec.rows.values()
+            if not row.stretch and row.name in predict.FIGURES and not row.name.startswith(LANDED_ROWS)]
+    return rows + [check.name for check in predict.CHECKS]
+
+
+def needed_margins(names):
+    """The margin each held row must keep; a check only has to hold."""
+    checks = {check.name for check in predict.CHECKS}
+    return {name: 0.0 if name in checks else MARGIN for name in names}
+
+
+def shortfalls(results, needed):
+    """Each held row's margin short of what it needs, 0 where it keeps it; 10 where it has no value."""
+    values = []
+    for result in results:
+        if result.name not in needed:
+            continue
+        if result.margin is None or math.isinf(result.margin) or math.isnan(result.margin):
+            values.append(10.0)
+        else:
+            values.append(max(0.0, needed[result.name] - result.margin))
+    return values
+
+
+def best_trial(trials):
+    """The least area among trials that keep every margin, or else the least total shortfall."""
+    finished = [t for t in trials if "shortfall" in t.user_attrs]
+    feasible = [t for t in finished if t.user_attrs["shortfall"] == 0]
+    if feasible:
+        return min(feasible, key=lambda t: (t.user_attrs["area"], t.number))
+    return min(finished, key=lambda t: (t.user_attrs["shortfall"], t.user_attrs["area"], t.number))
+
+
+def _suggest(trial, size):
+    if size.listed:
+        return trial.suggest_categorical(size.name, list(size.listed))
+    if float(size.step).is_integer() and float(size.low).is_integer():
+        return trial.suggest_int(size.name, int(size.low), int(size.high), step=int(size.step))
+    return trial.suggest_float(size.name, size.low, size.high, step=size.step)
+
+
+def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print):
+    """Run the search; returns (best sizes, best results, best value reached per row)."""
+    names = required(spec)
+    needed = needed_margins(names)
+    best_seen = {}
+
+    def objective(trial):
+        values = {name: _suggest(trial, size) for name, size in shape.sizes.items()}
+        block = design.parse_block(topology.design_point(shape, values, grid=tables.grid))
+        circuit = eq.Circuit(tables, block)
+        results = predict.predict(circuit, spec, names)
+        for result in results:
+            if result.margin is not None and not math.isnan(result.margin):
+                if result.name not in best_seen or result.margin > best_seen[result.name].margin:
+                    best_seen[result.name] = result
+        missing = shortfalls(results, needed)
+        area = eq.area(circuit)
+        for index, value in enumerate(missing):
+            trial.set_constraint(f"row{index}", value)
+        trial.set_user_attr("shortfall", sum(missing))
+        trial.set_user_attr("area", area)
+        return area
+
+    def progress(study, trial):
+        if (trial.number + 1) % PROGRESS == 0:
+            best = best_trial(study.trials)
+            report(f"trial {trial.number + 1}: best {best.user_attrs['area']:.1f} um2 with shortfall "
+                   f"{best.user_attrs['shortfall']:.4f} (trial {best.number + 1})")
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
+    study = optuna.create_study(direction="minimize", sampler=sampler)
+    study.enqueue_trial(shape.initial())
+    study.optimize(objective, n_trials=trials, callbacks=[progress])
+    best = {name: shape.sizes[name].check(value) for name, value in best_trial(study.trials).params.items()}
+    return best, needed, best_seen
+
+
+def run(tables, output=OUTPUT, trials=TRIALS, report=print, configuration=specification.CONFIGURATION):
+    spec = specification.load(configuration)
+    shape = topology.load()
+    wall, cpu = time.monotonic(), time.process_time()
+    best, needed, best_seen = search(tables, spec, shape, trials, report=report)
+    wall, cpu = time.monotonic() - wall, time.process_time() - cpu
+    point = topology.design_point(shape, best, grid=tables.grid)
+    topology.write(point, output)
+    circuit = eq.Circuit(tables, design.parse_block(point))
+    results = predict.predict(circuit, spec)
+    predict.write(results, Path(output).with_suffix(".json"), output)
+    report(predict.table(results))
+    for result in results:
+        if result.name in needed and result.margin is not None and result.margin < needed[result.name]:
+            seen = best_seen.get(result.name)
+            reached = f"{seen.worst:.4g} {seen.unit} at {seen.where}" if seen else "no value"
+            report(f"miss: {result.name} is {result.worst:.4g} {result.unit} at {result.where} against "
+                   f"{result.limit} with margin {needed[result.name]:.0%}; the best any trial reached was {reached}")
+    report(f"size: {trials} trials in {wall:.1f} s wall, {cpu:.1f} s CPU, {trials / wall:.1f} trials/s, "
+           f"written to {output}")
+    return results

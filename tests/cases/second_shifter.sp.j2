@@ -1,0 +1,33 @@
+level shifter edges, and whether a shifter with a weak pull-down still flips
+{% from "second_devices.sp.j2" import device, subcircuit %}
+.lib {{ model_library }} {{ process }}
+.temp {{ temperature }}
+{{ subcircuit(shifter, junctions) }}
+{{ subcircuit(weak_shifter, junctions, "weak_level_shifter") }}
+
+vvss vss 0 0
+vvq vq vss {{ vq }}
+vvcas vcas vss {{ vcas }}
+vinput input vss pwl(0 0 {{ rise }} 0 {{ rise + edge }} {{ vdd }} {{ fall }} {{ vdd }} {{ fall + edge }} 0)
+vinput_b input_b vss pwl(0 {{ vdd }} {{ rise }} {{ vdd }} {{ rise + edge }} 0 {{ fall }} 0 {{ fall + edge }} {{ vdd }})
+xshifter input input_b output output_b vcas vq vss level_shifter
+xweak input input_b weak_output weak_output_b vcas vq vss weak_level_shifter
+
+* each output carries the gate of a quench switch
+{% for d in loads %}
+{{ device(d, junctions) }}
+{% endfor %}
+
+* Both shifters start with output low. A latch too strong for its pull-down holds either state, and
+* the operating point may otherwise start the weak one high.
+.ic v(output)=0 v(output_b)={{ vq }} v(weak_output)=0 v(weak_output_b)={{ vq }}
+
+.control
+tran 1p {{ stop }}
+meas tran output_peak_v max v(output) from={{ rise }} to={{ fall }}
+meas tran weak_output_peak_v max v(weak_output) from={{ rise }} to={{ fall }}
+meas tran rise_s trig v(input) val={{ vdd / 2 }} rise=1 targ v(output) val={{ vq / 2 }} rise=1
+meas tran complement_fall_s trig v(input) val={{ vdd / 2 }} rise=1 targ v(output_b) val={{ vq / 2 }} fall=1
+meas tran fall_s trig v(input) val={{ vdd / 2 }} fall=1 targ v(output) val={{ vq / 2 }} fall=1
+.endc
+.end

@@ -1,0 +1,199 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from kotsa import design, devices, equations, predict, size, specification, topology
+from kotsa.specification import Row
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "quench_frontend.yaml"
+
+
+@pytest.fixture(scope="module")
+def table_set():
+    return devices.Tables()
+
+
+@pytest.fixture(scope="module")
+def circuit(table_set):
+    return equations.Circuit(table_set, design.load_block(DESIGN))
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return specification.load()
+
+
+def row(high=None, low=None):
+    return Row("x", "bench.x", low, high, "ns", ("tt",), (), False, "", False)
+
+
+def kotsa(*arguments, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "kotsa", *map(str, arguments)], cwd=cwd, capture_output=True,
+                          text=True, timeout=600)
+
+
+@pytest.mark.parametrize("value, met", [(1.999, True), (2.001, False)])
+def test_margin_just_past_a_maximum(value, met):
+    assert (row(high=2.0).margin(value) >= 0) is met
+
+
+@pytest.mark.parametrize("value, met", [(3.001, True), (2.999, False)])
+def test_margin_just_past_a_minimum(value, met):
+    assert (row(low=3.0).margin(value) >= 0) is met
+
+
+def test_margin_of_a_missing_value_is_a_miss():
+    assert row(high=2.0).margin(math.nan) == -math.inf
+    assert row(high=2.0).margin(None) == -math.inf
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_worst_picks_the_largest_and_the_least_in_both_orders(order):
+    values = dict(zip(order, (1.0, 2.0) if order[0] == "tt" else (2.0, 1.0)))
+    assert predict._worst(values, largest=True) == (2.0, "ss_cold")
+    assert predict._worst(values, largest=False) == (1.0, "tt")
+
+
+def test_worst_reports_a_failed_condition():
+    value, where = predict._worst({"tt": 1.0, "ss_cold": math.nan}, largest=True)
+    assert math.isnan(value) and where == "ss_cold"
+
+
+class FakeTrial:
+    def __init__(self, number, area, shortfall):
+        self.number = number
+        self.user_attrs = {"area": area, "shortfall": shortfall}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_trial_prefers_feasible_then_least_area(reverse):
+    trials = [FakeTrial(0, 100.0, 0.0), FakeTrial(1, 90.0, 0.0), FakeTrial(2, 50.0, 0.3)]
+    trials = trials[::-1] if reverse else trials
+    assert size.best_trial(trials).number == 1
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_trial_without_a_feasible_one_takes_the_least_shortfall(reverse):
+    trials = [FakeTrial(0, 100.0, 0.2), FakeTrial(1, 90.0, 0.3)]
+    trials = trials[::-1] if reverse else trials
+    assert size.best_trial(trials).number == 0
+
+
+def test_shortfalls_count_a_missing_value_and_keep_a_met_row_at_zero():
+    results = [predict.Result("a", "own", "ns", "", 1.0, "tt", 0.2), predict.Result("b", "own", "ns", "", 1.0, "tt", 0.05),
+               predict.Result("c", "own", "ns", "", math.nan, "tt", -math.inf)]
+    assert size.shortfalls(results, {"a": 0.1, "b": 0.1, "c": 0.1}) == [0.0, pytest.approx(0.05), 10.0]
+
+
+def test_detector_parameters_are_read_from_the_bench():
+    values = equations.detector()
+    assert values["cd"] == pytest.approx(0.2e-12) and values["rd"] == pytest.approx(2e3)
+    assert values["ilatch"] == pytest.approx(100e-6) and values["trise"] == pytest.approx(20e-12)
+
+
+def test_a_detector_model_without_its_line_fails(tmp_path):
+    path = tmp_path / "spad.sp"
+    path.write_text("* nothing here\n")
+    with pytest.raises(equations.EquationError, match="no .subckt spad line"):
+        equations.detector(path)
+
+
+def test_time_to_threshold_against_hand(circuit, spec):
+    # V(t) = Vex (1 - exp(-t / (Rd C))) reaches the threshold after Rd C ln(Vex / (Vex - threshold))
+    c = equations.Condition.of(spec.corners["tt"], 2.0)
+    threshold = equations.discriminator_threshold(circuit, c)
+    capacitance = equations.anode_capacitance(circuit, c)
+    assert capacitance > 0.2e-12 + equations.added_capacitance(circuit, c)
+    hand = 10e-12 + 2e3 * capacitance * math.log(2.0 / (2.0 - threshold))
+    assert equations.time_to_threshold(circuit, c) == pytest.approx(hand, rel=1e-9)
+    assert 0.3 < threshold < 0.9
+
+
+def test_holdoff_lengthens_at_every_lower_code(circuit, spec):
+    c = equations.Condition.of(spec.corners["ss_cold"], 2.0)
+    times = [equations.holdoff(circuit, c, code) for code in range(8)]
+    assert all(a > b for a, b in zip(times, times[1:]))
+
+
+def test_a_shifter_that_cannot_flip_is_rejected(table_set, spec):
+    # One pull-down finger against four latch fingers cannot flip at ss, 1.08 V and -20 C (R8).
+    shape = topology.load()
+    values = shape.initial()
+    values.update(shifter_pull_fingers=1, shifter_latch_fingers=4, shifter_cascode_fingers=5)
+    weak = equations.Circuit(table_set, design.parse_block(topology.design_point(shape, values, grid=table_set.grid)))
+    results = {r.name: r for r in predict.predict(weak, spec, ["shifter_flip"])}
+    assert not results["shifter_flip"].met
+    assert results["shifter_flip"].values["ss_cold vex=2"] < equations.FLIP_RATIO
+
+
+def test_the_committed_point_predicts_every_row(circuit, spec):
+    results = predict.predict(circuit, spec)
+    names = {r.name for r in results}
+    assert set(spec.rows) <= names
+    for result in results:
+        if result.name in predict.FIGURES:
+            assert result.worst is not None and not math.isnan(result.worst), result.name
+
+
+def test_a_row_out_of_reach_is_printed_as_a_miss_and_exits_zero(tmp_path):
+    configuration = tmp_path / "quench_frontend.toml"
+    text = (ROOT / "signoff" / "quench_frontend.toml").read_text()
+    limits = (ROOT / "signoff" / "quench_frontend.limits.toml").read_text()
+    (tmp_path / "limits.toml").write_text(limits.replace('figure = "latency.latency_ps"\nmax = 500',
+                                                         'figure = "latency.latency_ps"\nmax = 1', 1))
+    configuration.write_text(text.replace('include = "signoff/quench_frontend.limits.toml"',
+                                          f'include = "{tmp_path / "limits.toml"}"'))
+    result = kotsa("size", tmp_path / "sized.yaml", "--trials", 3, "--configuration", configuration)
+    assert result.returncode == 0, result.stderr
+    assert "miss: latency is" in result.stdout and "the best any trial reached was" in result.stdout
+    assert "at most 1 ps" in result.stdout
+    assert 'max = 500' in (ROOT / "signoff" / "quench_frontend.limits.toml").read_text()
+
+
+@pytest.mark.parametrize("target, text, message", [
+    ("design", "kit: sky130\ncells: [\n", "not readable as YAML"),
+    ("limits", "[[corner]\nname =", "not readable as TOML"),
+])
+def test_garbled_inputs_exit_nonzero(tmp_path, target, text, message):
+    if target == "design":
+        path = tmp_path / "design.yaml"
+        path.write_text(text)
+        result = kotsa("predict", path)
+    else:
+        path = tmp_path / "broken.toml"
+        path.write_text(text)
+        result = kotsa("predict", DESIGN, "--configuration", path)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_a_garbled_table_exits_nonzero(tmp_path):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    (folder / "manifest.json").write_text('{"kit": "sky130", "gri')
+    result = subprocess.run([sys.executable, "-c",
+                             f"from kotsa import devices; devices.Tables({str(folder)!r})"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0 and "not a readable manifest" in result.stderr
+
+
+def test_kit_nokit_in_the_topology_fails(tmp_path):
+    data = yaml.safe_load((ROOT / "design" / "topology.yaml").read_text())
+    data["kit"] = "nokit"
+    path = tmp_path / "topology.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(design.DesignError, match="kit 'nokit' is not supported"):
+        topology.load(path)
+
+
+def test_committed_point_equals_a_render_of_its_own_sizes(table_set):
+    committed = yaml.safe_load(DESIGN.read_text())
+    shape = topology.load()
+    fresh = topology.design_point(shape, committed["sizes"], grid=table_set.grid)
+    fresh.pop("generator")
+    assert fresh == committed

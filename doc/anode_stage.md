@@ -1,6 +1,6 @@
 # Anode stage
 
-`anode_stage` is the cell of `quench_frontend` that touches the SPAD anode. It holds the quench switch, the reset switch, the keeper, the native cascode and the sense pull-up, each thick-oxide device inside its own guard ring. The design point is `design/anode_stage.yaml`, and `make cells` renders it through `templates/anode_stage.spice.j2` into `cells/anode_stage.spice`. The layout is drawn by `kotsa/layout` into `build/gds/anode_stage.gds`.
+`anode_stage` is the cell of `quench_frontend` that touches the SPAD anode. It holds the quench switch, the reset switch, the keeper, the native cascode and the sense pull-up, each thick-oxide device inside its own guard ring. Its devices are the cell `anode_stage` of the block's design point `design/quench_frontend.yaml`, which `make size` writes (`doc/sizing.md`) and which holds the stage at the sizes below. `make cells` renders the cell through `templates/anode_stage.spice.j2` into `cells/anode_stage.spice`. The layout is drawn by `kotsa/layout` into `build/gds/anode_stage.gds`.
 
 ## Ports
 
