@@ -3,11 +3,12 @@ import sys
 
 from kotsa import design
 from kotsa.spice import SimulationError
-from kotsa.devices import DeviceError
+from kotsa.devices import FOLDER, DeviceError
 from kotsa.equations import EquationError
 from kotsa.specification import CONFIGURATION, SpecificationError
 from kotsa.table_check import CheckError
 from kotsa.tables import TableError
+from kotsa.topology import TOPOLOGY
 
 
 def main(argv=None):
@@ -32,9 +33,12 @@ def main(argv=None):
     size.add_argument("output")
     size.add_argument("--trials", type=int, help="trials of the search; default, the fixed count of kotsa.size")
     size.add_argument("--configuration", default=str(CONFIGURATION), help="the sign-off configuration with its rows")
+    size.add_argument("--topology", default=str(TOPOLOGY), help="the block's devices, nets and sizes")
+    size.add_argument("--tables", default=str(FOLDER), help="the folder that make tables wrote")
     forecast = commands.add_parser("predict", help="predict every row of a design point at every corner")
     forecast.add_argument("design")
     forecast.add_argument("--configuration", default=str(CONFIGURATION), help="the sign-off configuration with its rows")
+    forecast.add_argument("--tables", default=str(FOLDER), help="the folder that make tables wrote")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -54,11 +58,11 @@ def main(argv=None):
                 print(path)
         elif arguments.command == "size":
             from kotsa import devices, size as module
-            module.run(devices.Tables(), arguments.output, arguments.trials or module.TRIALS,
-                       configuration=arguments.configuration)
+            module.run(devices.Tables(arguments.tables), arguments.output, arguments.trials or module.TRIALS,
+                       configuration=arguments.configuration, topology_path=arguments.topology)
         elif arguments.command == "predict":
             from kotsa import devices, predict
-            print(predict.table(predict.run(arguments.design, devices.Tables(), arguments.configuration)))
+            print(predict.table(predict.run(arguments.design, devices.Tables(arguments.tables), arguments.configuration)))
         elif arguments.command == "check-tables":
             from kotsa import table_check
             text, passed = table_check.report(*table_check.run(jobs=arguments.jobs))

@@ -103,9 +103,10 @@ def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print):
     return best, needed, best_seen
 
 
-def run(tables, output=OUTPUT, trials=TRIALS, report=print, configuration=specification.CONFIGURATION):
+def run(tables, output=OUTPUT, trials=TRIALS, report=print, configuration=specification.CONFIGURATION,
+        topology_path=topology.TOPOLOGY):
     spec = specification.load(configuration)
-    shape = topology.load()
+    shape = topology.load(topology_path)
     wall, cpu = time.monotonic(), time.process_time()
     best, needed, best_seen = search(tables, spec, shape, trials, report=report)
     wall, cpu = time.monotonic() - wall, time.process_time() - cpu

@@ -172,23 +172,24 @@ def test_garbled_inputs_exit_nonzero(tmp_path, target, text, message):
     assert message in result.stderr
 
 
-def test_a_garbled_table_exits_nonzero(tmp_path):
+@pytest.mark.parametrize("command", ["size", "predict"])
+def test_a_garbled_table_exits_nonzero(tmp_path, command):
     folder = tmp_path / "tables"
     folder.mkdir()
     (folder / "manifest.json").write_text('{"kit": "sky130", "gri')
-    result = subprocess.run([sys.executable, "-c",
-                             f"from kotsa import devices; devices.Tables({str(folder)!r})"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    target = tmp_path / "sized.yaml" if command == "size" else DESIGN
+    result = kotsa(command, target, "--tables", folder)
     assert result.returncode != 0 and "not a readable manifest" in result.stderr
+    assert not (tmp_path / "sized.yaml").exists()
 
 
-def test_kit_nokit_in_the_topology_fails(tmp_path):
+def test_kit_nokit_in_the_topology_exits_nonzero(tmp_path):
     data = yaml.safe_load((ROOT / "design" / "topology.yaml").read_text())
     data["kit"] = "nokit"
     path = tmp_path / "topology.yaml"
     path.write_text(yaml.safe_dump(data))
-    with pytest.raises(design.DesignError, match="kit 'nokit' is not supported"):
-        topology.load(path)
+    result = kotsa("size", tmp_path / "sized.yaml", "--topology", path, "--trials", 1)
+    assert result.returncode != 0 and "kit 'nokit' is not supported" in result.stderr
 
 
 def test_committed_point_equals_a_render_of_its_own_sizes(table_set):
@@ -197,3 +198,12 @@ def test_committed_point_equals_a_render_of_its_own_sizes(table_set):
     fresh = topology.design_point(shape, committed["sizes"], grid=table_set.grid)
     fresh.pop("generator")
     assert fresh == committed
+
+
+def test_kit_nokit_in_the_design_point_exits_nonzero(tmp_path):
+    data = yaml.safe_load(DESIGN.read_text())
+    data["kit"] = "nokit"
+    path = tmp_path / "design.yaml"
+    path.write_text(yaml.safe_dump(data))
+    result = kotsa("predict", path)
+    assert result.returncode != 0 and "kit 'nokit' is not supported" in result.stderr

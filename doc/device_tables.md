@@ -15,7 +15,7 @@ Each sweep holds a single finger of the width below, and every quantity that sca
 |---|---|---|---|---|---|---|---|
 | nfet_01v8_lvt | NMOS | 1 | 0.15, 0.18, 0.25, 0.5, 1, 2 | 0 to 1.5 in steps of 0.025 | 0.05 to 1.8, 11 values | 0 | 1.08, 1.2, 1.32 |
 | pfet_01v8_lvt | PMOS | 0.42 | 0.35, 0.5, 1, 2 | 0 to 1.5 in steps of 0.025 | 0.05 to 1.8, 11 values | 0 | 1.08, 1.2, 1.32 |
-| nfet_03v3_nvt | NMOS | 0.42 | 0.5, 0.6, 0.8 | -1.5 to 1.5 in steps of 0.05 | 0.05 to 3.3, 12 values | 0 to 1.8, 7 values | 1.08, 1.2, 1.32, 3.3 |
+| nfet_03v3_nvt | NMOS | 0.42 | 0.5, 0.6, 0.8 | -1.5 to 1.5 in steps of 0.05 | 0.05 to 3.3, 12 values | 0 to 1.8, 5 values | 1.08, 1.2, 1.32, 3.3 |
 | nfet_g5v0d10v5 | NMOS | 1.5 | 0.5, 1, 2, 4 | 0 to 3.3 in steps of 0.05 | 0.05 to 3.3, 11 values | 0 | 1.08, 1.2, 1.32, 3.3 |
 | pfet_g5v0d10v5 | PMOS | 1.5 | 0.5, 1, 2, 4 | 0 to 3.3 in steps of 0.05 | 0.05 to 3.3, 11 values | 0 | 1.08, 1.2, 1.32, 3.3 |
 

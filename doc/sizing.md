@@ -53,7 +53,7 @@ The leakage sums count every thin-oxide device of the logic, the timer and the b
 | setting | value |
 |---|---|
 | sampler | optuna TPE, multivariate, seed 20261220, one process |
-| trials | 500, fixed from a timed run of 600 trials that took 145 s of CPU; the committed point's search took 100 s |
+| trials | 500, fixed from a timed run of 600 trials that took 145 s of CPU; the committed point's search took 104 s |
 | objective | the area equation |
 | held rows | every binding and own row with an equation, at every locked corner and both excess biases, each predicted at least 10 % inside its limit |
 | held checks | shifter flip ratio of at least 2, break-before-make and reset-pulse margins of at least 0 |
@@ -66,7 +66,7 @@ A row that no trial holds is printed as a miss, with the best value any trial re
 
 ## Predicted rows
 
-`make size` on this commit printed the table below for the committed design point. The search took 100.3 s of CPU for 500 trials, 5.0 trials per second, and its first trial that held every margin was trial 282.
+`make size` on this commit printed the table below for the committed design point. The search took 103.8 s of CPU for 500 trials, 4.8 trials per second, and its first trial that held every margin was trial 282.
 
 | row | kind | limit | predicted worst | where | margin |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The stretch rows are printed and not held. The sleep current misses its 10 nA at
 | hold-off, code 7 | tt | 5.873 ns | 5.548 ns | 1.058 |
 | hold-off, code 0 | tt | 59.61 ns | 59.44 ns | 1.003 |
 | quench shifter rising edge | ss_cold | 303.5 ps | 294 ps | 1.032 |
-| quench shifter falling edge | ss_cold | 59.3 ps | 66.2 ps | 0.896 |
+| quench shifter falling edge | ss_cold | 59.3 ps | 66.2 ps | 0.895 |
 | bias wake-up | fs_cold | 37.06 ns | 43.04 ns | 0.861 |
 | discriminator vdd current, armed | ff_hot | 2400 nA | 2404 nA | 0.999 |
 | anode stage vdd current, armed | ff_hot | 1.358 uA | 1.357 uA | 1.001 |
