@@ -2,10 +2,11 @@ PYTHON ?= python3.11
 VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 CONFIG := signoff/quench_frontend.toml
-CELLS := anode_stage
+CELLS := anode_stage discriminator level_shifter holdoff_timer bias control quench_frontend
+DRAWN := anode_stage
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 TABLES := build/tables/manifest.json
 DESIGN := design/quench_frontend.yaml
 SIZED := build/size/quench_frontend.yaml
@@ -46,7 +47,7 @@ predict: $(TABLES)
 
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: $(DESIGN) templates/%.spice.j2 templates/device.j2 $(VENV)/.installed
+build/netlist/%.spice: $(DESIGN) templates/%.spice.j2 templates/device.j2 kotsa/netlist.py $(VENV)/.installed
 	$(VENV_PYTHON) -m kotsa netlist $(DESIGN) $@ --cell $*
 
 # copies fresh renders over the committed netlists; sign-off's rebuilt check holds them equal

@@ -218,3 +218,24 @@ These were found by probing cells after they landed.
        0.005 mV) after extraction. ``tests/test_sense_convergence.py`` runs the bench on the
        design and on ``tests/cases/anode_stage_floating.spice``, the stage without the
        pull-up, which moves 160 mV at ff_cold and fails.
+   * - F2
+     - The block's armed flag rose before vcas, so ``out`` rose with no avalanche.
+     - In the functional bench at tt, the wake pulse ended 5.6 ns after ``en`` rose, while vcas
+       was still low. The cascode did not yet conduct, and the pull-up held the sense node at vdd.
+       ``out`` rose at 16 ns and a full hold-off followed.
+     - major
+     - The wake pulse waits for vcas to pass a unit inverter's threshold. The enable equation adds
+       the bias wake-up and the pulse's path.
+     - ``benches/function.sp``, row function_out_before_armed_ratio, under 0.7 % of vdd at
+       every corner on the schematic.
+   * - F3
+     - The control's unit gates are too slow for the dead-time and enable rows at ss.
+     - On the schematic at ss_cold and Vex 3 V, the block re-arms 21.4 ns after the onset and its
+       armed flag rises 53.3 ns after ``en``. The unit PMOS of 1 um and the loads of nets such as
+       ``start`` make each control edge slow, and the sizer's equations first took a fanout of one.
+     - major
+     - The equations now take each net's load and the edge that drives it, and predict 18.0 ns and
+       59 ns. The search holds neither with its margin. A design change is open, a stronger driver
+       on the heavy nets or a faster wake-up.
+     - Open (pending ``quench_frontend:spec:dead_time``, ``quench_frontend:spec:enable_to_armed``).
+

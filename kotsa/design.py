@@ -159,14 +159,22 @@ def parse_block(data, source="design point"):
     instances = data["instances"]
     if not isinstance(instances, dict):
         raise DesignError(f"{source}: instances must map instance names to a cell and its nets")
+    ports = data["ports"]
+    if not isinstance(ports, list) or len(set(ports)) != len(ports):
+        raise DesignError(f"{source}: the block's ports must be a list that names each port once")
+    reached = set()
     for name, entry in instances.items():
         where = f"{source}: instance {name}"
         if not isinstance(entry, dict) or entry.get("cell") not in cells:
             raise DesignError(f"{where}: names no cell of the design point")
         nets = entry.get("nets")
-        ports = cells[entry["cell"]].ports
-        if not isinstance(nets, dict) or sorted(nets) != sorted(ports):
-            raise DesignError(f"{where}: must connect exactly the ports {list(ports)} of {entry['cell']}")
+        cell_ports = cells[entry["cell"]].ports
+        if not isinstance(nets, dict) or sorted(nets) != sorted(cell_ports):
+            raise DesignError(f"{where}: must connect exactly the ports {list(cell_ports)} of {entry['cell']}")
+        reached |= set(nets.values())
+    unconnected = [port for port in ports if port not in reached]
+    if unconnected:
+        raise DesignError(f"{source}: block ports {unconnected} reach no instance")
     return Block(data["block"], tuple(data["ports"]), cells, instances, dict(data["sizes"]), dict(data["inputs"]),
                  dict(data["wiring"]))
 
@@ -183,6 +191,12 @@ def _read(path):
 
 def load_block(path):
     return parse_block(_read(path), str(path))
+
+
+def block_name(path):
+    """The block's name in a block's design point, or None for a cell's own."""
+    data = _read(path)
+    return data.get("block") if isinstance(data, dict) else None
 
 
 def load(path, cell=None):

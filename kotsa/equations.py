@@ -297,6 +297,63 @@ def _unit_drain_capacitance(circuit, c):
             + circuit.capacitance("control", "detect_p", "cdd", c, half, half))
 
 
+SUPPLIES = ("vdd", "vss", "vq")
+
+
+def _block_nets(circuit):
+    """Every device terminal of the block under its block-level name: a cell port takes the net its
+    instance connects, and a cell's own net becomes INSTANCE.NET."""
+    if "nets" not in circuit.cache:
+        terminals = {}
+        for instance, entry in circuit.block.instances.items():
+            cell = circuit.block.cells[entry["cell"]]
+            for device in cell.devices:
+                for terminal in ("drain", "gate", "source"):
+                    net = getattr(device, terminal)
+                    name = entry["nets"][net] if net in entry["nets"] else f"{instance}.{net}"
+                    if name not in SUPPLIES:
+                        terminals.setdefault(name, []).append((cell.cell, device, terminal))
+        circuit.cache["nets"] = terminals
+    return circuit.cache["nets"]
+
+
+@cached(vex=False)
+def _per_width(circuit, c, model, length, quantity):
+    half = c.vdd / 2
+    return circuit.tables.value(model, quantity, c.process, length, half, half, c.temperature)
+
+
+@cached(vex=False)
+def net_capacitance(circuit, c, net):
+    """Every gate on a block-level net, and every drain or source on it, at half the supply."""
+    if net not in _block_nets(circuit):
+        raise EquationError(f"no net {net!r} in the block")
+    total = 0.0
+    for _, device, terminal in _block_nets(circuit)[net]:
+        quantity = "cgg" if terminal == "gate" else "cdd"
+        total += _per_width(circuit, c, device.model, device.length_um, quantity) * device.width_um * device.fingers
+    return total
+
+
+@cached(vex=False)
+def _unit_currents(circuit, c):
+    """(NMOS, PMOS) currents of a unit gate's devices, averaged over an output moving to half the supply."""
+    half = c.vdd / 2
+    return tuple(0.5 * (circuit.current("control", name, c, c.vdd, c.vdd) + circuit.current("control", name, c, c.vdd, half))
+                 for name in ("detect_n", "detect_p"))
+
+
+SERIES = {"inv": (1, 1), "nand2": (2, 1), "nand3": (3, 1), "nor2": (1, 2)}
+
+
+def edge(circuit, c, net, kind, rising):
+    """A unit gate of kind moving net half the supply: its NMOS stack pulls down, its PMOS stack lifts."""
+    n_series, p_series = SERIES[kind]
+    n_current, p_current = _unit_currents(circuit, c)
+    current = p_current / p_series if rising else n_current / n_series
+    return net_capacitance(circuit, c, net) * (c.vdd / 2) / current
+
+
 @cached(vex=False)
 def gate_delay(circuit, c, series=1, fanout=1, load=0.0):
     """Delay of a unit gate whose slower side has series devices in a stack, driving fanout unit gates
@@ -586,25 +643,38 @@ def _stages(circuit, name):
 
 @cached()
 def timeline(circuit, c, code=7):
-    """Instants in seconds from the avalanche onset of one detection at hold-off code code."""
-    inverter = gate_delay(circuit, c)
-    nand2 = gate_delay(circuit, c, series=2)
-    nor2 = nor_delay(circuit, c)
+    """Instants in seconds from the avalanche onset of one detection at hold-off code code, each gate's
+    edge taken on its own output net's load. A gate driven by a slow edge starts late, so each edge
+    also waits for the one before it to finish: its step delay plus that of the edge driving it."""
+    def at(*edges, shifted=False):
+        steps = [edge(circuit, c, net, kind, rising) for net, kind, rising in edges]
+        # a level shifter's pull-down also waits for its input edge to finish
+        return sum(steps) + sum(steps[:-1]) + (steps[-1] if shifted else 0.0)
+
     quench_shifter = shifter(circuit, c, "quench_shifter")
     reset_shifter = shifter(circuit, c, "reset_shifter")
     first, _ = discriminator_delays(circuit, c)
     detected = time_to_threshold(circuit, c) + sense_lag(circuit, c) + first
-    start = detected + inverter + 2 * nand2
-    quench_on = start + nor2 + inverter + quench_shifter["fall"]
+    start = detected + at(("control.detect", "inv", True), ("control.hold_set_b", "nand2", False),
+                          ("start", "nand2", True))
+    quench_on = start + at(("quench_off", "nor2", False), ("quench_off_b", "inv", True), shifted=True) \
+        + quench_shifter["fall"]
     quenched = quench_on + quench(circuit, c)
     expired = start + holdoff(circuit, c, code)
-    released = expired + inverter + 2 * nand2
-    quench_off = released + nor2 + quench_shifter["rise"]
-    pulse_begin = expired + inverter + 2 * nand2 + nand2 + _stages(circuit, "break_stages") * inverter
-    reset_on = pulse_begin + nor2 + reset_shifter["rise"]
-    width = _stages(circuit, "pulse_stages") * inverter
+    recharge_set = expired + at(("control.expired_b", "inv", False), ("control.recharge", "nand2", True))
+    released = recharge_set + at(("control.recharge_b", "nand2", False), ("control.hold_set_b", "nand2", True),
+                                 ("start", "nand2", False))
+    quench_off = released + at(("quench_off", "nor2", True), shifted=True) + quench_shifter["rise"]
+    chain = [(f"control.break_chain_stage{index}", "inv", index % 2 == 1)
+             for index in range(1, _stages(circuit, "break_stages") - 1)]
+    pulse_begin = recharge_set + at(("control.phase_b", "nand3", False), *chain,
+                                    ("control.pulse_begin_b", "inv", False), ("control.pulse_begin", "inv", True))
+    reset_on = pulse_begin + at(("reset_on", "nor2", True), shifted=True) + reset_shifter["rise"]
+    pulse = [(f"control.pulse_chain_stage{index}", "inv", index % 2 == 0)
+             for index in range(1, _stages(circuit, "pulse_stages"))] + [("control.pulse_end", "inv", True)]
     recharged = reset_on + recharge(circuit, c)
-    pulse_end = pulse_begin + width + nor2 + reset_shifter["fall"]
+    pulse_end = pulse_begin + at(*pulse, ("reset_on", "nor2", False), ("reset_on_b", "inv", True), shifted=True) \
+        + reset_shifter["fall"]
     return {
         "detected": detected, "start": start, "quench_on": quench_on, "quenched": quenched, "expired": expired,
         "quench_off": quench_off, "pulse_begin": pulse_begin, "reset_on": reset_on, "recharged": recharged,
@@ -667,13 +737,15 @@ def bias_wakeup(circuit, c):
 
 @cached()
 def enable_to_armed(circuit, c):
-    """en rising to the later of the bias settled and the wake recharge done."""
+    """en rising to the wake recharge done: the wake pulse waits for vcas, which comes last in the bias,
+    so the bias wake-up and the pulse's path add."""
     inverter = gate_delay(circuit, c)
-    nand2 = gate_delay(circuit, c, series=2)
+    nand3 = gate_delay(circuit, c, series=3)
     nor2 = nor_delay(circuit, c)
     reset_shifter = shifter(circuit, c, "reset_shifter")
-    wake = nand2 + _stages(circuit, "break_stages") * inverter + nor2 + reset_shifter["rise"] + recharge(circuit, c)
-    return max(bias_wakeup(circuit, c), wake)
+    wake = 2 * inverter + nand3 + _stages(circuit, "break_stages") * inverter + nor2 + reset_shifter["rise"] \
+        + recharge(circuit, c)
+    return bias_wakeup(circuit, c) + wake
 
 
 @cached(vex=False)

@@ -113,7 +113,8 @@ def predict(circuit, spec, names=None):
         kind = "stretch" if row.stretch else ("binding" if row.locked else "own")
         result = Result(row.name, kind, row.unit, row.describe())
         if row.name not in FIGURES:
-            result.note = UNPREDICTED.get(row.name, "no equation")
+            result.note = UNPREDICTED.get(row.name) or ("a figure of the functional bench alone"
+                                                        if row.name.startswith("function_") else "no equation")
             results.append(result)
             continue
         values = _evaluate(FIGURES[row.name], circuit, spec, row.corners, row.vex)

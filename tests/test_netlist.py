@@ -1,8 +1,10 @@
 import re
 
 import pytest
+import yaml
 
 from kotsa import design, netlist
+from tests.conftest import cell_data
 
 
 def test_committed_netlist_equals_fresh_render(root):
@@ -47,3 +49,57 @@ def test_command_line_reports_bad_point(tmp_path, capsys):
     assert cli.main(["netlist", str(bad), str(tmp_path / "out.spice")]) == 1
     assert "kotsa:" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+CELLS = ["anode_stage", "discriminator", "level_shifter", "holdoff_timer", "bias", "control", "quench_frontend"]
+IDEAL = re.compile(r"^\s*[rcvibefghlk]\w*\s", re.IGNORECASE)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_committed_cell_equals_a_fresh_render(root, tmp_path, monkeypatch, cell):
+    monkeypatch.chdir(root)
+    output = netlist.write("design/quench_frontend.yaml", tmp_path / f"{cell}.spice", cell)
+    assert output.read_text() == (root / "cells" / f"{cell}.spice").read_text()
+
+
+def test_the_block_holds_no_ideal_element(root):
+    for cell in CELLS:
+        for line in (root / "cells" / f"{cell}.spice").read_text().splitlines():
+            assert not IDEAL.match(line), f"{cell}: {line}"
+            if line.strip() and not line.startswith(("*", ".subckt", ".ends")):
+                assert line.startswith(("X", "x")), f"{cell}: {line}"
+
+
+def test_the_ideal_element_check_finds_one():
+    assert IDEAL.match("cload out vss 10f")
+    assert IDEAL.match("Rsense sense 0 1k")
+    assert not IDEAL.match("Xbuffer_p out detect_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 m=9")
+
+
+def test_a_cell_that_lacks_a_device_its_template_needs_fails(root):
+    data = cell_data("discriminator")
+    del data["devices"]["buffer_p"]
+    with pytest.raises(design.DesignError, match="the template needs"):
+        netlist.render(design.parse(data), "x.yaml")
+
+
+def test_a_port_named_twice_fails():
+    data = cell_data("level_shifter")
+    data["ports"].append("vq")
+    with pytest.raises(design.DesignError, match="a port is listed twice"):
+        design.parse(data)
+
+
+def test_a_block_port_that_reaches_no_instance_fails(root):
+    data = yaml.safe_load((root / "design" / "quench_frontend.yaml").read_text())
+    data["instances"]["timer"]["nets"]["dt2"] = "spare"
+    with pytest.raises(design.DesignError, match=r"block ports \['dt2'\] reach no instance"):
+        design.parse_block(data)
+
+
+def test_the_block_instances_every_cell_with_all_its_ports(root):
+    text = (root / "cells" / "quench_frontend.spice").read_text()
+    block = design.load_block(root / "design" / "quench_frontend.yaml")
+    for name, entry in block.instances.items():
+        line = next(l for l in text.splitlines() if l.startswith(f"x{name} "))
+        assert len(line.split()) == len(block.cells[entry["cell"]].ports) + 2, line

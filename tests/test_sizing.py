@@ -207,3 +207,18 @@ def test_kit_nokit_in_the_design_point_exits_nonzero(tmp_path):
     path.write_text(yaml.safe_dump(data))
     result = kotsa("predict", path)
     assert result.returncode != 0 and "kit 'nokit' is not supported" in result.stderr
+
+
+def test_net_capacitance_of_a_named_net_and_an_unknown_one(circuit, spec):
+    c = equations.Condition.of(spec.corners["tt"])
+    start = equations.net_capacitance(circuit, c, "start")
+    # start drives the timer's precharge gate and leg switches and the control's latch and NOR
+    assert 5e-15 < start < 100e-15
+    with pytest.raises(equations.EquationError, match="no net 'nowhere'"):
+        equations.net_capacitance(circuit, c, "nowhere")
+
+
+@pytest.mark.parametrize("kind, rising, slower", [("nand2", False, "inv"), ("nor2", True, "inv")])
+def test_a_stack_slows_its_edge(circuit, spec, kind, rising, slower):
+    c = equations.Condition.of(spec.corners["tt"])
+    assert equations.edge(circuit, c, "start", kind, rising) > equations.edge(circuit, c, "start", slower, rising)
