@@ -59,7 +59,7 @@ layout: $(LAYOUTS)
 build/gds/%.gds: $(DESIGN) $(wildcard kotsa/layout/*.py) $(VENV)/.installed
 	$(VENV_PYTHON) -m kotsa layout $(DESIGN) $@ --cell $*
 
-signoff: netlist layout
+signoff: size netlist layout
 	signoff run $(CONFIG)
 
 test: $(VENV)/.installed $(TABLES)

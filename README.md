@@ -8,7 +8,7 @@ Two commands do all the set-up on a fresh machine of the project's kind. Both cr
 
 | command | what it does |
 |---|---|
-| `make` | builds and checks the device tables, renders every netlist, draws every layout into `build/` and runs `signoff run signoff/quench_frontend.toml` |
+| `make` | builds and checks the device tables, runs the sizer, renders every netlist, draws every layout into `build/` and runs `signoff run signoff/quench_frontend.toml` |
 | `make test` | builds the device tables if they are missing and runs the tests with pytest |
 
 Other targets are `make tables` (sweeps the device families of `design/devices.yaml` at every corner into `build/tables/`), `make check-tables` (compares the tables with direct ngspice runs and prints the figures the design review rests on), `make doc-tables` (rewrites `doc/device_tables.md` and its plots), `make size` (searches the block's sizes into `build/size/quench_frontend.yaml` and prints every row's predicted worst value), `make design` (copies that over the committed `design/quench_frontend.yaml`), `make predict` (predicts every row of the committed design point), `make netlist` (renders into `build/netlist/`), `make cells` (copies fresh renders over the committed netlists in `cells/`), `make layout` (writes `build/gds/`) and `make clean`.
