@@ -6,27 +6,31 @@ xn output input vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1
 xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=2
 .ends unit_inverter
 
+.subckt driver input output vdd vss
+xn output input vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=3
+xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=6
+.ends driver
+
 * supplies
 vvdd vdd 0 {vdd}
 vvq vq 0 {vq}
 
-* requests at vdd, each through a unit inverter as in the control cell
+* Requests at vdd. Each shifter input pair comes from two gates of three unit gates' drive in
+* series, as the control cell drives them, so the complement input lags by one gate.
 * The dc values give the sleep state; the control block alters them for the static states.
 ven en_drive 0 dc {vdd} pwl(0 {vdd} {t_wake} {vdd} {t_wake + t_edge} 0)
 vquench_drive quench_drive 0 dc {vdd} pwl(0 {vdd} {t_armed} {vdd} {t_armed + t_edge} 0
 + {t_quench} 0 {t_quench + t_edge} {vdd} {t_release} {vdd} {t_release + t_edge} 0)
-vquench_drive_b quench_drive_b 0 dc 0 pwl(0 0 {t_armed} 0 {t_armed + t_edge} {vdd}
-+ {t_quench} {vdd} {t_quench + t_edge} 0 {t_release} 0 {t_release + t_edge} {vdd})
 vreset_drive reset_drive 0 dc {vdd} pwl(0 {vdd} {t_reset_on} {vdd} {t_reset_on + t_edge} 0
 + {t_reset_off} 0 {t_reset_off + t_edge} {vdd})
-vreset_drive_b reset_drive_b 0 dc 0 pwl(0 0 {t_reset_on} 0 {t_reset_on + t_edge} {vdd}
-+ {t_reset_off} {vdd} {t_reset_off + t_edge} 0)
 xenable en_drive en vdd 0 unit_inverter
 xsleep en en_b vdd 0 unit_inverter
-xquench_request quench_drive quench_off vdd 0 unit_inverter
-xquench_request_b quench_drive_b quench_off_b vdd 0 unit_inverter
-xreset_request reset_drive reset_on vdd 0 unit_inverter
-xreset_request_b reset_drive_b reset_on_b vdd 0 unit_inverter
+xquench_invert quench_drive quench_release vdd 0 unit_inverter
+xquench_request_b quench_release quench_off_b vdd 0 driver
+xquench_request quench_off_b quench_off vdd 0 driver
+xreset_invert reset_drive pulse vdd 0 unit_inverter
+xreset_request_b pulse reset_on_b vdd 0 driver
+xreset_request reset_on_b reset_on vdd 0 driver
 
 * array periphery, a PMOS mirror from vdd into ibias
 iperiphery periphery_gate 0 1u
@@ -62,15 +66,15 @@ let release_time = v(release_instant)[0]
 let reset_on_time = v(reset_on_instant)[0]
 let reset_off_time = v(reset_off_instant)[0]
 
-* edge delays from the vdd-level input to the switch gate
+* edge delays from the vdd-level input whose pull-down moves the switch gate
 let before = quench_time - 1n
-meas tran quench_fall_s trig v(quench_off) val=$&half fall=1 td=$&before targ v(quench_gate) val=$&gate_level fall=1 td=$&before
+meas tran quench_fall_s trig v(quench_off_b) val=$&half rise=1 td=$&before targ v(quench_gate) val=$&gate_level fall=1 td=$&before
 let before = release_time - 1n
 meas tran quench_rise_s trig v(quench_off) val=$&half rise=1 td=$&before targ v(quench_gate) val=$&gate_level rise=1 td=$&before
 let before = reset_on_time - 1n
 meas tran reset_rise_s trig v(reset_on) val=$&half rise=1 td=$&before targ v(reset_gate) val=$&gate_level rise=1 td=$&before
 let before = reset_off_time - 1n
-meas tran reset_fall_s trig v(reset_on) val=$&half fall=1 td=$&before targ v(reset_gate) val=$&gate_level fall=1 td=$&before
+meas tran reset_fall_s trig v(reset_on_b) val=$&half rise=1 td=$&before targ v(reset_gate) val=$&gate_level fall=1 td=$&before
 let quench_fall_ns = quench_fall_s * 1e9
 let quench_rise_ns = quench_rise_s * 1e9
 let reset_rise_ns = reset_rise_s * 1e9
@@ -121,7 +125,6 @@ repeat 2
   * armed, hold-off and sleep held, where the drains settle on leakage
   alter ven dc = 0
   alter vquench_drive dc = 0
-  alter vquench_drive_b dc = $vdd_level
   op
   let drain_max = $drain_judged
   foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xreset_shifter.pull_left xreset_shifter.pull_right
@@ -130,7 +133,6 @@ repeat 2
   end
   set drain_judged = $&drain_max
   alter vquench_drive dc = $vdd_level
-  alter vquench_drive_b dc = 0
   op
   let drain_max = $drain_judged
   foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xreset_shifter.pull_left xreset_shifter.pull_right

@@ -284,17 +284,22 @@ def sense_lag(circuit, c):
     return sense_capacitance(circuit, c, threshold) / conductance
 
 
+# The control's sleep inverter (en to en_b) is kept at one unit gate, so it stands for the unit in
+# these figures; a gate with a drive of N has N times its fingers.
+UNIT_GATE = ("control", "sleep_n", "sleep_p")
+
+
 def _unit_gate_capacitance(circuit, c):
-    """Input capacitance of a unit logic gate, from the control's detect inverter."""
+    """Input capacitance of a unit logic gate."""
     half = c.vdd / 2
-    return (circuit.capacitance("control", "detect_n", "cgg", c, half, half)
-            + circuit.capacitance("control", "detect_p", "cgg", c, half, half))
+    cell, n, p = UNIT_GATE
+    return circuit.capacitance(cell, n, "cgg", c, half, half) + circuit.capacitance(cell, p, "cgg", c, half, half)
 
 
 def _unit_drain_capacitance(circuit, c):
     half = c.vdd / 2
-    return (circuit.capacitance("control", "detect_n", "cdd", c, half, half)
-            + circuit.capacitance("control", "detect_p", "cdd", c, half, half))
+    cell, n, p = UNIT_GATE
+    return circuit.capacitance(cell, n, "cdd", c, half, half) + circuit.capacitance(cell, p, "cdd", c, half, half)
 
 
 SUPPLIES = ("vdd", "vss", "vq")
@@ -339,18 +344,32 @@ def net_capacitance(circuit, c, net):
 def _unit_currents(circuit, c):
     """(NMOS, PMOS) currents of a unit gate's devices, averaged over an output moving to half the supply."""
     half = c.vdd / 2
-    return tuple(0.5 * (circuit.current("control", name, c, c.vdd, c.vdd) + circuit.current("control", name, c, c.vdd, half))
-                 for name in ("detect_n", "detect_p"))
+    cell = UNIT_GATE[0]
+    return tuple(0.5 * (circuit.current(cell, name, c, c.vdd, c.vdd) + circuit.current(cell, name, c, c.vdd, half))
+                 for name in UNIT_GATE[1:])
 
 
 SERIES = {"inv": (1, 1), "nand2": (2, 1), "nand3": (3, 1), "nor2": (1, 2)}
 
 
+def drive(circuit, net, rising):
+    """Unit gates in parallel in the gate that drives net: the fingers of its widest PMOS (rising) or
+    NMOS (falling) with a drain on the net, over those of the unit gate's device."""
+    model = "pfet_01v8_lvt" if rising else "nfet_01v8_lvt"
+    unit = circuit.device(UNIT_GATE[0], UNIT_GATE[2] if rising else UNIT_GATE[1]).fingers
+    fingers = [device.fingers for _, device, terminal in _block_nets(circuit).get(net, [])
+               if terminal == "drain" and device.model == model]
+    if not fingers:
+        raise EquationError(f"no {model} drives the net {net!r}")
+    return max(fingers) / unit
+
+
 def edge(circuit, c, net, kind, rising):
-    """A unit gate of kind moving net half the supply: its NMOS stack pulls down, its PMOS stack lifts."""
+    """A gate of kind moving net half the supply: its NMOS stack pulls down, its PMOS stack lifts, each
+    as strong as the gate's drive in unit gates."""
     n_series, p_series = SERIES[kind]
     n_current, p_current = _unit_currents(circuit, c)
-    current = p_current / p_series if rising else n_current / n_series
+    current = (p_current / p_series if rising else n_current / n_series) * drive(circuit, net, rising)
     return net_capacitance(circuit, c, net) * (c.vdd / 2) / current
 
 
@@ -362,9 +381,9 @@ def gate_delay(circuit, c, series=1, fanout=1, load=0.0):
     capacitance = fanout * _unit_gate_capacitance(circuit, c) + _unit_drain_capacitance(circuit, c) + load
 
     def current(name):
-        return 0.5 * (circuit.current("control", name, c, c.vdd, c.vdd) + circuit.current("control", name, c, c.vdd, half))
+        return 0.5 * (circuit.current(UNIT_GATE[0], name, c, c.vdd, c.vdd) + circuit.current(UNIT_GATE[0], name, c, c.vdd, half))
 
-    falling, rising = current("detect_n"), current("detect_p")
+    falling, rising = current(UNIT_GATE[1]), current(UNIT_GATE[2])
     return 0.5 * (capacitance * half * series / falling + capacitance * half / rising)
 
 
@@ -375,9 +394,9 @@ def nor_delay(circuit, c, fanout=1, load=0.0):
     capacitance = fanout * _unit_gate_capacitance(circuit, c) + 2 * _unit_drain_capacitance(circuit, c) + load
 
     def current(name):
-        return 0.5 * (circuit.current("control", name, c, c.vdd, c.vdd) + circuit.current("control", name, c, c.vdd, half))
+        return 0.5 * (circuit.current(UNIT_GATE[0], name, c, c.vdd, c.vdd) + circuit.current(UNIT_GATE[0], name, c, c.vdd, half))
 
-    return 0.5 * (capacitance * half / current("detect_n") + capacitance * half * 2 / current("detect_p"))
+    return 0.5 * (capacitance * half / current(UNIT_GATE[1]) + capacitance * half * 2 / current(UNIT_GATE[2]))
 
 
 @cached()
@@ -394,7 +413,8 @@ def discriminator_delays(circuit, c):
                 + circuit.capacitance("discriminator", "armed_p", "cdd", c, 0.0, half)
                 + circuit.capacitance("discriminator", "buffer_p", "cgg", c, half, half)
                 + circuit.capacitance("discriminator", "buffer_n", "cgg", c, half, half)
-                + _unit_gate_capacitance(circuit, c))
+                + circuit.capacitance("control", "detect_n", "cgg", c, half, half)
+                + circuit.capacitance("control", "detect_p", "cgg", c, half, half))
     # A node moving from its rail to vdd / 2 leaves its driving device with 3/4 of vdd on average
     # and the opposing one with 1/4; those are the drain voltages of the currents below.
     drive, oppose = 0.75 * c.vdd, 0.25 * c.vdd
@@ -528,6 +548,21 @@ def shifter(circuit, c, instance):
     return {"flip_ratio": ratio, "rise": rise, "fall": falling(output)}
 
 
+# the control gates on each shifter's inputs: (net, gate kind) of the input whose pull-down lifts
+# the output and of the one whose pull-down lowers it
+SHIFTER_INPUTS = {
+    "quench_shifter": {True: ("quench_off", "inv"), False: ("quench_off_b", "nand2")},
+    "reset_shifter": {True: ("reset_on", "inv"), False: ("reset_on_b", "nand2")},
+}
+
+
+def shifter_edge(circuit, c, instance, rising):
+    """A switch gate's edge from its shifter input crossing half the supply: the rest of that input's
+    rise, then the shifter's own edge."""
+    net, kind = SHIFTER_INPUTS[instance][rising]
+    return edge(circuit, c, net, kind, True) + shifter(circuit, c, instance)["rise" if rising else "fall"]
+
+
 @cached()
 def recharge(circuit, c):
     """Reset gate at vq to the anode below 10 % of Vex, from vq: the reset switch's saturated current,
@@ -631,6 +666,19 @@ def holdoff(circuit, c, code):
 
 
 @cached(vex=False)
+def precharge(circuit, c):
+    """start falling to the timing node within 2 % of vdd: the precharge PMOS, fully on, lifts the node
+    from the comparator's threshold, where a long hold-off leaves it, in small voltage steps. The last
+    steps run in the table's lowest drain voltage, which overstates their current a little."""
+    timer = _timer(circuit, c)
+    levels = np.linspace(timer["trip"], 0.98 * c.vdd, 41)
+    middles = 0.5 * (levels[1:] + levels[:-1])
+    drain = np.maximum(c.vdd - middles, circuit.least_vds("holdoff_timer", "precharge"))
+    currents = circuit.currents("holdoff_timer", "precharge", c, c.vdd, drain)
+    return float(np.sum(timer["node"] * np.diff(levels) / currents))
+
+
+@cached(vex=False)
 def holdoff_step(circuit, c):
     """Least step, over codes 6 down to 0, of the hold-off over that at the code above, less one."""
     times = [holdoff(circuit, c, code) for code in range(8)]
@@ -657,24 +705,27 @@ def timeline(circuit, c, code=7):
     detected = time_to_threshold(circuit, c) + sense_lag(circuit, c) + first
     start = detected + at(("control.detect", "inv", True), ("control.hold_set_b", "nand2", False),
                           ("start", "nand2", True))
-    quench_on = start + at(("quench_off", "nor2", False), ("quench_off_b", "inv", True), shifted=True) \
+    # the switch turns on through the pull-down under quench_off_b, the release through that under quench_off
+    quench_on = start + at(("control.hold_b", "nand2", False), ("quench_off_b", "nand2", True), shifted=True) \
         + quench_shifter["fall"]
     quenched = quench_on + quench(circuit, c)
     expired = start + holdoff(circuit, c, code)
+    release = (("control.expired_b", "inv", False), ("control.hold_b", "nand2", True),
+               ("quench_off_b", "nand2", False), ("quench_off", "inv", True))
+    quench_off = expired + at(*release, shifted=True) + quench_shifter["rise"]
     recharge_set = expired + at(("control.expired_b", "inv", False), ("control.recharge", "nand2", True))
-    released = recharge_set + at(("control.recharge_b", "nand2", False), ("control.hold_set_b", "nand2", True),
-                                 ("start", "nand2", False))
-    quench_off = released + at(("quench_off", "nor2", True), shifted=True) + quench_shifter["rise"]
+    # the recharge phase waits for the quench release's logic edge, so the switches never overlap
+    phase = max(recharge_set, expired + at(*release))
     chain = [(f"control.break_chain_stage{index}", "inv", index % 2 == 1)
-             for index in range(1, _stages(circuit, "break_stages") - 1)]
-    pulse_begin = recharge_set + at(("control.phase_b", "nand3", False), *chain,
-                                    ("control.pulse_begin_b", "inv", False), ("control.pulse_begin", "inv", True))
-    reset_on = pulse_begin + at(("reset_on", "nor2", True), shifted=True) + reset_shifter["rise"]
+             for index in range(1, _stages(circuit, "break_stages"))]
+    pulse_begin = phase + at(("control.phase_b", "nand3", False), *chain, ("control.pulse_begin", "inv", True))
+    reset_on = pulse_begin + at(("reset_on_b", "nand2", False), ("reset_on", "inv", True), shifted=True) \
+        + reset_shifter["rise"]
     pulse = [(f"control.pulse_chain_stage{index}", "inv", index % 2 == 0)
              for index in range(1, _stages(circuit, "pulse_stages"))] + [("control.pulse_end", "inv", True)]
     recharged = reset_on + recharge(circuit, c)
-    pulse_end = pulse_begin + at(*pulse, ("reset_on", "nor2", False), ("reset_on_b", "inv", True), shifted=True) \
-        + reset_shifter["fall"]
+    pulse_end = pulse_begin + at(*pulse, ("control.done_b", "inv", False), ("reset_on_b", "nand2", True),
+                                 ("reset_on", "inv", False), shifted=True) + reset_shifter["fall"]
     return {
         "detected": detected, "start": start, "quench_on": quench_on, "quenched": quenched, "expired": expired,
         "quench_off": quench_off, "pulse_begin": pulse_begin, "reset_on": reset_on, "recharged": recharged,
@@ -740,11 +791,11 @@ def enable_to_armed(circuit, c):
     """en rising to the wake recharge done: the wake pulse waits for vcas, which comes last in the bias,
     so the bias wake-up and the pulse's path add."""
     inverter = gate_delay(circuit, c)
+    nand2 = gate_delay(circuit, c, series=2)
     nand3 = gate_delay(circuit, c, series=3)
-    nor2 = nor_delay(circuit, c)
     reset_shifter = shifter(circuit, c, "reset_shifter")
-    wake = 2 * inverter + nand3 + _stages(circuit, "break_stages") * inverter + nor2 + reset_shifter["rise"] \
-        + recharge(circuit, c)
+    wake = 2 * inverter + nand3 + _stages(circuit, "break_stages") * inverter + nand2 + inverter \
+        + reset_shifter["rise"] + recharge(circuit, c)
     return bias_wakeup(circuit, c) + wake
 
 

@@ -29,6 +29,15 @@ FIGURES = {
     "sense_max": lambda circuit, c: eq.sense_max(circuit, c),
     "quench_hold": lambda circuit, c: eq.quench_hold(circuit, c) * 1e9,
     "holdoff_step": lambda circuit, c: eq.holdoff_step(circuit, c) * 100,
+    "holdoff_code7": lambda circuit, c: eq.holdoff(circuit, c, 7) * 1e9,
+    "holdoff_precharge": lambda circuit, c: eq.precharge(circuit, c) * 1e9,
+    "bias_wakeup": lambda circuit, c: eq.bias_wakeup(circuit, c) * 1e9,
+    "discriminator_threshold": lambda circuit, c: eq.discriminator_threshold(circuit, c),
+    "discriminator_delay": lambda circuit, c: eq.discriminator_delay(circuit, c) * 1e12,
+    "level_shifter_quench_fall": lambda circuit, c: eq.shifter_edge(circuit, c, "quench_shifter", False) * 1e9,
+    "level_shifter_quench_rise": lambda circuit, c: eq.shifter_edge(circuit, c, "quench_shifter", True) * 1e9,
+    "level_shifter_reset_rise": lambda circuit, c: eq.shifter_edge(circuit, c, "reset_shifter", True) * 1e9,
+    "level_shifter_reset_fall": lambda circuit, c: eq.shifter_edge(circuit, c, "reset_shifter", False) * 1e9,
     "thin_oxide_drain_max": lambda circuit, c: eq.thin_oxide_drain_max(circuit, c),
 }
 # rows that no equation predicts, with the reason

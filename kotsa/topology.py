@@ -99,10 +99,13 @@ def _gate_devices(name, gate, unit, values, where):
     if not isinstance(inputs, list) or len(inputs) != GATE_INPUTS[kind] or not isinstance(output, str):
         raise DesignError(f"{where}: a {kind} takes {GATE_INPUTS[kind]} inputs and one output")
     n, p = unit["n"], unit["p"]
+    drive = gate.get("drive", 1)
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise DesignError(f"{where}: drive is a whole number of unit gates from 1, got {drive!r}")
 
     def device(kind_unit, drain, gate_net, source, body):
-        return {"model": kind_unit["model"], "fingers": kind_unit["fingers"], "length_um": kind_unit["length_um"],
-                "drain": drain, "gate": gate_net, "source": source, "body": body}
+        return {"model": kind_unit["model"], "fingers": kind_unit["fingers"] * drive,
+                "length_um": kind_unit["length_um"], "drain": drain, "gate": gate_net, "source": source, "body": body}
 
     devices = {}
     if kind == "inv":
