@@ -49,12 +49,14 @@ def shortfalls(results, needed):
 
 
 def best_trial(trials):
-    """The least area among trials that keep every margin, or else the least total shortfall."""
+    """The least area among trials that keep every margin, or else the least shortfall of the binding
+    rows and the checks, then the least total shortfall: an own row is never bought with a binding one."""
     finished = [t for t in trials if "shortfall" in t.user_attrs]
     feasible = [t for t in finished if t.user_attrs["shortfall"] == 0]
     if feasible:
         return min(feasible, key=lambda t: (t.user_attrs["area"], t.number))
-    return min(finished, key=lambda t: (t.user_attrs["shortfall"], t.user_attrs["area"], t.number))
+    return min(finished, key=lambda t: (t.user_attrs["binding_shortfall"], t.user_attrs["shortfall"],
+                                        t.user_attrs["area"], t.number))
 
 
 def _suggest(trial, size):
@@ -81,10 +83,12 @@ def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print):
                 if result.name not in best_seen or result.margin > best_seen[result.name].margin:
                     best_seen[result.name] = result
         missing = shortfalls(results, needed)
+        binding = shortfalls([result for result in results if result.kind in ("binding", "check")], needed)
         area = eq.area(circuit)
         for index, value in enumerate(missing):
             trial.set_constraint(f"row{index}", value)
         trial.set_user_attr("shortfall", sum(missing))
+        trial.set_user_attr("binding_shortfall", sum(binding))
         trial.set_user_attr("area", area)
         return area
 
@@ -92,7 +96,8 @@ def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print):
         if (trial.number + 1) % PROGRESS == 0:
             best = best_trial(study.trials)
             report(f"trial {trial.number + 1}: best {best.user_attrs['area']:.1f} um2 with shortfall "
-                   f"{best.user_attrs['shortfall']:.4f} (trial {best.number + 1})")
+                   f"{best.user_attrs['shortfall']:.4f}, of binding rows and checks "
+                   f"{best.user_attrs['binding_shortfall']:.4f} (trial {best.number + 1})")
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)

@@ -65,9 +65,9 @@ def test_worst_reports_a_failed_condition():
 
 
 class FakeTrial:
-    def __init__(self, number, area, shortfall):
+    def __init__(self, number, area, shortfall, binding=0.0):
         self.number = number
-        self.user_attrs = {"area": area, "shortfall": shortfall}
+        self.user_attrs = {"area": area, "shortfall": shortfall, "binding_shortfall": binding}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -82,6 +82,13 @@ def test_best_trial_without_a_feasible_one_takes_the_least_shortfall(reverse):
     trials = [FakeTrial(0, 100.0, 0.2), FakeTrial(1, 90.0, 0.3)]
     trials = trials[::-1] if reverse else trials
     assert size.best_trial(trials).number == 0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_trial_keeps_the_binding_rows_before_the_own_rows(reverse):
+    trials = [FakeTrial(0, 90.0, 0.2, binding=0.1), FakeTrial(1, 100.0, 0.5, binding=0.0)]
+    trials = trials[::-1] if reverse else trials
+    assert size.best_trial(trials).number == 1
 
 
 def test_shortfalls_count_a_missing_value_and_keep_a_met_row_at_zero():
@@ -222,3 +229,30 @@ def test_net_capacitance_of_a_named_net_and_an_unknown_one(circuit, spec):
 def test_a_stack_slows_its_edge(circuit, spec, kind, rising, slower):
     c = equations.Condition.of(spec.corners["tt"])
     assert equations.edge(circuit, c, "start", kind, rising) > equations.edge(circuit, c, "start", slower, rising)
+
+
+def test_a_gate_drive_multiplies_its_unit_fingers(table_set):
+    shape = topology.load()
+    point = topology.design_point(shape, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
+    control = point["cells"]["control"]["devices"]
+    drive = shape.data["cells"]["control"]["gates"]["hold_latch"]["drive"]
+    unit = shape.data["unit_gate"]
+    assert drive > 1
+    assert control["hold_latch_p0"]["fingers"] == unit["p"]["fingers"] * drive
+    assert control["hold_latch_n0"]["fingers"] == unit["n"]["fingers"] * drive
+    assert control["sleep_p"]["fingers"] == unit["p"]["fingers"]
+
+
+@pytest.mark.parametrize("drive", [0, -1, 1.5, "2", True])
+def test_a_gate_drive_that_is_not_a_whole_number_from_one_fails(table_set, drive):
+    shape = topology.load()
+    shape.data["cells"]["control"]["gates"]["hold_latch"]["drive"] = drive
+    with pytest.raises(design.DesignError, match="drive is a whole number"):
+        topology.design_point(shape, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
+
+
+def test_the_drive_of_a_net_is_read_from_its_gate(circuit):
+    assert equations.drive(circuit, "start", True) == 4
+    assert equations.drive(circuit, "control.phase_b", False) == 2
+    with pytest.raises(equations.EquationError, match="no pfet_01v8_lvt drives"):
+        equations.drive(circuit, "anode", True)
