@@ -41,10 +41,6 @@ def test_the_holdoff_against_its_prediction(bench, prediction, code):
     assert LOW <= value <= HIGH, message
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "tt: the least step is 20.2 % in the bench (code 6 over code 7) against 31.7 % predicted (code 4 over "
-    "code 5), ratio 0.64; the bench's code-7 hold-off is 5.15 ns against 3.73 ns predicted, so the step "
-    "from code 7 to code 6 comes out smaller than the equation has it"))
 def test_the_step_against_its_prediction(bench, prediction):
     circuit, c = prediction
     value, message = ratio(bench["step_pct"] / 100, equations.holdoff_step(circuit, c), "least step")
