@@ -89,6 +89,8 @@ let third_time = v(third_time)[0]
 let wake_again_time = v(wake_again_time)[0]
 let edge_time = v(edge_time)[0]
 
+* The later runs judge states rather than instants, so they take a 50 ps step cap, which keeps the
+* avalanches but lets the quiet stretches run at a coarser step.
 * Second run: the same first avalanche, a second one halfway through its reset pulse (review R4),
 * a third one with en falling halfway through its hold-off, and a second wake-up. A new tran makes
 * a new plot that hides the vectors above, so what the later runs read is kept in variables.
@@ -128,7 +130,7 @@ set asleep_time = $&asleep_time
 set sequence_end = $&sequence_end
 set wake_photon = $&wake_photon
 set wake_photon_end = $&wake_photon_end
-tran 5p 340n 0 10p
+tran 5p 340n 0 50p
 meas tran requench_gate min v(xdut.quench_gate) from=$recharge_photon_end to=$third_time
 let function_recharge_avalanche_quench = requench_gate lt $gate_level
 echo "function_recharge_avalanche_quench = $&function_recharge_avalanche_quench"
@@ -151,7 +153,7 @@ echo "function_rewake_rearmed = $&function_rewake_rearmed"
 * en rises during an avalanche.
 alter @vtrigger[pwl] = [ 0 0 $wake_photon 0 $wake_photon_end 1 ]
 alter @ven[pwl] = [ 0 0 $enable_time 0 $enable_end $supply ]
-tran 5p 160n 0 10p
+tran 5p 160n 0 50p
 meas tran wake_armed when v(xdut.armed)=$half rise=1
 meas tran wake_out_before_armed max v(out) from=$enable_time to=$&wake_armed
 let function_wake_avalanche_out_ratio = wake_out_before_armed / $half / 2
