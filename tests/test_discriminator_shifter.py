@@ -1,6 +1,6 @@
 import pytest
 
-from kotsa import design, devices, equations, specification
+from kotsa import design, devices, equations, predict, specification
 from tests.simulate import ROOT, simulate_bench
 
 CORNER = "tt"
@@ -47,38 +47,19 @@ def test_the_discriminator_delay_against_its_prediction(discriminator, circuit, 
     assert LOW <= value <= HIGH, message
 
 
-# The equation's "fall" is the output node pulled down by its own cascoded pull-down, and its "rise"
-# the output lifted by its latch PMOS once the other side has fallen. The bench's quench_fall and
-# reset_fall are therefore "fall", and quench_rise and reset_rise are "rise".
+# each bench figure and the row that predicts it
 EDGES = {
-    "quench_fall_ns": ("quench_shifter", "fall"),
-    "quench_rise_ns": ("quench_shifter", "rise"),
-    "reset_rise_ns": ("reset_shifter", "rise"),
-    "reset_fall_ns": ("reset_shifter", "fall"),
+    "quench_fall_ns": "level_shifter_quench_fall",
+    "quench_rise_ns": "level_shifter_quench_rise",
+    "reset_rise_ns": "level_shifter_reset_rise",
+    "reset_fall_ns": "level_shifter_reset_fall",
 }
 
 
-SLOW_INPUT = ("the unit inverter's 2 x 0.42/1 um PMOS lifts the 8 pull-down gates over 1.1 ns from 10 to 90 % "
-              "at tt, while shifter() takes the pull-down fully on from the start")
-
-
-def missed(figure, numbers, cause):
-    return pytest.param(figure, marks=pytest.mark.xfail(strict=True, reason=f"tt: {numbers}; {cause}"))
-
-
-@pytest.mark.parametrize("figure", [
-    missed("quench_fall_ns", "quench_fall 0.675 ns against a predicted fall of 0.0487 ns, ratio 13.9",
-           "the interval starts at the fast fall of input and waits for input_b to rise, 0.35 ns later at vdd/2; "
-           + SLOW_INPUT),
-    missed("quench_rise_ns", "quench_rise 0.521 ns against a predicted rise of 0.302 ns, ratio 1.73", SLOW_INPUT),
-    missed("reset_rise_ns", "reset_rise 0.483 ns against a predicted rise of 0.266 ns, ratio 1.82", SLOW_INPUT),
-    missed("reset_fall_ns", "reset_fall 0.653 ns against a predicted fall of 0.0415 ns, ratio 15.7",
-           "the interval starts at the fast fall of input and waits for input_b to rise; " + SLOW_INPUT),
-])
+@pytest.mark.parametrize("figure", list(EDGES))
 def test_the_shifter_edges_against_their_prediction(shifters, circuit, figure):
-    instance, key = EDGES[figure]
-    predicted = equations.shifter(circuit, condition(), instance)[key] * 1e9
-    value, message = ratio(shifters[figure], predicted, f"{figure} against {instance} {key}")
+    predicted = predict.FIGURES[EDGES[figure]](circuit, condition())
+    value, message = ratio(shifters[figure], predicted, f"{figure} against {EDGES[figure]}")
     assert LOW <= value <= HIGH, message
 
 
