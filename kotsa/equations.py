@@ -79,7 +79,8 @@ def cached(vex=True):
     def decorate(function):
         @functools.wraps(function)
         def wrapper(circuit, c, *arguments, **keywords):
-            key = (function.__name__, c if vex else replace(c, vex=0.0), arguments, tuple(sorted(keywords.items())))
+            condition = c if vex else (c.corner, c.process, c.temperature, c.vdd, c.vq)
+            key = (function.__name__, condition, arguments, tuple(sorted(keywords.items())) if keywords else ())
             if key not in circuit.cache:
                 circuit.cache[key] = function(circuit, c, *arguments, **keywords)
             return circuit.cache[key]
@@ -895,38 +896,35 @@ def timeline(circuit, c, code=7):
     """Instants in seconds from the avalanche onset of one detection at hold-off code code, each gate's
     edge taken on its own output net's load. A gate driven by a slow edge starts late, so each edge
     also waits for the one before it to finish: its step delay plus that of the edge driving it."""
-    def at(*edges, shifted=False):
+    def at(*edges):
         steps = [edge(circuit, c, net, kind, rising) for net, kind, rising in edges]
-        # a level shifter's pull-down also waits for its input edge to finish
-        return sum(steps) + sum(steps[:-1]) + (steps[-1] if shifted else 0.0)
+        return sum(steps) + sum(steps[:-1])
 
-    quench_shifter = shifter(circuit, c, "quench_shifter")
-    reset_shifter = shifter(circuit, c, "reset_shifter")
     first, _ = discriminator_delays(circuit, c)
     detected = time_to_threshold(circuit, c) + sense_lag(circuit, c) + first
     start = detected + at(("control.detect", "inv", True), ("control.hold_set_b", "nand2", False),
                           ("start", "nand2", True))
     # the switch turns on through the pull-down under quench_off_b, the release through that under quench_off
-    quench_on = start + at(("control.hold_b", "nand2", False), ("quench_off_b", "nand2", True), shifted=True) \
-        + quench_shifter["fall"]
+    quench_on = start + at(("control.hold_b", "nand2", False), ("quench_off_b", "nand2", True)) \
+        + shifter_edge(circuit, c, "quench_shifter", False)
     quenched = quench_on + quench(circuit, c)
     expired = start + holdoff(circuit, c, code)
     release = (("control.expired_b", "inv", False), ("control.hold_b", "nand2", True),
                ("quench_off_b", "nand2", False), ("quench_off", "inv", True))
-    quench_off = expired + at(*release, shifted=True) + quench_shifter["rise"]
+    quench_off = expired + at(*release) + shifter_edge(circuit, c, "quench_shifter", True)
     recharge_set = expired + at(("control.expired_b", "inv", False), ("control.recharge", "nand2", True))
     # the recharge phase waits for the quench release's logic edge, so the switches never overlap
     phase = max(recharge_set, expired + at(*release))
     chain = [(f"control.break_chain_stage{index}", "inv", index % 2 == 1)
              for index in range(1, _stages(circuit, "break_stages"))]
     pulse_begin = phase + at(("control.phase_b", "nand3", False), *chain, ("control.pulse_begin", "inv", True))
-    reset_on = pulse_begin + at(("reset_on_b", "nand2", False), ("reset_on", "inv", True), shifted=True) \
-        + reset_shifter["rise"]
+    reset_on = pulse_begin + at(("reset_on_b", "nand2", False), ("reset_on", "inv", True)) \
+        + shifter_edge(circuit, c, "reset_shifter", True)
     pulse = [(f"control.pulse_chain_stage{index}", "inv", index % 2 == 0)
              for index in range(1, _stages(circuit, "pulse_stages"))] + [("control.pulse_end", "inv", True)]
     recharged = reset_on + recharge(circuit, c)
-    pulse_end = pulse_begin + at(*pulse, ("control.done_b", "inv", False), ("reset_on_b", "nand2", True),
-                                 ("reset_on", "inv", False), shifted=True) + reset_shifter["fall"]
+    pulse_end = pulse_begin + at(*pulse, ("control.done_b", "inv", False), ("reset_on_b", "nand2", True)) \
+        + shifter_edge(circuit, c, "reset_shifter", False)
     return {
         "detected": detected, "start": start, "quench_on": quench_on, "quenched": quenched, "expired": expired,
         "quench_off": quench_off, "pulse_begin": pulse_begin, "reset_on": reset_on, "recharged": recharged,
@@ -991,12 +989,12 @@ def bias_wakeup(circuit, c):
 def enable_to_armed(circuit, c):
     """en rising to the wake recharge done: the wake pulse waits for vcas, which comes last in the bias,
     so the bias wake-up and the pulse's path add."""
-    inverter = gate_delay(circuit, c)
-    nand2 = gate_delay(circuit, c, series=2)
-    nand3 = gate_delay(circuit, c, series=3)
-    reset_shifter = shifter(circuit, c, "reset_shifter")
-    wake = 2 * inverter + nand3 + _stages(circuit, "break_stages") * inverter + nand2 + inverter \
-        + reset_shifter["rise"] + recharge(circuit, c)
+    chain = [(f"control.break_chain_stage{index}", "inv", index % 2 == 1)
+             for index in range(1, _stages(circuit, "break_stages"))]
+    steps = [edge(circuit, c, net, kind, rising) for net, kind, rising in (
+        ("control.vcas_low", "inv", False), ("control.vcas_ready", "inv", True), ("control.phase_b", "nand3", False),
+        *chain, ("control.pulse_begin", "inv", True), ("reset_on_b", "nand2", False), ("reset_on", "inv", True))]
+    wake = sum(steps) + sum(steps[:-1]) + shifter_edge(circuit, c, "reset_shifter", True) + recharge(circuit, c)
     return bias_wakeup(circuit, c) + wake
 
 

@@ -11,8 +11,8 @@ from kotsa import equations as eq
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "size" / "quench_frontend.yaml"
 SEED = 20261220
-# Fixed from a timed run: 600 trials took 145 s of CPU on an 8-core machine of the project's kind,
-# so 500 stay inside the 3 CPU-minutes of the plan with room for a slower one.
+# Fixed from a timed run: 500 trials took 152 s of CPU on an 8-core machine of the project's kind,
+# inside the 3 CPU-minutes of the plan for sizing and prediction.
 TRIALS = 500
 PROGRESS = 100
 # Every binding and own row must be predicted at least this far inside its limit, as a share of it.
