@@ -711,6 +711,11 @@ def _timer_sweep(circuit, name, quantity, c, vgs, drains):
     return np.array([circuit.capacitance(TIMER, name, quantity, c, vgs, drain) for drain in drains])
 
 
+def _swing_charge(circuit, name, c, vgs, vds, swing):
+    """A timer device's gate charge per volt over swing, its gate at vgs along it and its drain held at vds."""
+    return float(np.trapezoid(_timer_gates(circuit, name, c, vgs, vds), swing) / (swing[-1] - swing[0]))
+
+
 def _timer_gates(circuit, name, c, vgs, vds):
     """A timer device's gate capacitance over many gate voltages at one drain voltage."""
     device = circuit.device(TIMER, name)
@@ -761,17 +766,24 @@ def _timer(circuit, c):
     drains = np.linspace(least, c.vdd - least, 8)
     leak = np.interp(c.vdd - levels, drains, _timer_sweep(circuit, "precharge", "id", c, 0.0, drains))
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (node[1:] + node[:-1]) * np.diff(levels))))
+    # Each comparator output swings its first half against gates whose own drains still rest where
+    # the previous state left them, so the on device of the next stage sits in triode and the off one
+    # sees the full supply across it. The load is that gate charge over the half swing.
+    swing = np.linspace(0.0, half, 9)
     loads = [
-        circuit.capacitance(TIMER, "level_n", "cgg", c, half, half)
-        + circuit.capacitance(TIMER, "level_p", "cgg", c, half, half)
+        _swing_charge(circuit, "level_p", c, c.vdd - swing, least, swing)
+        + _swing_charge(circuit, "level_n", c, swing, c.vdd, swing)
         + _schematic(circuit, TIMER, "sharpen_n", c, trip, half)
         + _schematic(circuit, TIMER, "sharpen_p", c, c.vdd - trip, half),
-        circuit.capacitance(TIMER, "expire_n0", "cgg", c, half, half)
-        + circuit.capacitance(TIMER, "expire_p0", "cgg", c, half, half)
+        _swing_charge(circuit, "expire_n0", c, c.vdd - swing, least, swing)
+        + _swing_charge(circuit, "expire_p0", c, swing, c.vdd, swing)
         + _schematic(circuit, TIMER, "level_n", c, half, half)
         + _schematic(circuit, TIMER, "level_p", c, half, half),
     ]
-    bias_node = _nbias_capacitance(circuit, c, gate)
+    # the power-down gate conducts and ties its whole channel to the bias node
+    bias_node = _nbias_capacitance(circuit, c, gate) \
+        + circuit.capacitance("bias", "pass_n", "cgg", c, c.vdd - gate, least) \
+        + circuit.capacitance("bias", "pass_p", "cgg", c, gate, least)
     # the comparator's inverters on a slow input, each at the drain voltages of a quarter swing
     inputs = np.linspace(0.0, c.vdd, 64)
     stages = (circuit.currents(TIMER, "sharpen_p", c, c.vdd - inputs, 0.75 * c.vdd)
@@ -816,9 +828,15 @@ def _discharge(circuit, c, code):
     charge = timer["charge"] + sum((figures["enabled"] if leg in enabled else figures["disabled"])
                                    * np.minimum(levels, figures["low"]) for leg, figures in enumerate(timer["legs"]))
     lifted = timer["charge"][-1] + timer["coupling"] * c.vdd
-    begin = float(np.interp(lifted, charge, levels))
     current = sum(np.interp(np.minimum(levels, leg["low"]), leg["drains"], leg["currents"]) for leg in legs) \
         - timer["leak"]
+    # Where start lifts more charge than the lower nodes take, the node starts above vdd, on the
+    # capacitance it has at vdd.
+    if lifted > charge[-1]:
+        levels = np.append(levels, c.vdd + (lifted - charge[-1]) / timer["node"][-1])
+        charge = np.append(charge, lifted)
+        current = np.append(current, current[-1])
+    begin = float(np.interp(lifted, charge, levels))
     # the node settles where the precharge device's leakage matches the legs, and goes no lower
     stuck = levels[(current <= 0) & (levels <= begin)]
     falling = (levels <= begin) & (levels > (stuck.max() if len(stuck) else 0.0))
@@ -830,7 +848,10 @@ def _discharge(circuit, c, code):
     spans = -np.diff(charge) / (0.5 * (current[1:] + current[:-1]))
     settled = np.concatenate(([0.0], np.cumsum(spans)))
     settled = settled - float(np.interp(begin, levels[::-1], settled[::-1]))
-    end = 3 * float(np.interp(timer["trip"], levels[::-1], settled[::-1]))
+    # A short ramp leaves the comparator most of the hold-off, so the window also holds the time its
+    # two outputs take to swing half the supply at full drive.
+    end = 3 * float(np.interp(timer["trip"], levels[::-1], settled[::-1])) \
+        + c.vdd * (timer["loads"][0] / timer["stages"][0][0] + timer["loads"][1] / timer["stages"][1][-1])
     times = np.arange(1, TIMER_STEPS + 1) * end / TIMER_STEPS
     rise = edge(circuit, c, "start", "nand2", True)
     decay = timer["settling"]

@@ -47,6 +47,12 @@ def test_the_step_against_its_prediction(bench, prediction):
     assert LOW <= value <= HIGH, message
 
 
+def test_the_precharge_against_its_prediction(bench, prediction):
+    circuit, c = prediction
+    value, message = ratio(bench["precharge_ns"], equations.precharge(circuit, c) * 1e9, "precharge, ns")
+    assert LOW <= value <= HIGH, message
+
+
 def test_the_code0_holdoff_by_hand(bench, prediction):
     """The timing node ramps from vdd to the comparator's threshold on leg 0 alone, which mirrors the
     1 uA reference by its finger ratio. The node holds the capacitor's gate, the comparator's gates and
