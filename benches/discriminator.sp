@@ -4,7 +4,7 @@ discriminator: threshold, delay from a real sense node, and gating by the armed 
 
 .subckt unit_inverter input output vdd vss
 xn output input vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1
-xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=2
+xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=2
 .ends unit_inverter
 
 * supplies and detector

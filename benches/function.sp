@@ -72,6 +72,10 @@ meas tran quench_released when v(xdut.quench_gate)=$&switch_off rise=1 from=$&ph
 meas tran reset_conducts when v(xdut.reset_gate)=0.5 rise=1 from=$&photon_time
 let function_break_ns = (reset_conducts - quench_released) * 1e9
 echo "function_break_ns = $&function_break_ns"
+meas tran wake_quench_released when v(xdut.quench_gate)=$&switch_off rise=1
+meas tran wake_reset_conducts when v(xdut.reset_gate)=0.5 rise=1
+let function_wake_break_ns = (wake_reset_conducts - wake_quench_released) * 1e9
+echo "function_wake_break_ns = $&function_wake_break_ns"
 
 * rising edges of out over the whole run, one avalanche
 let out_high = v(out) gt $&half

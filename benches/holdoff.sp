@@ -48,21 +48,22 @@ xset_invert_p set_b set vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=2
 * hold latch of the control cell: start rises with set and falls once expired rises
 * start comes from a NAND2 of drive 4 and loads the NAND2 of drive 2 that makes hold_b, as in the control cell
 xhold_latch_n0 start set_b hold_latch_stack1 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=4
-xhold_latch_p0 start set_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=8
+xhold_latch_p0 start set_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=8
 xhold_latch_n1 hold_latch_stack1 hold_b 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=4
-xhold_latch_p1 start hold_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=8
+xhold_latch_p1 start hold_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=8
 xhold_latch_b_n0 hold_b start hold_latch_b_stack1 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=2
-xhold_latch_b_p0 hold_b start vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=4
+xhold_latch_b_p0 hold_b start vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=4
 xhold_latch_b_n1 hold_latch_b_stack1 expired_b 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=2
-xhold_latch_b_p1 hold_b expired_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=4
+xhold_latch_b_p1 hold_b expired_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=4
 
-* expired drives one unit inverter, whose output drives two NAND2 inputs, as in the block
-xexpired_invert_n expired_b expired 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1
-xexpired_invert_p expired_b expired vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=2
-xrecharge_load_n0 recharge_load expired_b recharge_load_stack1 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1
-xrecharge_load_p0 recharge_load expired_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=2
-xrecharge_load_n1 recharge_load_stack1 vdd 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1
-xrecharge_load_p1 recharge_load vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=2
+* expired drives an inverter of two unit gates, whose output drives two NAND2 inputs of two unit
+* gates each, as in the block
+xexpired_invert_n expired_b expired 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=2
+xexpired_invert_p expired_b expired vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=4
+xrecharge_load_n0 recharge_load expired_b recharge_load_stack1 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=2
+xrecharge_load_p0 recharge_load expired_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=4
+xrecharge_load_n1 recharge_load_stack1 vdd 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=2
+xrecharge_load_p1 recharge_load vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=4
 
 * array periphery: a PMOS mirror from vdd into ibias, so the pin has a real compliance
 iperiphery periphery_gate 0 1u

@@ -1,5 +1,5 @@
 level shifters: edges on the switch gates, flip in every state, thin-oxide drains under the cascodes
-.param t_wake=5n t_armed=30n t_quench=40n t_release=50n t_reset_on=55n t_reset_off=60n t_stop=65n t_edge=100p
+.param t_wake=5n t_armed=60n t_quench=70n t_release=80n t_reset_on=85n t_reset_off=90n t_stop=95n t_edge=100p
 
 .subckt unit_inverter input output vdd vss
 xn output input vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1
@@ -8,13 +8,15 @@ xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=2
 
 .subckt driver input output vdd vss
 xn output input vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=3
-xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=6
+xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=6
 .ends driver
 
 * supplies
 vvdd vdd 0 {vdd}
 vvq vq 0 {vq}
 
+* The first edge after the wake-up waits 55 ns, so that vcas has settled at every corner before the
+* shifters are asked to flip.
 * Requests at vdd. Each shifter input pair comes from two gates of three unit gates' drive in
 * series, as the control cell drives them, so the complement input lags by one gate.
 * The dc values give the sleep state; the control block alters them for the static states.
@@ -56,7 +58,7 @@ vreset_off_instant reset_off_instant 0 {t_reset_off}
 vstop_instant stop_instant 0 {t_stop}
 
 .control
-tran 5p 65n 0 10p
+tran 5p 95n 0 10p
 let half = v(half)[0]
 let gate_level = v(gate_level)[0]
 let rail = 2 * gate_level
@@ -111,7 +113,7 @@ set fine_pass = 0
 repeat 2
   if $fine_pass
     option gmin=1e-18
-    tran 5p 65n 0 10p
+    tran 5p 95n 0 10p
   end
   let steady = (time lt v(wake_instant)[0])
   let steady = steady + (time ge v(armed_instant)[0] + 1n) * (time lt v(quench_instant)[0])

@@ -32,6 +32,7 @@ def main(argv=None):
     size = commands.add_parser("size", help="search the sizes of design/topology.yaml and write the design point")
     size.add_argument("output")
     size.add_argument("--trials", type=int, help="trials of the search; default, the fixed count of kotsa.size")
+    size.add_argument("--refine", type=int, help="evaluations of the refinement; default, the fixed count of kotsa.size")
     size.add_argument("--configuration", default=str(CONFIGURATION), help="the sign-off configuration with its rows")
     size.add_argument("--topology", default=str(TOPOLOGY), help="the block's devices, nets and sizes")
     size.add_argument("--tables", default=str(FOLDER), help="the folder that make tables wrote")
@@ -59,7 +60,8 @@ def main(argv=None):
         elif arguments.command == "size":
             from kotsa import devices, size as module
             module.run(devices.Tables(arguments.tables), arguments.output, arguments.trials or module.TRIALS,
-                       configuration=arguments.configuration, topology_path=arguments.topology)
+                       configuration=arguments.configuration, topology_path=arguments.topology,
+                       refinement=module.REFINE if arguments.refine is None else arguments.refine)
         elif arguments.command == "predict":
             from kotsa import devices, predict
             print(predict.table(predict.run(arguments.design, devices.Tables(arguments.tables), arguments.configuration)))

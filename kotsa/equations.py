@@ -285,24 +285,6 @@ def sense_lag(circuit, c):
     return sense_capacitance(circuit, c, threshold) / conductance
 
 
-# The control's sleep inverter (en to en_b) is kept at one unit gate, so it stands for the unit in
-# these figures; a gate with a drive of N has N times its fingers.
-UNIT_GATE = ("control", "sleep_n", "sleep_p")
-
-
-def _unit_gate_capacitance(circuit, c):
-    """Input capacitance of a unit logic gate."""
-    half = c.vdd / 2
-    cell, n, p = UNIT_GATE
-    return circuit.capacitance(cell, n, "cgg", c, half, half) + circuit.capacitance(cell, p, "cgg", c, half, half)
-
-
-def _unit_drain_capacitance(circuit, c):
-    half = c.vdd / 2
-    cell, n, p = UNIT_GATE
-    return circuit.capacitance(cell, n, "cdd", c, half, half) + circuit.capacitance(cell, p, "cdd", c, half, half)
-
-
 SUPPLIES = ("vdd", "vss", "vq")
 
 
@@ -341,63 +323,51 @@ def net_capacitance(circuit, c, net):
     return total
 
 
-@cached(vex=False)
-def _unit_currents(circuit, c):
-    """(NMOS, PMOS) currents of a unit gate's devices, averaged over an output moving to half the supply."""
-    half = c.vdd / 2
-    cell = UNIT_GATE[0]
-    return tuple(0.5 * (circuit.current(cell, name, c, c.vdd, c.vdd) + circuit.current(cell, name, c, c.vdd, half))
-                 for name in UNIT_GATE[1:])
-
-
 SERIES = {"inv": (1, 1), "nand2": (2, 1), "nand3": (3, 1), "nor2": (1, 2)}
 
 
-def drive(circuit, net, rising):
-    """Unit gates in parallel in the gate that drives net: the fingers of its widest PMOS (rising) or
-    NMOS (falling) with a drain on the net, over those of the unit gate's device."""
+def driver(circuit, net, rising):
+    """(cell, device) of the gate that moves net: its widest PMOS (rising) or NMOS (falling) with a
+    drain on the net."""
     model = "pfet_01v8_lvt" if rising else "nfet_01v8_lvt"
-    unit = circuit.device(UNIT_GATE[0], UNIT_GATE[2] if rising else UNIT_GATE[1]).fingers
-    fingers = [device.fingers for _, device, terminal in _block_nets(circuit).get(net, [])
-               if terminal == "drain" and device.model == model]
-    if not fingers:
+    found = [(cell, device) for cell, device, terminal in _block_nets(circuit).get(net, [])
+             if terminal == "drain" and device.model == model]
+    if not found:
         raise EquationError(f"no {model} drives the net {net!r}")
-    return max(fingers) / unit
+    return max(found, key=lambda entry: entry[1].fingers)
 
 
+@cached(vex=False)
 def edge(circuit, c, net, kind, rising):
-    """A gate of kind moving net half the supply: its NMOS stack pulls down, its PMOS stack lifts, each
-    as strong as the gate's drive in unit gates."""
+    """A gate of kind moving net half the supply: its NMOS stack pulls down and its PMOS stack lifts,
+    each device carrying its current averaged over an output moving from the rail to vdd / 2."""
     n_series, p_series = SERIES[kind]
-    n_current, p_current = _unit_currents(circuit, c)
-    current = (p_current / p_series if rising else n_current / n_series) * drive(circuit, net, rising)
-    return net_capacitance(circuit, c, net) * (c.vdd / 2) / current
+    cell, device = driver(circuit, net, rising)
+    half = c.vdd / 2
+    current = 0.5 * (circuit.current(cell, device.name, c, c.vdd, c.vdd) + circuit.current(cell, device.name, c, c.vdd, half))
+    return net_capacitance(circuit, c, net) * half * (p_series if rising else n_series) / current
+
+
+def _detect_capacitance(circuit, c, sense):
+    """Everything on detect_b with the sense node at sense and detect_b at vdd / 2."""
+    half = c.vdd / 2
+    return (circuit.capacitance("discriminator", "input_n", "cdd", c, sense, half)
+            + circuit.capacitance("discriminator", "input_p", "cdd", c, c.vdd - sense, half)
+            + circuit.capacitance("discriminator", "armed_p", "cdd", c, 0.0, half)
+            + circuit.capacitance("discriminator", "buffer_p", "cgg", c, half, half)
+            + circuit.capacitance("discriminator", "buffer_n", "cgg", c, half, half)
+            + circuit.capacitance("control", "detect_n", "cgg", c, half, half)
+            + circuit.capacitance("control", "detect_p", "cgg", c, half, half))
 
 
 @cached(vex=False)
-def gate_delay(circuit, c, series=1, fanout=1, load=0.0):
-    """Delay of a unit gate whose slower side has series devices in a stack, driving fanout unit gates
-    and load: the load moves half the supply on the average of the rising and falling currents."""
+def discriminator_release(circuit, c):
+    """Sense node back at vss to detect falling: the input PMOS alone, its gate fully on, lifts detect_b
+    to vdd / 2 on the average of its currents over that swing, then the detect inverter falls."""
     half = c.vdd / 2
-    capacitance = fanout * _unit_gate_capacitance(circuit, c) + _unit_drain_capacitance(circuit, c) + load
-
-    def current(name):
-        return 0.5 * (circuit.current(UNIT_GATE[0], name, c, c.vdd, c.vdd) + circuit.current(UNIT_GATE[0], name, c, c.vdd, half))
-
-    falling, rising = current(UNIT_GATE[1]), current(UNIT_GATE[2])
-    return 0.5 * (capacitance * half * series / falling + capacitance * half / rising)
-
-
-@cached(vex=False)
-def nor_delay(circuit, c, fanout=1, load=0.0):
-    """A NOR's rising edge goes through its two series PMOS."""
-    half = c.vdd / 2
-    capacitance = fanout * _unit_gate_capacitance(circuit, c) + 2 * _unit_drain_capacitance(circuit, c) + load
-
-    def current(name):
-        return 0.5 * (circuit.current(UNIT_GATE[0], name, c, c.vdd, c.vdd) + circuit.current(UNIT_GATE[0], name, c, c.vdd, half))
-
-    return 0.5 * (capacitance * half / current(UNIT_GATE[1]) + capacitance * half * 2 / current(UNIT_GATE[2]))
+    current = 0.5 * (circuit.current("discriminator", "input_p", c, c.vdd, c.vdd)
+                     + circuit.current("discriminator", "input_p", c, c.vdd, half))
+    return _detect_capacitance(circuit, c, 0.0) * half / current + edge(circuit, c, "control.detect", "inv", False)
 
 
 @cached()
@@ -409,13 +379,7 @@ def discriminator_delays(circuit, c):
     threshold = discriminator_threshold(circuit, c)
     slope = anode_slope(circuit, c)
     half = c.vdd / 2
-    detect_b = (circuit.capacitance("discriminator", "input_n", "cdd", c, threshold, half)
-                + circuit.capacitance("discriminator", "input_p", "cdd", c, c.vdd - threshold, half)
-                + circuit.capacitance("discriminator", "armed_p", "cdd", c, 0.0, half)
-                + circuit.capacitance("discriminator", "buffer_p", "cgg", c, half, half)
-                + circuit.capacitance("discriminator", "buffer_n", "cgg", c, half, half)
-                + circuit.capacitance("control", "detect_n", "cgg", c, half, half)
-                + circuit.capacitance("control", "detect_p", "cgg", c, half, half))
+    detect_b = _detect_capacitance(circuit, c, threshold)
     # A node moving from its rail to vdd / 2 leaves its driving device with 3/4 of vdd on average
     # and the opposing one with 1/4; those are the drain voltages of the currents below.
     drive, oppose = 0.75 * c.vdd, 0.25 * c.vdd
@@ -946,10 +910,13 @@ def timeline(circuit, c, code=7):
     recharged = reset_on + recharge(circuit, c)
     pulse_end = pulse_begin + at(*pulse, ("control.done_b", "inv", False), ("reset_on_b", "nand2", True)) \
         + shifter_edge(circuit, c, "reset_shifter", False)
+    # the pulse's end lifts recharge_b, and a detect still asserted then starts a new quench
+    phase_end = pulse_begin + at(*pulse, ("control.done_b", "inv", False), ("control.recharge_b", "nand2", True))
+    released = recharged + discriminator_release(circuit, c)
     return {
         "detected": detected, "start": start, "quench_on": quench_on, "quenched": quenched, "expired": expired,
         "quench_off": quench_off, "pulse_begin": pulse_begin, "reset_on": reset_on, "recharged": recharged,
-        "pulse_end": pulse_end,
+        "pulse_end": pulse_end, "phase_end": phase_end, "released": released,
     }
 
 
@@ -969,6 +936,13 @@ def break_before_make(circuit, c):
     """Time from the quench switch off to the reset switch on; negative is an overlap."""
     events = timeline(circuit, c)
     return events["reset_on"] - events["quench_off"]
+
+
+def release_margin(circuit, c):
+    """The recharge phase's end less detect falling after the recharge; negative starts a new quench
+    after every avalanche, and the block never re-arms."""
+    events = timeline(circuit, c)
+    return events["phase_end"] - events["released"]
 
 
 def pulse_margin(circuit, c):
@@ -1071,6 +1045,87 @@ def _thin_leakage(circuit, c, skip):
                for (model, length), width in widths.items())
 
 
+# Logic levels while the block idles armed and while it sleeps: its inputs, and the latch nets whose
+# stored state the idle sets. vcas and nbias stand as logic levels for the gates they reach.
+STATES = {
+    "armed": {"inputs": {"en": 1, "detect_b": 1, "vcas": 1, "nbias": 1, "dt0": 1, "dt1": 1, "dt2": 1},
+              "latches": {"start": 0, "control.hold_b": 1, "control.recharge": 0, "control.recharge_b": 1,
+                          "armed": 1, "control.armed_hold": 0}},
+    "sleep": {"inputs": {"en": 0, "detect_b": 1, "vcas": 0, "nbias": 0, "dt0": 1, "dt1": 1, "dt2": 1},
+              "latches": {"start": 0, "control.hold_b": 1, "control.recharge": 1, "control.recharge_b": 0,
+                          "armed": 0, "control.armed_hold": 1}},
+}
+LOGIC_CELLS = ("control", "holdoff_timer")
+
+
+def _logic_devices(circuit):
+    """(device, drain, gate, source) under block-level net names for every device of the logic cells."""
+    found = []
+    for instance, entry in circuit.block.instances.items():
+        cell = circuit.block.cells[entry["cell"]]
+        if cell.cell not in LOGIC_CELLS:
+            continue
+        def net(name):
+            return entry["nets"].get(name, f"{instance}.{name}")
+        found += [(device, net(device.drain), net(device.gate), net(device.source)) for device in cell.devices]
+    return found
+
+
+def logic_levels(circuit, state):
+    """Each net of the logic cells at 1, 0 or None in state, by switch-level evaluation: a net is 1 where
+    conducting devices join it to vdd and 0 where they join it to vss, repeated until nothing changes."""
+    key = ("logic_levels", state)
+    if key in circuit.cache:
+        return circuit.cache[key]
+    devices = _logic_devices(circuit)
+    fixed = {"vdd": 1, "vss": 0, **STATES[state]["inputs"]}
+    levels = {**STATES[state]["latches"], **fixed}
+    for _ in range(4 * len(devices)):
+        neighbours = {}
+        for device, drain, gate, source in devices:
+            on = levels.get(gate) == (1 if device.model.startswith("nfet") else 0)
+            if on:
+                neighbours.setdefault(drain, set()).add(source)
+                neighbours.setdefault(source, set()).add(drain)
+        updated = dict(levels)
+        for rail, value in (("vdd", 1), ("vss", 0)):
+            reached, frontier = {rail}, [rail]
+            while frontier:
+                for other in neighbours.get(frontier.pop(), ()):
+                    if other not in reached and other not in fixed:
+                        reached.add(other)
+                        frontier.append(other)
+            for net in reached - {rail}:
+                if net in fixed:
+                    continue
+                if updated.get(net) == 1 - value and net in reached and levels.get(net) == 1 - value \
+                        and net not in STATES[state]["latches"]:
+                    raise EquationError(f"the net {net} is driven both ways in the {state} state")
+                updated[net] = value
+        if updated == levels:
+            break
+        levels = updated
+    else:
+        raise EquationError(f"the logic levels of the {state} state do not settle")
+    circuit.cache[key] = levels
+    return levels
+
+
+def logic_leakage(circuit, c, state):
+    """Off devices of the logic cells with one rail on each side in state: those whose drain and
+    source nets sit at different levels. Devices inside a series stack are left out, since the stack
+    leaks far less than a single device."""
+    levels = logic_levels(circuit, state)
+    total = 0.0
+    for device, drain, gate, source in _logic_devices(circuit):
+        on = levels.get(gate) == (1 if device.model.startswith("nfet") else 0)
+        ends = {levels.get(drain), levels.get(source)}
+        if not on and ends == {0, 1}:
+            total += circuit.tables.drive_current(device.model, c.process, device.length_um, 0.0, c.vdd,
+                                                  c.temperature, device.fingers)
+    return total
+
+
 BIAS_BRANCH = {("bias", "reference"), ("bias", "vcas_leg"), ("bias", "mirror_diode"), ("bias", "mirror_out")}
 # start is low whenever the block idles or sleeps, so the timer's precharge PMOS conducts and cannot leak
 PRECHARGE = {("holdoff_timer", "precharge")}
@@ -1088,7 +1143,8 @@ def armed_current(circuit, c):
              + 2 * circuit.off_current("level_shifter", "latch_left", c, c.vq))
     discriminator = (circuit.off_current("discriminator", "input_n", c, c.vdd)
                      + circuit.off_current("discriminator", "buffer_p", c, c.vdd))
-    return bias + pullup + thick + discriminator + _thin_leakage(circuit, c, BIAS_BRANCH | PRECHARGE | {"discriminator"})
+    return bias + pullup + thick + discriminator + logic_leakage(circuit, c, "armed") \
+        + _thin_leakage(circuit, c, BIAS_BRANCH | {"discriminator", *LOGIC_CELLS})
 
 
 @cached(vex=False)
@@ -1102,7 +1158,8 @@ def sleep_current(circuit, c):
     # sense at vdd and the block disarmed: the armed NMOS and the output PMOS are off
     discriminator = (circuit.off_current("discriminator", "armed_n", c, c.vdd)
                      + circuit.off_current("discriminator", "buffer_p", c, c.vdd))
-    return anode + shifters + discriminator + _thin_leakage(circuit, c, PRECHARGE | {"discriminator"})
+    return anode + shifters + discriminator + logic_leakage(circuit, c, "sleep") \
+        + _thin_leakage(circuit, c, {"discriminator", *LOGIC_CELLS})
 
 
 def _row_area(model, fingers, width, length):

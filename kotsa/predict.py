@@ -65,6 +65,8 @@ CHECKS = (
           "quench switch off to reset switch on"),
     Check("reset_pulse", "ns", 0.0, lambda circuit, c: eq.pulse_margin(circuit, c) * 1e9,
           "reset pulse end less the recharge end"),
+    Check("detect_release", "ns", 0.0, lambda circuit, c: eq.release_margin(circuit, c) * 1e9,
+          "recharge phase end less detect falling after the recharge"),
 )
 
 

@@ -13,10 +13,15 @@ OUTPUT = ROOT / "build" / "size" / "quench_frontend.yaml"
 SEED = 20261220
 # Fixed from a timed run: 500 trials took 152 s of CPU on an 8-core machine of the project's kind,
 # inside the 3 CPU-minutes of the plan for sizing and prediction.
-TRIALS = 500
+TRIALS = 350
+# evaluations of the deterministic refinement that follows the sampler
+REFINE = 150
 PROGRESS = 100
 # Every binding and own row must be predicted at least this far inside its limit, as a share of it.
 MARGIN = 0.10
+BINDING_WEIGHT = 10.0
+# own rows that a fault of the plan is caught on; the clean design must meet them for the catch to count
+CAUGHT_ON = {"sense_lag"}
 LANDED_ROWS = "anode_"
 
 
@@ -27,6 +32,11 @@ def required(spec):
     rows = [row.name for row in spec.rows.values()
             if not row.stretch and row.name in predict.FIGURES and not row.name.startswith(LANDED_ROWS)]
     return rows + [check.name for check in predict.CHECKS]
+
+
+def first(result):
+    """A row held before the others: a binding row, a check, or an own row a fault is caught on."""
+    return result.kind in ("binding", "check") or result.name in CAUGHT_ON
 
 
 def needed_margins(names):
@@ -48,15 +58,46 @@ def shortfalls(results, needed):
     return values
 
 
+def rank(attributes):
+    """The order of two points: the least area among points that keep every margin, or else the fewest
+    binding rows, checks and rows a fault is caught on short of their margin, then their shortfall to
+    the nearest 1 % of the limit, then the fewest rows short, then the least total shortfall. An own row
+    is never bought with a binding one, and a row out of reach does not pull the others down."""
+    if attributes["shortfall"] == 0:
+        return (0, 0.0, 0, 0.0, attributes["area"])
+    return (1 + attributes["binding_short_rows"], round(attributes["binding_shortfall"], 2),
+            attributes["short_rows"], attributes["shortfall"], attributes["area"])
+
+
 def best_trial(trials):
-    """The least area among trials that keep every margin, or else the least shortfall of the binding
-    rows and the checks, then the least total shortfall: an own row is never bought with a binding one."""
+    """The trial of the best rank, the earliest among equals."""
     finished = [t for t in trials if "shortfall" in t.user_attrs]
-    feasible = [t for t in finished if t.user_attrs["shortfall"] == 0]
-    if feasible:
-        return min(feasible, key=lambda t: (t.user_attrs["area"], t.number))
-    return min(finished, key=lambda t: (t.user_attrs["binding_shortfall"], t.user_attrs["shortfall"],
-                                        t.user_attrs["area"], t.number))
+    return min(finished, key=lambda t: (rank(t.user_attrs), t.number))
+
+
+def refine(values, shape, score, evaluations):
+    """Steps one size at a time to its neighbouring choices from values, in the topology's order, and
+    keeps a step that improves the rank, until a pass over every size improves nothing or evaluations
+    run out. Deterministic, so the search's result stays reproducible."""
+    best = dict(values)
+    best_rank = rank(score(best))
+    used = 0
+    improved = True
+    while improved and used < evaluations:
+        improved = False
+        for name, size in shape.sizes.items():
+            choices = size.choices
+            index = next(i for i, choice in enumerate(choices) if math.isclose(choice, best[name], abs_tol=1e-9))
+            for neighbour in (index - 1, index + 1):
+                if not 0 <= neighbour < len(choices) or used >= evaluations:
+                    continue
+                trial = dict(best, **{name: choices[neighbour]})
+                used += 1
+                trial_rank = rank(score(trial))
+                if trial_rank < best_rank:
+                    best, best_rank, improved = trial, trial_rank, True
+                    break
+    return best, used
 
 
 def _suggest(trial, size):
@@ -67,14 +108,13 @@ def _suggest(trial, size):
     return trial.suggest_float(size.name, size.low, size.high, step=size.step)
 
 
-def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print):
+def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print, refinement=REFINE):
     """Run the search; returns (best sizes, best results, best value reached per row)."""
     names = required(spec)
     needed = needed_margins(names)
     best_seen = {}
 
-    def objective(trial):
-        values = {name: _suggest(trial, size) for name, size in shape.sizes.items()}
+    def score(values):
         block = design.parse_block(topology.design_point(shape, values, grid=tables.grid))
         circuit = eq.Circuit(tables, block)
         results = predict.predict(circuit, spec, names)
@@ -82,22 +122,29 @@ def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print):
             if result.margin is not None and not math.isnan(result.margin):
                 if result.name not in best_seen or result.margin > best_seen[result.name].margin:
                     best_seen[result.name] = result
-        missing = shortfalls(results, needed)
-        binding = shortfalls([result for result in results if result.kind in ("binding", "check")], needed)
-        area = eq.area(circuit)
-        for index, value in enumerate(missing):
-            trial.set_constraint(f"row{index}", value)
-        trial.set_user_attr("shortfall", sum(missing))
-        trial.set_user_attr("binding_shortfall", sum(binding))
-        trial.set_user_attr("area", area)
-        return area
+        held = [result for result in results if result.name in needed]
+        missing = shortfalls(held, needed)
+        binding = shortfalls([result for result in held if first(result)], needed)
+        return {"held": held, "missing": missing, "shortfall": sum(missing), "binding_shortfall": sum(binding),
+                "binding_short_rows": sum(1 for value in binding if value > 0),
+                "short_rows": sum(1 for value in missing if value > 0), "area": eq.area(circuit)}
+
+    def objective(trial):
+        attributes = score({name: _suggest(trial, size) for name, size in shape.sizes.items()})
+        # The sampler steers by the sum of the constraints, so a binding row, a check or an own row that
+        # a fault is caught on weighs more than another own row, as it does in rank.
+        for index, (result, value) in enumerate(zip(attributes["held"], attributes["missing"])):
+            trial.set_constraint(f"row{index}", value * (BINDING_WEIGHT if first(result) else 1.0))
+        for key in ("shortfall", "binding_shortfall", "binding_short_rows", "short_rows", "area"):
+            trial.set_user_attr(key, attributes[key])
+        return attributes["area"]
 
     def progress(study, trial):
         if (trial.number + 1) % PROGRESS == 0:
             best = best_trial(study.trials)
             report(f"trial {trial.number + 1}: best {best.user_attrs['area']:.1f} um2 with shortfall "
-                   f"{best.user_attrs['shortfall']:.4f}, of binding rows and checks "
-                   f"{best.user_attrs['binding_shortfall']:.4f} (trial {best.number + 1})")
+                   f"{best.user_attrs['shortfall']:.4f}, {best.user_attrs['short_rows']} rows short, "
+                   f"{best.user_attrs['binding_short_rows']} of them held first (trial {best.number + 1})")
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
@@ -105,15 +152,17 @@ def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print):
     study.enqueue_trial(shape.initial())
     study.optimize(objective, n_trials=trials, callbacks=[progress])
     best = {name: shape.sizes[name].check(value) for name, value in best_trial(study.trials).params.items()}
+    best, used = refine(best, shape, score, refinement)
+    report(f"refine: {used} evaluations from the best trial")
     return best, needed, best_seen
 
 
 def run(tables, output=OUTPUT, trials=TRIALS, report=print, configuration=specification.CONFIGURATION,
-        topology_path=topology.TOPOLOGY):
+        topology_path=topology.TOPOLOGY, refinement=REFINE):
     spec = specification.load(configuration)
     shape = topology.load(topology_path)
     wall, cpu = time.monotonic(), time.process_time()
-    best, needed, best_seen = search(tables, spec, shape, trials, report=report)
+    best, needed, best_seen = search(tables, spec, shape, trials, report=report, refinement=refinement)
     wall, cpu = time.monotonic() - wall, time.process_time() - cpu
     point = topology.design_point(shape, best, grid=tables.grid)
     topology.write(point, output)

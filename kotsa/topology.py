@@ -99,6 +99,11 @@ def _gate_devices(name, gate, unit, values, where):
     if not isinstance(inputs, list) or len(inputs) != GATE_INPUTS[kind] or not isinstance(output, str):
         raise DesignError(f"{where}: a {kind} takes {GATE_INPUTS[kind]} inputs and one output")
     n, p = unit["n"], unit["p"]
+    if "p_length_um" in gate:
+        length = gate["p_length_um"]
+        if isinstance(length, bool) or not isinstance(length, (int, float)) or length <= 0:
+            raise DesignError(f"{where}: p_length_um is a length in um, got {length!r}")
+        p = dict(p, length_um=length)
     drive = gate.get("drive", 1)
     if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
         raise DesignError(f"{where}: drive is a whole number of unit gates from 1, got {drive!r}")

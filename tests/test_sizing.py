@@ -65,9 +65,11 @@ def test_worst_reports_a_failed_condition():
 
 
 class FakeTrial:
-    def __init__(self, number, area, shortfall, binding=0.0):
+    def __init__(self, number, area, shortfall, binding=0, short_rows=None, binding_shortfall=None):
         self.number = number
-        self.user_attrs = {"area": area, "shortfall": shortfall, "binding_shortfall": binding}
+        self.user_attrs = {"area": area, "shortfall": shortfall, "binding_short_rows": binding,
+                           "binding_shortfall": (0.1 * binding) if binding_shortfall is None else binding_shortfall,
+                           "short_rows": (1 if shortfall else 0) if short_rows is None else short_rows}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -86,9 +88,27 @@ def test_best_trial_without_a_feasible_one_takes_the_least_shortfall(reverse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_best_trial_keeps_the_binding_rows_before_the_own_rows(reverse):
-    trials = [FakeTrial(0, 90.0, 0.2, binding=0.1), FakeTrial(1, 100.0, 0.5, binding=0.0)]
+    trials = [FakeTrial(0, 90.0, 0.2, binding=1), FakeTrial(1, 100.0, 0.5, binding=0, short_rows=3)]
     trials = trials[::-1] if reverse else trials
     assert size.best_trial(trials).number == 1
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_trial_holds_more_own_rows_before_a_smaller_total(reverse):
+    trials = [FakeTrial(0, 90.0, 0.8, short_rows=1), FakeTrial(1, 100.0, 0.3, short_rows=2)]
+    trials = trials[::-1] if reverse else trials
+    assert size.best_trial(trials).number == 0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_trial_takes_the_nearer_binding_row_and_ties_it_within_one_percent(reverse):
+    nearer = [FakeTrial(0, 90.0, 0.30, binding=1, binding_shortfall=0.05, short_rows=1),
+              FakeTrial(1, 90.0, 0.30, binding=1, binding_shortfall=0.02, short_rows=3)]
+    tied = [FakeTrial(0, 90.0, 0.30, binding=1, binding_shortfall=0.052, short_rows=1),
+            FakeTrial(1, 90.0, 0.30, binding=1, binding_shortfall=0.048, short_rows=3)]
+    nearer, tied = (nearer[::-1], tied[::-1]) if reverse else (nearer, tied)
+    assert size.best_trial(nearer).number == 1
+    assert size.best_trial(tied).number == 0
 
 
 def test_shortfalls_count_a_missing_value_and_keep_a_met_row_at_zero():
@@ -155,7 +175,7 @@ def test_a_row_out_of_reach_is_printed_as_a_miss_and_exits_zero(tmp_path):
                                                          'figure = "latency.latency_ps"\nmax = 1', 1))
     configuration.write_text(text.replace('include = "signoff/quench_frontend.limits.toml"',
                                           f'include = "{tmp_path / "limits.toml"}"'))
-    result = kotsa("size", tmp_path / "sized.yaml", "--trials", 3, "--configuration", configuration)
+    result = kotsa("size", tmp_path / "sized.yaml", "--trials", 3, "--refine", 2, "--configuration", configuration)
     assert result.returncode == 0, result.stderr
     assert "miss: latency is" in result.stdout and "the best any trial reached was" in result.stdout
     assert "at most 1 ps" in result.stdout
@@ -195,7 +215,7 @@ def test_kit_nokit_in_the_topology_exits_nonzero(tmp_path):
     data["kit"] = "nokit"
     path = tmp_path / "topology.yaml"
     path.write_text(yaml.safe_dump(data))
-    result = kotsa("size", tmp_path / "sized.yaml", "--topology", path, "--trials", 1)
+    result = kotsa("size", tmp_path / "sized.yaml", "--topology", path, "--trials", 1, "--refine", 0)
     assert result.returncode != 0 and "kit 'nokit' is not supported" in result.stderr
 
 
@@ -251,8 +271,21 @@ def test_a_gate_drive_that_is_not_a_whole_number_from_one_fails(table_set, drive
         topology.design_point(shape, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
 
 
-def test_the_drive_of_a_net_is_read_from_its_gate(circuit):
-    assert equations.drive(circuit, "start", True) == 4
-    assert equations.drive(circuit, "control.phase_b", False) == 2
+def test_the_driver_of_a_net_is_its_gate_of_widest_device(circuit):
+    cell, device = equations.driver(circuit, "start", True)
+    assert (cell, device.name, device.fingers) == ("control", "hold_latch_p0", 8)
+    cell, device = equations.driver(circuit, "control.phase_b", False)
+    assert (cell, device.name, device.fingers) == ("control", "phase_n0", 2)
     with pytest.raises(equations.EquationError, match="no pfet_01v8_lvt drives"):
-        equations.drive(circuit, "anode", True)
+        equations.driver(circuit, "anode", True)
+
+
+def test_a_gate_p_length_replaces_the_unit_length(table_set):
+    shape = topology.load()
+    point = topology.design_point(shape, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
+    control = point["cells"]["control"]["devices"]
+    assert control["pulse_chain_stage1_p"]["length_um"] == 1.0
+    assert control["hold_latch_p0"]["length_um"] == shape.data["unit_gate"]["p"]["length_um"] == 0.5
+    shape.data["cells"]["control"]["gates"]["sleep"]["p_length_um"] = "long"
+    with pytest.raises(design.DesignError, match="p_length_um is a length"):
+        topology.design_point(shape, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
