@@ -43,6 +43,23 @@ let anode_level = v(anode_level)[0]
 let enable_time = v(enable_time)[0]
 let photon_time = v(photon_time)[0]
 meas tran armed_s when v(xdut.armed)=$&half rise=1
+* Break before make: the quench switch counts as off once its gate is within 0.5 V of vq, and the
+* reset switch as on from 0.5 V on its gate, both below the thick devices' thresholds. At the wake-up
+* the first sample past each level is taken, within a 10 ps step, because meas when returned the
+* quench gate's crossing after the photon at ss_cold in ngspice 45, wherever it stood in the deck.
+let switch_off = v(switch_off)[0]
+let waking = (time gt enable_time) * (time lt photon_time)
+let released_samples = time + 1 - waking * (v(xdut.quench_gate) gt switch_off)
+let conducting_samples = time + 1 - waking * (v(xdut.reset_gate) gt 0.5)
+let wake_quench_released = vecmin(released_samples)
+let wake_reset_conducts = vecmin(conducting_samples)
+let function_wake_break_ns = (wake_reset_conducts - wake_quench_released) * 1e9
+echo "function_wake_break_ns = $&function_wake_break_ns"
+* asleep before en rises, the anode parked near vq
+let before_wake = enable_time - 1n
+meas tran anode_before_wake find v(anode) at=$&before_wake
+let function_parked_before_wake = anode_before_wake gt v(vq)[0] - 0.1
+echo "function_parked_before_wake = $&function_parked_before_wake"
 meas tran out_before_armed max v(out) from=$&enable_time to=$&armed_s
 let function_out_before_armed_ratio = out_before_armed / half / 2
 echo "function_out_before_armed_ratio = $&function_out_before_armed_ratio"
@@ -65,17 +82,12 @@ meas tran reset_end when v(xdut.reset_gate)=$&gate_level fall=1 from=$&photon_ti
 let reset_pulse_ns = (reset_end - reset_start) * 1e9
 echo "reset_pulse_ns = $&reset_pulse_ns"
 
-* Break before make: the quench switch counts as off once its gate is within 0.5 V of vq, and the
-* reset switch as on from 0.5 V on its gate, both below the thick devices' thresholds.
-let switch_off = v(switch_off)[0]
+* break before make after the avalanche
 meas tran quench_released when v(xdut.quench_gate)=$&switch_off rise=1 from=$&photon_time
 meas tran reset_conducts when v(xdut.reset_gate)=0.5 rise=1 from=$&photon_time
 let function_break_ns = (reset_conducts - quench_released) * 1e9
 echo "function_break_ns = $&function_break_ns"
-meas tran wake_quench_released when v(xdut.quench_gate)=$&switch_off rise=1
-meas tran wake_reset_conducts when v(xdut.reset_gate)=0.5 rise=1
-let function_wake_break_ns = (wake_reset_conducts - wake_quench_released) * 1e9
-echo "function_wake_break_ns = $&function_wake_break_ns"
+
 
 * rising edges of out over the whole run, one avalanche
 let out_high = v(out) gt $&half
@@ -154,9 +166,9 @@ let function_rewake_rearmed = (out_again lt $half) * (anode_again lt $anode_leve
 echo "function_rewake_rearmed = $&function_rewake_rearmed"
 
 * Third run: an avalanche while the wake pulse recharges the anode, before the armed flag rises, so
-* en rises during an avalanche.
+* en rises during an avalanche. en then falls from the armed idle state at 120 ns.
 alter @vtrigger[pwl] = [ 0 0 $wake_photon 0 $wake_photon_end 1 ]
-alter @ven[pwl] = [ 0 0 $enable_time 0 $enable_end $supply ]
+alter @ven[pwl] = [ 0 0 $enable_time 0 $enable_end $supply 120n $supply 120.1n 0 ]
 tran 5p 160n 0 50p
 meas tran wake_armed when v(xdut.armed)=$half rise=1
 meas tran wake_out_before_armed max v(out) from=$enable_time to=$&wake_armed
@@ -168,10 +180,15 @@ let out_steps = out_high[1,samples - 1] - out_high[0,samples - 2]
 let out_rises = out_steps gt 0
 let function_wake_avalanche_out_edges = mean(out_rises) * length(out_rises)
 echo "function_wake_avalanche_out_edges = $&function_wake_avalanche_out_edges"
-meas tran wake_out_end find v(out) at=159n
-meas tran wake_anode_end find v(anode) at=159n
-meas tran wake_armed_end find v(xdut.armed) at=159n
+meas tran wake_out_end find v(out) at=119n
+meas tran wake_anode_end find v(anode) at=119n
+meas tran wake_armed_end find v(xdut.armed) at=119n
 let function_wake_avalanche_rearmed = (wake_out_end lt $half) * (wake_anode_end lt $anode_level) * (wake_armed_end gt $half)
 echo "function_wake_avalanche_rearmed = $&function_wake_avalanche_rearmed"
+meas tran armed_out_asleep find v(out) at=159n
+meas tran armed_anode_asleep find v(anode) at=159n
+meas tran armed_flag_asleep find v(xdut.armed) at=159n
+let function_sleep_from_armed = (armed_out_asleep lt 0.1 * $half) * (armed_flag_asleep lt 0.1 * $half) * (armed_anode_asleep gt $parked_level)
+echo "function_sleep_from_armed = $&function_sleep_from_armed"
 .endc
 .end

@@ -30,7 +30,7 @@ First review
        multiples of five.
      - The design-point reader refuses other counts (``tests/test_design.py``). The row, the
        fault cascode_fifth and the latency figure of the patched copy wait for the block
-       (pending ``kotsa:own-row:sense_lag``, ``kotsa:fault:cascode_fifth``).
+       (pending ``quench_frontend:spec:sense_lag``, ``kotsa:fault:cascode_fifth``).
    * - R2
      - The native cascode does not clamp the sense node to 1.2 V.
      - With the anode at vq and the cascode gate at vdd, the sense node reaches 1.6 V at tt and
@@ -40,7 +40,7 @@ First review
        every state.
      - Own row anode_sense_max on the anode stage bench at every corner, with vcas at 0.8 V
        from a bench source, worst 1.322 V at ff_hot after extraction (see F1). The row over
-       every bench of the block waits for the block (pending ``kotsa:own-row:sense_max``).
+       every bench of the block waits for the block's benches (pending ``quench_frontend:spec:sense_max``).
    * - R3
      - Every wake-up gives a false ``out`` edge and can short vq to vss.
      - The parked anode holds the sense node at 1.4 to 2.0 V, so ``out`` rises with ``en``, and
@@ -48,8 +48,10 @@ First review
      - major
      - An armed flag, set at the end of the wake recharge, gates ``out`` and the hold-off
        start. The timer is held expired in sleep.
-     - Not built. The control logic and its enable bench wait for the block (pending
-       ``kotsa:cell:quench_frontend``).
+     - ``benches/function.sp`` on the schematic at every corner: rows
+       function_out_before_armed_ratio, function_wake_break and, with an avalanche during the wake
+       recharge, function_wake_avalanche_out_ratio. The enable bench at dt = 0 and 7 is issue 10's
+       (pending ``quench_frontend:spec:enable_to_armed``).
    * - R4
      - An avalanche during the recharge pulse locks the block with ``out`` high.
      - An avalanche 0.6 ns into a 3 ns one-shot leaves the anode at 0.86 V (Vex 2 V) with no
@@ -60,8 +62,11 @@ First review
      - The anode stage bench prints ``reset_hold_v``, the anode level during an avalanche
        while the reset switch conducts, 0.54 to 0.78 V at Vex 2 V after extraction. The
        detector model's tests show it self-quenching on a
-       passive load. The dead-time cases at 25, 50 and 75 % of the recharge wait for the
-       block (pending ``kotsa:cell:quench_frontend``).
+       passive load. ``benches/function.sp`` fires a second avalanche halfway through the
+       reset pulse, which starts a new quench and re-arms at every corner on the schematic (rows
+       function_recharge_avalanche_quench and function_recharge_avalanche_rearmed). The dead-time
+       cases at 25, 50 and 75 % of the recharge are issue 10's (pending
+       ``quench_frontend:spec:dead_time``).
    * - R5
      - The prediction band cannot catch a sizer that reads ff tables for ss.
      - ff over ss gives ratios of 0.73 to 1.3 for latency, jitter, dead time and armed
@@ -161,8 +166,8 @@ These cases were found by reading the plan. Each held for the plan as written.
      - major
      - Own rows at every corner and excess bias for the least time the anode stays within
        0.1 V of vq at ``dt`` = 7, and for a hold-off that lengthens at each code from 7 to 0.
-     - Not built. The rows need the block and its hold-off timer (pending
-       ``kotsa:own-row:quench_hold``).
+     - The hold-off timer's bench holds holdoff_step, least 15.5 % at ss_cold on the schematic.
+       quench_hold waits for the block's dead-time bench (pending ``quench_frontend:spec:quench_hold``).
    * - S2
      - The dead-time figure ends while the reset switch still blocks detection.
      - An avalanche that arrives while the reset switch conducts holds the anode at
@@ -173,7 +178,9 @@ These cases were found by reading the plan. Each held for the plan as written.
        latency within its row and a full hold-off. The 20 ns limit stays.
      - The anode stage bench prints ``reset_hold_v`` for that state, 0.54 to 0.78 V at
        Vex 2 V and 0.95 to 1.38 V at Vex 3 V after extraction, so whether ``out`` rises
-       depends on the discriminator threshold. The row waits for the block (pending ``kotsa:own-row:dead_time_rearm``).
+       depends on the discriminator threshold. The functional bench's avalanche halfway through the
+       reset pulse starts a new quench and re-arms at every corner. The row waits for the dead-time
+       bench (pending ``kotsa:own-row:dead_time_rearm``).
    * - S3
      - Thin-oxide pull-downs in the level shifters can exceed 1.8 V with nothing measuring
        them.
@@ -183,8 +190,8 @@ These cases were found by reading the plan. Each held for the plan as written.
      - The 1.8 V own row extends to the drain of every thin-oxide device below a cascode, in
        the armed, hold-off and sleep states at every corner.
      - ``tests/test_review_cases.py`` runs that connection and finds the drain above 1.8 V at
-       ff and 85 C and below it at tt and at ss and -20 C. The row waits for the level
-       shifters (pending ``kotsa:own-row:thin_oxide_drain_max``).
+       ff and 85 C and below it at tt and at ss and -20 C. With the cascode gates at vcas, the level
+       shifters' bench holds the row, worst 1.560 V at ss_hot on the schematic.
 
 Findings on landed cells
 ------------------------
@@ -230,12 +237,42 @@ These were found by probing cells after they landed.
        every corner on the schematic.
    * - F3
      - The control's unit gates are too slow for the dead-time and enable rows at ss.
-     - On the schematic at ss_cold and Vex 3 V, the block re-arms 21.4 ns after the onset and its
-       armed flag rises 53.3 ns after ``en``. The unit PMOS of 1 um and the loads of nets such as
-       ``start`` make each control edge slow, and the sizer's equations first took a fanout of one.
+     - On the schematic at ss_cold and Vex 3 V, the block re-armed 21.4 ns after the onset and its
+       armed flag rose 53.3 ns after ``en``. With a unit PMOS of 1 um each control edge took 0.5 to
+       1 ns, and the path from the expiry to the reset switch crossed seven of them.
      - major
-     - The equations now take each net's load and the edge that drives it, and predict 18.0 ns and
-       59 ns. The search holds neither with its margin. A design change is open, a stronger driver
-       on the heavy nets or a faster wake-up.
-     - Open (pending ``quench_frontend:spec:dead_time``, ``quench_frontend:spec:enable_to_armed``).
-
+     - The quench is released on the timer's expiry through ``hold_b``, gates on the dead-time path
+       take a PMOS of 0.5 um and a drive of two to four unit gates on heavy nets, and the edge
+       equation takes each net's own driver. The delay chains and the gates off that path keep 1 um.
+     - The functional bench re-arms the anode 13.2 ns after the onset at ss_cold and raises its armed
+       flag 31.6 ns after ``en`` on the schematic. The binding rows wait for their benches (pending
+       ``quench_frontend:spec:dead_time``, ``quench_frontend:spec:enable_to_armed``).
+   * - F4
+     - The reset switch turned on before the quench switch was off.
+     - On the schematic at ss_cold, with the recharge phase started from the expiry in parallel with the
+       quench release, the reset gate crossed vq / 2 0.55 ns before the quench gate did, so vq drove
+       the anode while the reset switch pulled it to vss.
+     - major
+     - The recharge phase's NAND3 takes ``quench_off`` in place of ``en``, so the reset pulse can only
+       start after the quench release's logic edge, and both switch gates rise through the same
+       shifter cell.
+     - Rows function_break (least 0.35 ns at ff_cold) and function_wake_break, at the wake-up, in
+       ``benches/function.sp``; the sizer's check break_before_make.
+   * - F5
+     - A slow discriminator release made the block quench again after every avalanche.
+     - A design point with a single 0.42/1 um input PMOS in the discriminator left ``detect`` high when
+       the reset pulse ended at tt. The control took it for a new avalanche, so ``out`` never fell and
+       the block quenched every 10 ns.
+     - major
+     - A check in the sizer, detect_release, holds the end of the recharge phase after the input PMOS
+       has lifted ``detect_b`` and ``detect`` has fallen, at every corner.
+     - The sizer's check, and the functional bench's rows function_rearmed and function_out_edges.
+   * - F6
+     - The gated bias misses its 20 ns wake-up budget.
+     - In the bias cell's bench the wake-up takes 19.9 to 27.9 ns on the present point, and took 37.7
+       to 47.8 ns on an earlier one, because 1 uA charges the mirror gates on nbias before vcas follows.
+     - major
+     - Open. ``doc/bias_wakeup_study.md`` records five attempts. A self-timed kick, which boosts the
+       vcas mirror and kicks nbias from vdd until vcas passes an inverter's threshold, woke in 10.3 to
+       14.4 ns on the earlier point. It is not yet in the design point or the sizer's equations.
+     - Pending ``quench_frontend:spec:bias_*``.

@@ -7,6 +7,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULT_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<items>.+)$")
+# signoff sim shortens a long line of figures to its first few and "and N more"
+MORE = re.compile(r" and \d+ more$")
+LOG_FIGURE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
 def bench_figures(output, bench):
@@ -17,7 +20,7 @@ def bench_figures(output, bench):
         if not match or match["bench"] != bench:
             continue
         figures = {}
-        for item in match["items"].split(", "):
+        for item in MORE.sub("", match["items"]).split(", "):
             name, _, text = item.partition("=")
             if not name or not text:
                 raise ValueError(f"unreadable figure {item!r} in {line!r}")
@@ -28,10 +31,26 @@ def bench_figures(output, bench):
     return found
 
 
+def log_figures(path):
+    """{figure: value} of every "name = number" line in a run's log, the last one of a name kept."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no run log {path}")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = LOG_FIGURE.match(line.strip())
+        if match:
+            figures[match["name"]] = float(match["value"])
+    if not figures:
+        raise ValueError(f"{path} holds no figure")
+    return figures
+
+
 def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False, timeout=300):
     """Run `signoff sim` on the schematic in a copy of the project's configuration, benches and cells,
-    with any cell netlists replaced by netlists ({cell: text}); returns bench_figures of its output.
-    signoff sim exits 1 when a row is missed, which may_miss accepts."""
+    with any cell netlists replaced by netlists ({cell: text}); returns bench_figures of its output, with
+    every figure of each run's log added, since the printed line shortens a long list. signoff sim
+    exits 1 when a row is missed, which may_miss accepts."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     folder = Path(folder)
@@ -39,7 +58,9 @@ def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False
         shutil.copytree(ROOT / part, folder / part)
     for cell, text in (netlists or {}).items():
         (folder / "cells" / f"{cell}.spice").write_text(text)
-    command = ["signoff", "sim", "signoff/quench_frontend.toml", bench, "--schematic", "--corner", corner]
+    runs = folder / "runs"
+    command = ["signoff", "sim", "signoff/quench_frontend.toml", bench, "--schematic", "--corner", corner,
+               "--out", str(runs)]
     if at:
         command += ["--at", at]
     try:
@@ -50,4 +71,9 @@ def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False
     missed = result.returncode == 1 and re.search(r"^row \w+, missed", output, re.MULTILINE)
     if result.returncode != 0 and not (may_miss and missed):
         pytest.fail(f"{' '.join(command)} exited {result.returncode}:\n{output[-2000:]}")
-    return bench_figures(output, bench)
+    found = bench_figures(output, bench)
+    for where, figures in found.items():
+        run = where.replace(" vex=", "_vex_")
+        for name, value in log_figures(runs / "spec" / bench / run / "run.log").items():
+            figures.setdefault(name, value)
+    return found

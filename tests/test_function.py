@@ -32,10 +32,6 @@ def test_the_block_wakes_detects_and_rearms(bench):
     assert bench["latency_ps"] > 0
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "tt: the reset pulse is 2.36 ns in the functional bench against 1.52 ns from the chain of unit "
-    "inverters, ratio 1.55; the unit inverter's rising edge through its 1 um PMOS is slower than its "
-    "step delay and the previous edge allow"))
 def test_the_reset_pulse_against_its_delay_chain(bench, prediction):
     circuit, c = prediction
     events = equations.timeline(circuit, c)
@@ -53,3 +49,24 @@ def test_the_latency_against_its_prediction(bench, prediction):
     circuit, c = prediction
     value, message = ratio(bench["latency_ps"], equations.latency(circuit, c) * 1e12, "latency")
     assert LOW <= value <= HIGH, message
+
+
+def test_the_wake_up_against_its_prediction(bench, prediction):
+    circuit, c = prediction
+    enable = circuit_enable_time(bench)
+    value, message = ratio(enable, equations.enable_to_armed(circuit, c) * 1e9, "en to the armed flag")
+    assert LOW <= value <= HIGH, message
+
+
+def test_out_stays_high_from_detection_until_the_discriminator_releases(bench, prediction):
+    """A second calculation of out's width from the bench's own instants: the anode recharged, less
+    the latency, plus the discriminator's release after the recharge."""
+    circuit, c = prediction
+    expected = bench["rearmed_ns"] - bench["latency_ps"] / 1e3 + equations.discriminator_release(circuit, c) * 1e9
+    value, message = ratio(bench["out_high_ns"], expected, "out high")
+    assert LOW <= value <= HIGH, message
+
+
+def circuit_enable_time(bench):
+    """en to the armed flag in ns: en crosses vdd / 2 at the middle of its 100 ps edge from 10 ns."""
+    return (bench["armed_s"] - 10.05e-9) * 1e9

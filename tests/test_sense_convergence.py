@@ -4,7 +4,7 @@ import pytest
 
 from kotsa import design, netlist
 from tests.conftest import cell_data
-from tests.simulate import ROOT, bench_figures, simulate_bench
+from tests.simulate import ROOT, bench_figures, log_figures, simulate_bench
 
 CASES = ROOT / "tests" / "cases"
 # The floating node moves most with gmin at the cold fast corner (0.16 V from 1e-15 to 1e-18).
@@ -63,3 +63,18 @@ def test_bench_lines_refuse_a_garbled_figure():
 def test_bench_lines_refuse_an_output_without_the_bench():
     with pytest.raises(ValueError, match="no figures"):
         bench_figures("latency tt: latency_ps=300\n", "anode")
+
+
+def test_a_shortened_line_keeps_its_first_figures():
+    assert bench_figures("function tt: a=1, b=2 and 20 more\n", "function") == {"tt": {"a": 1.0, "b": 2.0}}
+
+
+def test_a_run_log_gives_every_figure_and_a_missing_log_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("latency_s           =  3.3e-10 targ=  1.0e-07 trig=  1.0e-07\nlatency_ps = 330.5\nnote: text\n")
+    assert log_figures(log) == {"latency_s": 3.3e-10, "latency_ps": 330.5}
+    with pytest.raises(ValueError, match="no run log"):
+        log_figures(tmp_path / "missing.log")
+    (tmp_path / "empty.log").write_text("Error: nothing\n")
+    with pytest.raises(ValueError, match="holds no figure"):
+        log_figures(tmp_path / "empty.log")
