@@ -276,3 +276,14 @@ These were found by probing cells after they landed.
        vcas mirror and kicks nbias from vdd until vcas passes an inverter's threshold, woke in 10.3 to
        14.4 ns on the earlier point. It is not yet in the design point or the sizer's equations.
      - Pending ``quench_frontend:spec:bias_*``.
+   * - F7
+     - Nothing sets the quench shifter's latch in sleep, so its power-up state is open.
+     - At ss_cold the operating point with ``en`` low leaves the quench gate at vq and the anode at
+       1.85 V, above breakdown less Vex, before the wake-up. With vcas at vss the native cascodes
+       under the pull-downs carry 3 to 6 uA per finger at ss and fs and -20 C, against about 200 uA
+       in a latch PMOS, so a pull-down cannot flip the latch.
+     - major
+     - Open. Entering sleep from the armed state or a hold-off sets the latch while vcas is still
+       high, which the functional bench shows at every corner. A sleep level for the shifters'
+       cascode gates, or a weaker latch against a sleep set device, is the next step.
+     - Row function_parked_before_wake, missed at ss_cold (pending ``quench_frontend:spec:function_*``).

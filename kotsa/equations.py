@@ -601,8 +601,8 @@ def _shifter_crossing(circuit, c, instance, rising, input_edge, junctions):
 
 @cached(vex=False)
 def shifter(circuit, c, instance):
-    """Flip ratio and edge delays of a level shifter with its inputs stepped, as timeline() takes
-    them after each input's own edge."""
+    """Flip ratio and edge delays of a level shifter with its inputs stepped and its drains' junctions
+    counted; shifter_edge() gives the edges on the block's input ramps."""
     _, pull_half = _shifter_middle(circuit, c, "left", c.vq / 2)
     latch_full = circuit.current("level_shifter", "latch_left", c, c.vq, c.vq / 2)
     return {"flip_ratio": pull_half / latch_full,
