@@ -284,6 +284,10 @@ These were found by probing cells after they landed.
        in a latch PMOS, so a pull-down cannot flip the latch.
      - major
      - Open. Entering sleep from the armed state or a hold-off sets the latch while vcas is still
-       high, which the functional bench shows at every corner. A sleep level for the shifters'
-       cascode gates, or a weaker latch against a sleep set device, is the next step.
+       high, which the functional bench shows at every corner. One attempt was sized and not taken:
+       a clamp on each shifter output, three 1/0.15 um LVT fingers under fifteen native fingers,
+       both gated by ``en_b``, pulls 1.7 to 3 times a latch PMOS's current by the tables, and keeps
+       its thin-oxide drain low while the output sits at vq. The sizer's point with it held every
+       binding row but predicted quench_hold at 2.92 ns at ff_cold, so it is not in this design
+       point.
      - Row function_parked_before_wake, missed at ss_cold (pending ``quench_frontend:spec:function_*``).

@@ -49,8 +49,9 @@ def log_figures(path):
 def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False, timeout=300):
     """Run `signoff sim` on the schematic in a copy of the project's configuration, benches and cells,
     with any cell netlists replaced by netlists ({cell: text}); returns bench_figures of its output, with
-    every figure of each run's log added, since the printed line shortens a long list. signoff sim
-    exits 1 when a row is missed, which may_miss accepts."""
+    every figure of each run's log added, since the printed line shortens a long list. The runs and
+    spec/values.csv go under folder/runs. signoff sim exits 1 when a row is missed, which may_miss
+    accepts."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     folder = Path(folder)

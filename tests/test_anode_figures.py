@@ -43,7 +43,7 @@ def agrees(ratio):
 def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("anode_bench")
     simulate_bench(folder, "anode", "tt", at=f"vex={VEX}")
-    values = folder / "build" / "signoff" / "quench_frontend.sim.anode" / "spec" / "values.csv"
+    values = folder / "runs" / "spec" / "values.csv"
     figures = {}
     for row in ("anode_recharge", "anode_added_capacitance"):
         try:
