@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from kotsa import design, devices, equations, specification
+
 ROOT = Path(__file__).resolve().parent.parent
 RESULT_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<items>.+)$")
 # signoff sim shortens a long line of figures to its first few and "and N more"
@@ -78,3 +80,20 @@ def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False
         for name, value in log_figures(runs / "spec" / bench / run / "run.log").items():
             figures.setdefault(name, value)
     return found
+
+
+def committed_circuit():
+    """The equations' circuit of the committed design point."""
+    return equations.Circuit(devices.Tables(), design.load_block(ROOT / "design" / "quench_frontend.yaml"))
+
+
+def condition(corner, vex=None):
+    return equations.Condition.of(specification.load().corners[corner], vex=vex)
+
+
+def compare(simulated, predicted, what):
+    """(simulated over predicted, a message naming both) for a bench figure set beside its equation."""
+    value = simulated / predicted
+    message = f"{what}: simulated {simulated:.4g}, predicted {predicted:.4g}, ratio {value:.3f}"
+    print(message)
+    return value, message

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from kotsa import design, devices, equations, specification
-from tests.simulate import ROOT, simulate_bench
+from kotsa import equations
+from tests.simulate import ROOT, committed_circuit, compare, condition, simulate_bench
 
 CORNER = "tt"
 LOW, HIGH = 0.7, 1.4
@@ -20,8 +20,7 @@ def bench(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def prediction():
-    circuit = equations.Circuit(devices.Tables(), design.load_block(ROOT / "design" / "quench_frontend.yaml"))
-    return circuit, equations.Condition.of(specification.load().corners[CORNER])
+    return committed_circuit(), condition(CORNER)
 
 
 def deck_parameter(name):
@@ -30,10 +29,7 @@ def deck_parameter(name):
 
 
 def ratio(simulated, predicted, what):
-    value = simulated / predicted
-    message = f"{what} at {CORNER}: simulated {simulated:.4g}, predicted {predicted:.4g}, ratio {value:.3f}"
-    print(message)
-    return value, message
+    return compare(simulated, predicted, f"{what} at {CORNER}")
 
 
 def test_the_wakeup_against_its_prediction(bench, prediction):

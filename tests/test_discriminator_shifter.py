@@ -1,7 +1,7 @@
 import pytest
 
-from kotsa import design, devices, equations, predict, specification
-from tests.simulate import ROOT, simulate_bench
+from kotsa import equations, predict
+from tests.simulate import committed_circuit, compare, condition, simulate_bench
 
 CORNER = "tt"
 LOW, HIGH = 0.7, 1.4
@@ -19,30 +19,27 @@ def shifters(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def circuit():
-    return equations.Circuit(devices.Tables(), design.load_block(ROOT / "design" / "quench_frontend.yaml"))
+    return committed_circuit()
 
 
-def condition(vex=None):
-    return equations.Condition.of(specification.load().corners[CORNER], vex=vex)
+def corner_condition(vex=None):
+    return condition(CORNER, vex)
 
 
 def ratio(simulated, predicted, what):
-    value = simulated / predicted
-    message = f"{what} at {CORNER}: simulated {simulated:.4g}, predicted {predicted:.4g}, ratio {value:.3f}"
-    print(message)
-    return value, message
+    return compare(simulated, predicted, f"{what} at {CORNER}")
 
 
 def test_the_discriminator_threshold_against_its_prediction(discriminator, circuit):
     value, message = ratio(discriminator[CORNER]["discriminator_threshold_v"],
-                           equations.discriminator_threshold(circuit, condition()), "discriminator threshold")
+                           equations.discriminator_threshold(circuit, corner_condition()), "discriminator threshold")
     assert LOW <= value <= HIGH, message
 
 
 @pytest.mark.parametrize("vex", [2.0, 3.0])
 def test_the_discriminator_delay_against_its_prediction(discriminator, circuit, vex):
     figures = discriminator[f"{CORNER} vex={vex}"]
-    predicted = sum(equations.discriminator_delays(circuit, condition(vex))) * 1e12
+    predicted = sum(equations.discriminator_delays(circuit, corner_condition(vex))) * 1e12
     value, message = ratio(figures["discriminator_delay_ps"], predicted, f"discriminator delay at Vex {vex} V")
     assert LOW <= value <= HIGH, message
 
@@ -58,7 +55,7 @@ EDGES = {
 
 @pytest.mark.parametrize("figure", list(EDGES))
 def test_the_shifter_edges_against_their_prediction(shifters, circuit, figure):
-    predicted = predict.FIGURES[EDGES[figure]](circuit, condition())
+    predicted = predict.FIGURES[EDGES[figure]](circuit, corner_condition())
     value, message = ratio(shifters[figure], predicted, f"{figure} against {EDGES[figure]}")
     assert LOW <= value <= HIGH, message
 
@@ -72,6 +69,6 @@ def test_the_measures_in_seconds_are_the_judged_delays(discriminator, shifters):
 
 
 def test_the_thin_oxide_drain_against_its_prediction(shifters, circuit):
-    value, message = ratio(shifters["thin_oxide_drain_max_v"], equations.thin_oxide_drain_max(circuit, condition()),
+    value, message = ratio(shifters["thin_oxide_drain_max_v"], equations.thin_oxide_drain_max(circuit, corner_condition()),
                            "thin-oxide drain under a cascode")
     assert LOW <= value <= HIGH, message

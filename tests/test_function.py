@@ -1,7 +1,7 @@
 import pytest
 
-from kotsa import design, devices, equations, specification
-from tests.simulate import ROOT, simulate_bench
+from kotsa import equations
+from tests.simulate import committed_circuit, compare, condition, simulate_bench
 
 CORNER = "tt"
 LOW, HIGH = 0.7, 1.4
@@ -15,15 +15,11 @@ def bench(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def prediction():
-    circuit = equations.Circuit(devices.Tables(), design.load_block(ROOT / "design" / "quench_frontend.yaml"))
-    return circuit, equations.Condition.of(specification.load().corners[CORNER])
+    return committed_circuit(), condition(CORNER)
 
 
 def ratio(simulated, predicted, what):
-    value = simulated / predicted
-    message = f"{what} at {CORNER}: simulated {simulated:.4g}, predicted {predicted:.4g}, ratio {value:.3f}"
-    print(message)
-    return value, message
+    return compare(simulated, predicted, f"{what} at {CORNER}")
 
 
 def test_the_block_wakes_detects_and_rearms(bench):
