@@ -5,6 +5,7 @@ from kotsa import design
 from kotsa.spice import SimulationError
 from kotsa.devices import FOLDER, DeviceError
 from kotsa.equations import EquationError
+from kotsa.sleep import SleepError
 from kotsa.specification import CONFIGURATION, SpecificationError
 from kotsa.table_check import CheckError
 from kotsa.tables import TableError
@@ -36,6 +37,7 @@ def main(argv=None):
     size.add_argument("--configuration", default=str(CONFIGURATION), help="the sign-off configuration with its rows")
     size.add_argument("--topology", default=str(TOPOLOGY), help="the block's devices, nets and sizes")
     size.add_argument("--tables", default=str(FOLDER), help="the folder that make tables wrote")
+    commands.add_parser("check-sleep", help="hold the current into ibias and the block's pins in sleep at tt below 100 nA")
     forecast = commands.add_parser("predict", help="predict every row of a design point at every corner")
     forecast.add_argument("design")
     forecast.add_argument("--configuration", default=str(CONFIGURATION), help="the sign-off configuration with its rows")
@@ -65,13 +67,18 @@ def main(argv=None):
         elif arguments.command == "predict":
             from kotsa import devices, predict
             print(predict.table(predict.run(arguments.design, devices.Tables(arguments.tables), arguments.configuration)))
+        elif arguments.command == "check-sleep":
+            from kotsa import sleep
+            text, passed = sleep.run()
+            print(text)
+            return 0 if passed else 1
         elif arguments.command == "check-tables":
             from kotsa import table_check
             text, passed = table_check.report(*table_check.run(jobs=arguments.jobs))
             print(text)
             return 0 if passed else 1
     except (design.DesignError, TableError, SimulationError, DeviceError, CheckError, SpecificationError,
-            EquationError) as error:
+            EquationError, SleepError) as error:
         print(f"kotsa: {error}", file=sys.stderr)
         return 1
     return 0

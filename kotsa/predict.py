@@ -44,6 +44,10 @@ FIGURES = {
 UNPREDICTED = {
     "latency_sigma": "a mismatch figure, which only the Monte Carlo of signoff gives",
     "anode_sense_convergence": "a property of the simulator's gmin, not of the sizes",
+    "sense_max_convergence": "a property of the simulator's gmin, not of the sizes",
+    "current_drain_convergence": "a property of the simulator's gmin, not of the sizes",
+    "sense_max_current": "the current bench's copy of sense_max, whose row the equation predicts",
+    "thin_oxide_drain_max_current": "the current bench's copy of thin_oxide_drain_max, whose row the equation predicts",
 }
 
 
