@@ -1114,14 +1114,17 @@ def logic_levels(circuit, state):
 def logic_leakage(circuit, c, state):
     """Off devices of the logic cells with one rail on each side in state: those whose drain and
     source nets sit at different levels. Devices inside a series stack are left out, since the stack
-    leaks far less than a single device."""
+    leaks far less than a single device. A PMOS whose gate is vcas or nbias sees the bias level, not
+    vdd, so it carries the current of that gate voltage."""
     levels = logic_levels(circuit, state)
+    analog = {"vcas": vcas(circuit, c), "nbias": nbias(circuit, c)} if state == "armed" else {}
     total = 0.0
     for device, drain, gate, source in _logic_devices(circuit):
         on = levels.get(gate) == (1 if device.model.startswith("nfet") else 0)
         ends = {levels.get(drain), levels.get(source)}
         if not on and ends == {0, 1}:
-            total += circuit.tables.drive_current(device.model, c.process, device.length_um, 0.0, c.vdd,
+            vgs = c.vdd - analog[gate] if gate in analog and device.model.startswith("pfet") else 0.0
+            total += circuit.tables.drive_current(device.model, c.process, device.length_um, vgs, c.vdd,
                                                   c.temperature, device.fingers)
     return total
 

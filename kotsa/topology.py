@@ -20,6 +20,7 @@ class Size:
     high: float
     step: float
     listed: tuple = ()
+    start: float = None
 
     @property
     def choices(self):
@@ -43,7 +44,8 @@ class Topology:
     sizes: dict
 
     def initial(self):
-        return {name: size.choices[0] for name, size in self.sizes.items()}
+        """The search's first trial: each size's start where the topology gives one, else its first choice."""
+        return {name: size.choices[0] if size.start is None else size.start for name, size in self.sizes.items()}
 
 
 def load(path=TOPOLOGY):
@@ -68,14 +70,19 @@ def load(path=TOPOLOGY):
             if not isinstance(listed, list) or not listed or not all(
                     isinstance(v, (int, float)) and not isinstance(v, bool) for v in listed):
                 raise DesignError(f"{path}: size {name} needs a list of numbers as its choices")
-            sizes[name] = Size(name, min(listed), max(listed), 0.0, tuple(listed))
-            continue
-        try:
-            size = Size(name, float(entry["low"]), float(entry["high"]), float(entry["step"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise DesignError(f"{path}: size {name} needs numbers low, high and step, or choices: {error}") from error
-        if size.step <= 0 or size.high < size.low:
-            raise DesignError(f"{path}: size {name} runs from {size.low} to {size.high} in steps of {size.step}")
+            size = Size(name, min(listed), max(listed), 0.0, tuple(listed))
+        else:
+            try:
+                size = Size(name, float(entry["low"]), float(entry["high"]), float(entry["step"]))
+            except (KeyError, TypeError, ValueError) as error:
+                raise DesignError(f"{path}: size {name} needs numbers low, high and step, or choices: {error}") from error
+            if size.step <= 0 or size.high < size.low:
+                raise DesignError(f"{path}: size {name} runs from {size.low} to {size.high} in steps of {size.step}")
+        if "start" in entry:
+            start = entry["start"]
+            if isinstance(start, bool) or not isinstance(start, (int, float)):
+                raise DesignError(f"{path}: size {name} starts at {start!r}, which is not a number")
+            size = Size(size.name, size.low, size.high, size.step, size.listed, size.check(start))
         sizes[name] = size
     return Topology(data, sizes)
 
@@ -104,6 +111,11 @@ def _gate_devices(name, gate, unit, values, where):
         if isinstance(length, bool) or not isinstance(length, (int, float)) or length <= 0:
             raise DesignError(f"{where}: p_length_um is a length in um, got {length!r}")
         p = dict(p, length_um=length)
+    if "p_fingers" in gate:
+        fingers = gate["p_fingers"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise DesignError(f"{where}: p_fingers is a whole number of PMOS fingers from 1, got {fingers!r}")
+        p = dict(p, fingers=fingers)
     drive = gate.get("drive", 1)
     if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
         raise DesignError(f"{where}: drive is a whole number of unit gates from 1, got {drive!r}")

@@ -289,3 +289,42 @@ def test_a_gate_p_length_replaces_the_unit_length(table_set):
     shape.data["cells"]["control"]["gates"]["sleep"]["p_length_um"] = "long"
     with pytest.raises(design.DesignError, match="p_length_um is a length"):
         topology.design_point(shape, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
+
+
+def test_a_gate_p_fingers_replaces_the_unit_count(table_set):
+    shape = topology.load()
+    point = topology.design_point(shape, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
+    control = point["cells"]["control"]["devices"]
+    assert control["bias_low_p"]["fingers"] == 1
+    assert control["bias_ready_p"]["fingers"] == shape.data["unit_gate"]["p"]["fingers"] == 2
+    shape.data["cells"]["control"]["gates"]["bias_low"]["p_fingers"] = 0
+    with pytest.raises(design.DesignError, match="p_fingers is a whole number"):
+        topology.design_point(shape, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
+
+
+def test_the_vcas_detector_draws_its_pmos_current_at_the_vcas_level(table_set):
+    """The inverter that watches vcas has its PMOS gate at vcas while armed, so it conducts at
+    vdd - vcas. At ff_hot that current is a hand figure from the tables, and the armed leakage of the
+    logic must hold it."""
+    circuit = equations.Circuit(table_set, design.load_block(DESIGN))
+    c = equations.Condition.of(specification.load().corners["ff_hot"])
+    device = circuit.device("control", "bias_low_p")
+    level = equations.vcas(circuit, c)
+    crowbar = table_set.drive_current(device.model, c.process, device.length_um, c.vdd - level, c.vdd,
+                                      c.temperature, device.fingers)
+    off = table_set.drive_current(device.model, c.process, device.length_um, 0.0, c.vdd, c.temperature,
+                                  device.fingers)
+    assert crowbar > 10 * off
+    assert equations.logic_leakage(circuit, c, "armed") > crowbar
+    assert equations.logic_leakage(circuit, c, "sleep") < crowbar
+
+
+def test_a_size_start_is_the_first_trial_and_must_be_a_choice(tmp_path):
+    shape = topology.load()
+    assert shape.initial()["vcas_mirror_fingers"] == shape.sizes["vcas_mirror_fingers"].start == 2
+    data = yaml.safe_load(topology.TOPOLOGY.read_text())
+    data["sizes"]["vcas_mirror_fingers"]["start"] = 9
+    path = tmp_path / "topology.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(design.DesignError, match="is not one of"):
+        topology.load(path)
