@@ -186,17 +186,35 @@ def nbias(circuit, c):
 
 
 @cached(vex=False)
-def vcas_current(circuit, c):
-    """Current the PMOS mirror puts into the vcas diode: the reference current times the leg's ratio."""
-    reference = circuit.device("bias", "reference").fingers
-    leg = circuit.device("bias", "vcas_leg").fingers
-    mirror = circuit.device("bias", "mirror_out").fingers / circuit.device("bias", "mirror_diode").fingers
-    return reference_current(circuit) * leg / reference * mirror
-
-
 @cached(vex=False)
+def _vcas_point(circuit, c):
+    """(vcas, its current, the mirror's source-gate voltage) where the mirror's output PMOS and the
+    vcas diode carry the same current.
+    The PMOS gives the leg current times the mirror ratio while it saturates, and less where the diode
+    needs nearly all of vdd, as the thick diode does at ss and -20 C."""
+    leg = reference_current(circuit) * circuit.device("bias", "vcas_leg").fingers \
+        / circuit.device("bias", "reference").fingers
+    source_gate = _diode_voltage(circuit, "bias", "mirror_diode", c, leg)
+    diode = circuit.device("bias", "vcas_diode")
+    family = circuit.tables.family(diode.model)
+    low = max(family.vgs[0], family.vds[0])
+    high = c.vdd - circuit.tables.family(circuit.device("bias", "mirror_out").model).vds[0]
+    def excess(v):
+        return circuit.current("bias", "mirror_out", c, source_gate, c.vdd - v) - circuit.current("bias", "vcas_diode", c, v, v)
+
+    # A diode that needs more than vdd less the tables' least drain voltage leaves the PMOS in deep
+    # triode with vcas at that bound, the nearest to vdd the tables reach.
+    level = high if excess(high) >= 0 else bisect(excess, low, high, f"vcas at {c.corner}")
+    return level, circuit.current("bias", "vcas_diode", c, level, level), source_gate
+
+
+def vcas_current(circuit, c):
+    """Current the PMOS mirror puts into the vcas diode."""
+    return _vcas_point(circuit, c)[1]
+
+
 def vcas(circuit, c):
-    return _diode_voltage(circuit, "bias", "vcas_diode", c, vcas_current(circuit, c))
+    return _vcas_point(circuit, c)[0]
 
 
 def inverter_threshold(circuit, cell, n_name, p_name, c):
@@ -975,8 +993,13 @@ def bias_wakeup(circuit, c):
                 + 4 * circuit.capacitance("level_shifter", "cascode_left", "cgg", c, v, c.vq / 2)
                 + circuit.capacitance("bias", "vcas_diode", "cgg", c, v, max(v, circuit.least_vds("bias", "vcas_diode"))))
 
-    vcas_time = mean(cascodes, level) * level / vcas_current(circuit, c) \
-        + SETTLED * cascodes(level) / circuit.conductance("bias", "vcas_diode", "gm", c, level, level)
+    # The mirror charges vcas with the headroom of half the swing, and at the end the diode's gm and
+    # the output PMOS's gds, which is large where that PMOS runs out of headroom, settle it together.
+    source_gate = _vcas_point(circuit, c)[2]
+    charging = circuit.current("bias", "mirror_out", c, source_gate, c.vdd - level / 2)
+    settling = circuit.conductance("bias", "vcas_diode", "gm", c, level, level) \
+        + circuit.conductance("bias", "mirror_out", "gds", c, source_gate, c.vdd - level)
+    vcas_time = mean(cascodes, level) * level / charging + SETTLED * cascodes(level) / settling
     return nbias_time + vcas_time
 
 

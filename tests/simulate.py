@@ -48,12 +48,12 @@ def log_figures(path):
     return figures
 
 
-def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False, timeout=300):
+def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False, timeout=300, samples=None):
     """Run `signoff sim` on the schematic in a copy of the project's configuration, benches and cells,
     with any cell netlists replaced by netlists ({cell: text}); returns bench_figures of its output, with
     every figure of each run's log added, since the printed line shortens a long list. The runs and
     spec/values.csv go under folder/runs. signoff sim exits 1 when a row is missed, which may_miss
-    accepts."""
+    accepts. samples = 0 leaves out the Monte Carlo of a row that has one."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     folder = Path(folder)
@@ -66,6 +66,8 @@ def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False
                "--out", str(runs)]
     if at:
         command += ["--at", at]
+    if samples is not None:
+        command += ["--samples", str(samples)]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:

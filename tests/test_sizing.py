@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import subprocess
 import sys
@@ -328,3 +329,16 @@ def test_a_size_start_is_the_first_trial_and_must_be_a_choice(tmp_path):
     path.write_text(yaml.safe_dump(data))
     with pytest.raises(design.DesignError, match="is not one of"):
         topology.load(path)
+
+
+def test_vcas_stays_below_vdd_where_the_mirror_runs_out_of_headroom(table_set):
+    """At ss and -20 C with vdd 100 mV low, the thick vcas diode needs nearly all of vdd, so the
+    mirror's PMOS leaves saturation and gives less than its ratio; vcas is then just below vdd."""
+    circuit = equations.Circuit(table_set, design.load_block(DESIGN))
+    corner = specification.load().corners["ss_cold"]
+    nominal = equations.Condition.of(corner)
+    low = dataclasses.replace(nominal, vdd=round(nominal.vdd - 0.1, 6))
+    ratio = circuit.device("bias", "mirror_out").fingers / circuit.device("bias", "mirror_diode").fingers
+    assert equations.vcas_current(circuit, low) < ratio * equations.reference_current(circuit)
+    assert low.vdd - 0.1 < equations.vcas(circuit, low) < low.vdd
+    assert equations.vcas(circuit, low) < equations.vcas(circuit, nominal)
