@@ -48,9 +48,10 @@ def log_figures(path):
     return figures
 
 
-def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False, timeout=300):
+def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False, timeout=300, decks=None):
     """Run `signoff sim` on the schematic in a copy of the project's configuration, benches and cells,
-    with any cell netlists replaced by netlists ({cell: text}); returns bench_figures of its output, with
+    with any cell netlists replaced by netlists ({cell: text}) and any bench decks by decks ({file name
+    in benches/: text}); returns bench_figures of its output, with
     every figure of each run's log added, since the printed line shortens a long list. The runs and
     spec/values.csv go under folder/runs. signoff sim exits 1 when a row is missed, which may_miss
     accepts."""
@@ -61,6 +62,8 @@ def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False
         shutil.copytree(ROOT / part, folder / part)
     for cell, text in (netlists or {}).items():
         (folder / "cells" / f"{cell}.spice").write_text(text)
+    for name, text in (decks or {}).items():
+        (folder / "benches" / name).write_text(text)
     runs = folder / "runs"
     command = ["signoff", "sim", "signoff/quench_frontend.toml", bench, "--schematic", "--corner", corner,
                "--out", str(runs)]

@@ -1,0 +1,174 @@
+import re
+
+import pytest
+
+from kotsa import equations, spice
+from tests.simulate import ROOT, committed_circuit, compare, condition, simulate_bench
+
+CORNER = "tt"
+VEX = 2.0
+WHERE = f"{CORNER} vex={VEX}"
+LOW, HIGH = 0.7, 1.4
+DECK = ROOT / "benches" / "deadtime.sp"
+SHORT_WINDOW_NS = 6.0
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    figures = simulate_bench(tmp_path_factory.mktemp("deadtime"), "deadtime", CORNER, at=f"vex={VEX}")
+    return figures[WHERE]
+
+
+@pytest.fixture(scope="module")
+def short_window(tmp_path_factory):
+    """The bench with a window shorter than the block's dead time, so that the first run never sees
+    it re-armed and every row fails."""
+    text = re.sub(r"\bt_window=\S+", f"t_window={SHORT_WINDOW_NS:g}n", DECK.read_text())
+    text = re.sub(r"\bt_first=\S+", f"t_first={SHORT_WINDOW_NS:g}n", text)
+    figures = simulate_bench(tmp_path_factory.mktemp("deadtime_short"), "deadtime", CORNER, at=f"vex={VEX}",
+                             may_miss=True, decks={"deadtime.sp": text})
+    return figures[WHERE]
+
+
+@pytest.fixture(scope="module")
+def prediction():
+    return committed_circuit(), condition(CORNER, VEX)
+
+
+def ratio(simulated, predicted, what):
+    return compare(simulated, predicted, f"{what} at {CORNER}, Vex {VEX:g} V")
+
+
+def test_the_dead_time_against_its_prediction(bench, prediction):
+    circuit, c = prediction
+    value, message = ratio(bench["dead_time_min_ns"], equations.dead_time(circuit, c) * 1e9, "dead time")
+    assert LOW <= value <= HIGH, message
+
+
+def test_the_quench_hold_against_its_prediction(bench, prediction):
+    circuit, c = prediction
+    value, message = ratio(bench["quench_hold_ns"], equations.quench_hold(circuit, c) * 1e9, "quench hold")
+    assert LOW <= value <= HIGH, message
+
+
+def test_the_onset_to_the_anode_recharged_against_the_timeline(bench, prediction):
+    circuit, c = prediction
+    predicted = equations.timeline(circuit, c)["recharged"] * 1e9
+    value, message = ratio(bench["recharged_ns"], predicted, "onset to the anode below 10 % of Vex")
+    assert LOW <= value <= HIGH, message
+
+
+def test_the_reset_pulse_against_its_delay_chain(bench, prediction):
+    """A swapped reset-gate edge would give a pulse of zero or one reaching past the window."""
+    circuit, c = prediction
+    events = equations.timeline(circuit, c)
+    pulse = bench["reset_end_ns"] - bench["reset_start_ns"]
+    value, message = ratio(pulse, (events["pulse_end"] - events["reset_on"]) * 1e9, "reset pulse")
+    assert LOW <= value <= HIGH, message
+
+
+def test_the_second_avalanche_sits_at_the_later_of_the_two_ends(bench):
+    """The second avalanche's instant, which no row judges, from the bench's own instants: the later
+    of the anode recharged and the reset pulse's end, each measured from the first onset."""
+    later = max(bench["recharged_ns"], bench["reset_end_ns"])
+    assert bench["second_onset_ns"] == pytest.approx(later, abs=1e-3)
+    assert bench["dead_time_min_ns"] == pytest.approx(later, abs=1e-3)
+    assert bench["recharged_ns"] > bench["reset_start_ns"]
+
+
+def test_every_case_ends_rearmed_and_the_second_hold_is_full(bench):
+    assert bench["deadtime_rearm_latency_ps"] <= 500
+    assert bench["deadtime_rearm_hold_ratio"] >= 0.95
+    for name in ("deadtime_rearm_rearmed", "deadtime_recharge_quench_25", "deadtime_recharge_quench_50",
+                 "deadtime_recharge_quench_75", "deadtime_recharge_rearmed_25", "deadtime_recharge_rearmed_50",
+                 "deadtime_recharge_rearmed_75"):
+        assert bench[name] == 1, name
+
+
+def test_a_block_not_rearmed_within_the_window_prints_the_window(short_window):
+    assert short_window["dead_time_min_ns"] == pytest.approx(SHORT_WINDOW_NS, abs=1e-3)
+    assert short_window["deadtime_rearm_latency_ps"] > SHORT_WINDOW_NS * 1e3
+    assert short_window["deadtime_rearm_hold_ratio"] == 0
+    for name in ("deadtime_rearm_rearmed", "deadtime_recharge_quench_25", "deadtime_recharge_rearmed_75"):
+        assert short_window[name] == 0, name
+
+
+def measures():
+    """The bench's own define lines, so that the tests below run the measures the bench runs."""
+    lines = [line for line in DECK.read_text().splitlines() if line.startswith("define ")]
+    assert {line.split()[1].split("(")[0] for line in lines} >= {"crossing", "larger", "smaller", "whole_ns"}
+    return "\n".join(lines)
+
+
+def run_measures(tmp_path, body):
+    # a ramp up from 1 to 2 ns, down from 4 to 5 ns and up again from 7 to 8 ns
+    deck = f"""measures of the dead-time bench
+vwave wave 0 pwl(0 0 1n 0 2n 1 4n 1 5n 0 7n 0 8n 1)
+rwave wave 0 1k
+.control
+{measures()}
+tran 10p 10n 0 50p
+{body}
+.endc
+.end
+"""
+    return spice.figures(spice.run(deck, tmp_path))
+
+
+def test_crossing_interpolates_rising_and_falling_edges(tmp_path):
+    found = run_measures(tmp_path, "\n".join([
+        "let rising = crossing(v(wave) - 0.25, time, 0)",
+        'echo "rising = $&rising"',
+        "let falling = crossing(0.25 - v(wave), time, 0)",
+        'echo "falling = $&falling"',
+    ]))
+    assert found["rising"] == pytest.approx(1.25e-9, abs=1e-13)
+    assert found["falling"] == pytest.approx(4.75e-9, abs=1e-13)
+
+
+def test_crossing_takes_the_first_edge_after_since(tmp_path):
+    found = run_measures(tmp_path, "\n".join([
+        "let before = crossing(v(wave) - 0.25, time, 1.24n)",
+        'echo "before = $&before"',
+        "let past = crossing(v(wave) - 0.25, time, 1.26n)",
+        'echo "past = $&past"',
+    ]))
+    assert found["before"] == pytest.approx(1.25e-9, abs=1e-13)
+    assert found["past"] == pytest.approx(7.25e-9, abs=1e-13)
+
+
+def test_crossing_gives_one_second_when_nothing_crosses(tmp_path):
+    found = run_measures(tmp_path, "\n".join([
+        "let above = crossing(v(wave) - 1.5, time, 0)",
+        'echo "above = $&above"',
+        "let late = crossing(v(wave) - 0.25, time, 7.5n)",
+        'echo "late = $&late"',
+    ]))
+    assert found["above"] == 1
+    assert found["late"] == 1
+
+
+def test_larger_and_smaller_in_both_orders(tmp_path):
+    found = run_measures(tmp_path, "\n".join([
+        "let first = larger(2, -3)",
+        "let second = larger(-3, 2)",
+        "let third = smaller(2, -3)",
+        "let fourth = smaller(-3, 2)",
+        "let rounded = whole_ns(12.2n)",
+        'echo "first = $&first"',
+        'echo "second = $&second"',
+        'echo "third = $&third"',
+        'echo "fourth = $&fourth"',
+        'echo "rounded = $&rounded"',
+    ]))
+    assert (found["first"], found["second"]) == (2, 2)
+    assert (found["third"], found["fourth"]) == (-3, -3)
+    assert found["rounded"] == pytest.approx(13e-9, abs=1e-15)
+
+
+def test_a_missing_wave_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_measures(tmp_path, "\n".join([
+            "let missing = crossing(v(nowhere) - 0.25, time, 0)",
+            'echo "missing = $&missing"',
+        ]))
