@@ -1,4 +1,8 @@
+import os
 import re
+import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -172,3 +176,21 @@ def test_a_missing_wave_fails(tmp_path):
             "let missing = crossing(v(nowhere) - 0.25, time, 0)",
             'echo "missing = $&missing"',
         ]))
+
+
+def test_the_hold_off_fault_patches_the_design_point_and_its_netlist_alike(tmp_path):
+    patch = ROOT / "tests" / "faults" / "holdoff_reference_wide.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    for part in ("design", "cells"):
+        shutil.copytree(ROOT / part, tmp_path / part)
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    # rendered from the copy's root, as make netlist does, so that the header names the same path
+    rendered = tmp_path / "bias.spice"
+    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
+    subprocess.run([sys.executable, "-m", "kotsa", "netlist", "design/quench_frontend.yaml", str(rendered),
+                    "--cell", "bias"], cwd=tmp_path, env=environment, check=True, capture_output=True)
+    patched = (tmp_path / "cells" / "bias.spice").read_text()
+    assert rendered.read_text() == patched
+    assert re.search(r"^Xreference .* m=10$", patched, re.MULTILINE)
+    assert re.search(r"^Xvcas_leg .* m=1$", patched, re.MULTILINE)
