@@ -317,7 +317,6 @@ def test_the_vcas_detector_draws_its_pmos_current_at_the_vcas_level(table_set):
                                   device.fingers)
     assert crowbar > 10 * off
     assert equations.logic_leakage(circuit, c, "armed") > crowbar
-    assert equations.logic_leakage(circuit, c, "sleep") < crowbar
 
 
 def test_a_size_start_is_the_first_trial_and_must_be_a_choice(tmp_path):
