@@ -378,13 +378,16 @@ def _detect_capacitance(circuit, c, sense):
             + circuit.capacitance("control", "detect_p", "cgg", c, half, half))
 
 
-@cached(vex=False)
+@cached()
 def discriminator_release(circuit, c):
-    """Sense node back at vss to detect falling: the input PMOS alone, its gate fully on, lifts detect_b
-    to vdd / 2 on the average of its currents over that swing, then the detect inverter falls."""
+    """Anode recharged to detect falling: the input PMOS alone lifts detect_b to vdd / 2 on the average
+    of its currents over that swing, then the detect inverter falls. The recharged anode, and the
+    sense node with it, still sits at 10 % of Vex, so the PMOS starts with that much less gate drive
+    and reaches its full drive as the sense node settles at vss."""
     half = c.vdd / 2
-    current = 0.5 * (circuit.current("discriminator", "input_p", c, c.vdd, c.vdd)
-                     + circuit.current("discriminator", "input_p", c, c.vdd, half))
+    recharged = 0.1 * c.vex
+    current = 0.25 * sum(circuit.current("discriminator", "input_p", c, c.vdd - sense, drain)
+                         for sense in (recharged, 0.0) for drain in (c.vdd, half))
     return _detect_capacitance(circuit, c, 0.0) * half / current + edge(circuit, c, "control.detect", "inv", False)
 
 
