@@ -11,7 +11,7 @@ TABLES := build/tables/manifest.json
 DESIGN := design/quench_frontend.yaml
 SIZED := build/size/quench_frontend.yaml
 
-.PHONY: all setup tables check-tables doc-tables size design predict netlist cells layout signoff test clean
+.PHONY: all setup tables check-tables check-noise doc-tables size design predict netlist cells layout signoff test clean
 
 all: check-tables signoff
 
@@ -29,6 +29,9 @@ $(TABLES): design/devices.yaml templates/tables.sp.j2 kotsa/tables.py kotsa/spic
 
 check-tables: $(TABLES)
 	$(VENV_PYTHON) -m kotsa check-tables
+
+check-noise: $(VENV)/.installed
+	$(VENV_PYTHON) -m kotsa check-noise
 
 # rewrites doc/device_tables.md and its plots from the tables
 doc-tables: $(TABLES)

@@ -27,6 +27,7 @@ def main(argv=None):
     tables.add_argument("--jobs", type=int, help="ngspice runs at once; default, the usable cores")
     check = commands.add_parser("check-tables", help="compare the device tables with direct ngspice runs")
     check.add_argument("--jobs", type=int, help="ngspice runs at once; default, the usable cores")
+    commands.add_parser("check-noise", help="compare the jitter bench's noise sources with the discriminator's .noise integral")
     plots = commands.add_parser("doc-tables", help="write doc/device_tables.md and its plots from the tables")
     plots.add_argument("output")
     size = commands.add_parser("size", help="search the sizes of design/topology.yaml and write the design point")
@@ -68,6 +69,11 @@ def main(argv=None):
         elif arguments.command == "check-tables":
             from kotsa import table_check
             text, passed = table_check.report(*table_check.run(jobs=arguments.jobs))
+            print(text)
+            return 0 if passed else 1
+        elif arguments.command == "check-noise":
+            from kotsa import noise
+            text, passed = noise.report(noise.run())
             print(text)
             return 0 if passed else 1
     except (design.DesignError, TableError, SimulationError, DeviceError, CheckError, SpecificationError,

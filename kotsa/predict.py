@@ -44,6 +44,9 @@ FIGURES = {
 UNPREDICTED = {
     "latency_sigma": "a mismatch figure, which only the Monte Carlo of signoff gives",
     "anode_sense_convergence": "a property of the simulator's gmin, not of the sizes",
+    "jitter_distinct_crossings": "a count of the jitter bench's windows, which holds its noise sources apart",
+    "sense_max_jitter": "the jitter bench's windows end before the quench, below the parked level that sense_max predicts",
+    "thin_oxide_drain_max_jitter": "the jitter bench's windows end before the shifters switch, so thin_oxide_drain_max predicts the highest level",
 }
 
 
