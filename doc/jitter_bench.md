@@ -66,6 +66,6 @@ The bench also prints jitter_latency_ps, the mean crossing less the onset.
 | fs_cold | 2 | 0.244 | 393.7 | 0.924 | 1.497 | 10.46 | 10.44 | 5.23 | 0.892 |
 | fs_cold | 3 | 0.139 | 299.0 | 0.959 | 1.501 | 10.46 | 10.44 | 5.23 | 0.892 |
 
-Every window gave its own crossing at every point. The bench's jitter lies within 0.70 to 1.15 times the sizer's everywhere but ss_cold, where it is 0.34 times the sizer's at Vex 2 V and 0.33 times at Vex 3 V. There the input pair carries under 10 uS, the gain-bandwidth falls below 1 GHz, and the band-equivalent density is a quarter of the plateau in nV/rtHz, so the band value undersizes the gate noise that sets the crossing. Sizing from the plateau would bring ss_cold near the sizer, but then the transient over 1 to 10 GHz at ss_cold exceeds the `.noise` integral by the same factor, and a band below the gain-bandwidth needs transients of several microseconds.
+Every window gave its own crossing at every point. The bench's jitter lies within 0.70 to 1.15 times the sizer's everywhere but ss_cold, where it is 0.34 times the sizer's at Vex 2 V and 0.33 times at Vex 3 V. There the input pair carries under 10 uS, the gain-bandwidth falls below 1 GHz, and the band-equivalent density is a quarter of the plateau in nV/rtHz, so the band value undersizes the gate noise that sets the crossing. A run at ss_cold, Vex 3 V, sized from the plateau gave 0.563 ps, 1.27 times the sizer's, but with that sizing the check's transient at ss_cold came to 3.67 times the `.noise` integral over 1 to 10 GHz, and a band below the gain-bandwidth needs transients of several microseconds.
 
-Each run took 99 to 168 s of CPU on a machine shared with other runs, about 100 s at tt and 142 to 168 s at ss_cold, against the plan's minute. `make check-noise` took 43 s of CPU for both corners and gave ratios of 1.003 at tt and 0.992 at ss_cold.
+Each run took 99 to 168 s of CPU on a machine shared with other runs, and 87 s at ss_cold when the machine was quieter, against the plan's minute. `make check-noise` took 43 s of CPU for both corners and gave ratios of 1.003 at tt and 0.992 at ss_cold.
