@@ -11,7 +11,7 @@ TABLES := build/tables/manifest.json
 DESIGN := design/quench_frontend.yaml
 SIZED := build/size/quench_frontend.yaml
 
-.PHONY: all setup tables check-tables check-sleep doc-tables size design predict netlist cells layout signoff test clean
+.PHONY: all setup tables check-tables check-sleep check-noise doc-tables size design predict netlist cells layout signoff test clean
 
 all: check-tables signoff
 
@@ -33,6 +33,9 @@ check-tables: $(TABLES)
 # reads the committed netlists in cells/, which sign-off simulates
 check-sleep: $(VENV)/.installed
 	$(VENV_PYTHON) -m kotsa check-sleep
+
+check-noise: $(VENV)/.installed
+	$(VENV_PYTHON) -m kotsa check-noise
 
 # rewrites doc/device_tables.md and its plots from the tables
 doc-tables: $(TABLES)

@@ -48,6 +48,9 @@ UNPREDICTED = {
     "current_drain_convergence": "a property of the simulator's gmin, not of the sizes",
     "sense_max_current": "the current bench's copy of sense_max, whose row the equation predicts",
     "thin_oxide_drain_max_current": "the current bench's copy of thin_oxide_drain_max, whose row the equation predicts",
+    "jitter_distinct_crossings": "a count of the jitter bench's windows, which holds its noise sources apart",
+    "sense_max_jitter": "the jitter bench's windows end before the quench, below the parked level that sense_max predicts",
+    "thin_oxide_drain_max_jitter": "the jitter bench's windows end before the shifters switch, so thin_oxide_drain_max predicts the highest level",
 }
 
 
