@@ -973,11 +973,9 @@ def pulse_margin(circuit, c):
 
 
 @cached(vex=False)
-def bias_wakeup(circuit, c):
-    """en to nbias within 2 %: ibias charges the bias node's gates to the diode voltage, which then
-    settles on the reference's gm; vcas follows on the mirrored current in the same way. The gates
-    gain capacitance as they turn on, so the charge is Simpson's mean of the capacitance at 0, half
-    and the full voltage."""
+def _bias_wake(circuit, c):
+    """The parts of the bias wake-up: nbias's time, and vcas's level, its mean capacitance, the
+    mirror's charging current and its settling time."""
     def mean(capacitance, level):
         return (capacitance(0.0) + 4 * capacitance(level / 2) + capacitance(level)) / 6
 
@@ -1002,8 +1000,18 @@ def bias_wakeup(circuit, c):
     charging = circuit.current("bias", "mirror_out", c, source_gate, c.vdd - level / 2)
     settling = circuit.conductance("bias", "vcas_diode", "gm", c, level, level) \
         + circuit.conductance("bias", "mirror_out", "gds", c, source_gate, c.vdd - level)
-    vcas_time = mean(cascodes, level) * level / charging + SETTLED * cascodes(level) / settling
-    return nbias_time + vcas_time
+    return {"nbias": nbias_time, "level": level, "capacitance": mean(cascodes, level), "charging": charging,
+            "settling": SETTLED * cascodes(level) / settling}
+
+
+@cached(vex=False)
+def bias_wakeup(circuit, c):
+    """en to nbias and vcas within 2 %: ibias charges the bias node's gates to the diode voltage, which
+    then settles on the reference's gm; vcas follows on the mirrored current in the same way. The gates
+    gain capacitance as they turn on, so the charge is Simpson's mean of the capacitance at 0, half
+    and the full voltage."""
+    parts = _bias_wake(circuit, c)
+    return parts["nbias"] + parts["capacitance"] * parts["level"] / parts["charging"] + parts["settling"]
 
 
 @cached()

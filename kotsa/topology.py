@@ -111,6 +111,11 @@ def _gate_devices(name, gate, unit, values, where):
         if isinstance(length, bool) or not isinstance(length, (int, float)) or length <= 0:
             raise DesignError(f"{where}: p_length_um is a length in um, got {length!r}")
         p = dict(p, length_um=length)
+    if "n_fingers" in gate:
+        fingers = gate["n_fingers"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise DesignError(f"{where}: n_fingers is a whole number of NMOS fingers from 1, got {fingers!r}")
+        n = dict(n, fingers=fingers)
     if "p_fingers" in gate:
         fingers = gate["p_fingers"]
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:

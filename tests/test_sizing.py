@@ -292,15 +292,19 @@ def test_a_gate_p_length_replaces_the_unit_length(table_set):
         topology.design_point(shape, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
 
 
-def test_a_gate_p_fingers_replaces_the_unit_count(table_set):
+def test_a_gate_finger_counts_replace_the_unit_counts(table_set):
     shape = topology.load()
     point = topology.design_point(shape, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
     control = point["cells"]["control"]["devices"]
     assert control["bias_low_p"]["fingers"] == 1
+    assert control["bias_low_n"]["fingers"] == 4
     assert control["bias_ready_p"]["fingers"] == shape.data["unit_gate"]["p"]["fingers"] == 2
-    shape.data["cells"]["control"]["gates"]["bias_low"]["p_fingers"] = 0
-    with pytest.raises(design.DesignError, match="p_fingers is a whole number"):
-        topology.design_point(shape, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
+    assert control["bias_ready_n"]["fingers"] == shape.data["unit_gate"]["n"]["fingers"] == 1
+    for key in ("p_fingers", "n_fingers"):
+        changed = topology.load()
+        changed.data["cells"]["control"]["gates"]["bias_low"][key] = 0
+        with pytest.raises(design.DesignError, match=f"{key} is a whole number"):
+            topology.design_point(changed, yaml.safe_load(DESIGN.read_text())["sizes"], grid=table_set.grid)
 
 
 def test_the_vcas_detector_draws_its_pmos_current_at_the_vcas_level(table_set):
