@@ -13,7 +13,7 @@ SIZED := build/size/quench_frontend.yaml
 
 .PHONY: all setup tables check-tables check-sleep check-noise doc-tables size design predict netlist cells layout signoff test clean
 
-all: check-tables signoff
+all: check-tables check-sleep check-noise signoff
 
 setup: $(VENV)/.installed
 
