@@ -51,8 +51,8 @@ meas tran anode_at_threshold when v(anode)=$threshold rise=1 from=0
 meas tran sense_at_threshold when v(xdut.sense)=$threshold rise=1 from=0
 let sense_lag_ps = (sense_at_threshold - anode_at_threshold) * 1e12
 echo "sense_lag_ps = $&sense_lag_ps"
-meas tran sense_max_v max v(xdut.sense)
-echo "sense_max_v = $&sense_max_v"
+meas tran sense_highest max v(xdut.sense)
+echo "sense_max_v = $&sense_highest"
 meas tran quench_gate_low min v(xdut.quench_gate)
 let quenched = quench_gate_low lt v(vq)[0] / 2
 echo "latency_quenched = $&quenched"

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RESULT_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<items>.+)$")
 # signoff sim shortens a long line of figures to its first few and "and N more"
 MORE = re.compile(r" and \d+ more$")
+RANGE = re.compile(r"[-+0-9.eE]+\.\.[-+0-9.eE]+")
 LOG_FIGURE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
@@ -26,6 +27,9 @@ def bench_figures(output, bench):
             name, _, text = item.partition("=")
             if not name or not text:
                 raise ValueError(f"unreadable figure {item!r} in {line!r}")
+            # a figure printed more than once in a run shows as its range, and the run's log gives each value
+            if RANGE.fullmatch(text.strip()):
+                continue
             figures[name.strip()] = None if text.strip() == "none" else float(text)
         found[match["where"].strip()] = figures
     if not found:

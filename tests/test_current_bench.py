@@ -9,11 +9,6 @@ REFERENCE_UA = 1.0
 # The discriminator's output PMOS is the largest leakage asleep; the rest of the block adds less than this.
 OTHER_LEAKAGE = 1.4
 
-ARMED_SS_COLD = pytest.mark.xfail(strict=True, reason=(
-    "armed current at ss_cold: 3.06 uA simulated against 5.02 uA predicted, ratio 0.61; at 1.08 V and -20 C "
-    "vcas sits at 0.96 V, so the vcas mirror's output PMOS has 0.12 V across it and carries 1.40 uA where "
-    "equations.armed_current assumes three reference currents, and the vcas leg with its drain at pbias "
-    "(0.23 V) carries 0.73 uA where it assumes one"))
 SLEEP_SS_COLD = pytest.mark.xfail(strict=True, reason=(
     "sleep current at ss_cold: 0.174 nA simulated against 0.0085 nA predicted; 1 us after en falls the vdd "
     "current is still decaying at -20 C (65 pA at 2 us and 12 pA at 100 us in a longer run), while "
@@ -33,7 +28,7 @@ def circuit():
     return committed_circuit()
 
 
-@pytest.mark.parametrize("corner", ["tt", pytest.param("ss_cold", marks=ARMED_SS_COLD)])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_the_armed_current_against_its_prediction(runs, circuit, corner):
     predicted = equations.armed_current(circuit, condition(corner)) * 1e6
     value, message = compare(runs[corner]["armed_ua"], predicted, f"armed current at {corner}")
