@@ -28,9 +28,11 @@ First review
      - critical
      - An own budget row, sense_lag at most 40 ps, catches the fault. Cascode finger counts are
        multiples of five.
-     - The design-point reader refuses other counts (``tests/test_design.py``). The row, the
-       fault cascode_fifth and the latency figure of the patched copy wait for the block
-       (pending ``quench_frontend:spec:sense_lag``, ``kotsa:fault:cascode_fifth``).
+     - The design-point reader refuses other counts (``tests/test_design.py``). The latency
+       bench's row sense_lag, worst 25.1 ps at ss_hot on the schematic, catches the fault
+       cascode_fifth at all 14 conditions (59 to 108 ps). The patched copy's latency reached 703 ps
+       at ss_cold, Vex 2 V, so the latency row catches it too on this design point
+       (``doc/block_benches.md``).
    * - R2
      - The native cascode does not clamp the sense node to 1.2 V.
      - With the anode at vq and the cascode gate at vdd, the sense node reaches 1.6 V at tt and
@@ -40,7 +42,8 @@ First review
        every state.
      - Own row anode_sense_max on the anode stage bench at every corner, with vcas at 0.8 V
        from a bench source, worst 1.322 V at ff_hot after extraction (see F1). The row over
-       every bench of the block waits for the block's benches (pending ``quench_frontend:spec:sense_max``).
+       every bench of the block, sense_max and sense_max_*, holds at most 1.340 V on the schematic, with
+       the parked node's change at gmin 1e-18 under 1.3 mV (``doc/block_benches.md``).
    * - R3
      - Every wake-up gives a false ``out`` edge and can short vq to vss.
      - The parked anode holds the sense node at 1.4 to 2.0 V, so ``out`` rises with ``en``, and
@@ -50,8 +53,9 @@ First review
        start. The timer is held expired in sleep.
      - ``benches/function.sp`` on the schematic at every corner: rows
        function_out_before_armed_ratio, function_wake_break and, with an avalanche during the wake
-       recharge, function_wake_avalanche_out_ratio. The enable bench at dt = 0 and 7 is issue 10's
-       (pending ``quench_frontend:spec:enable_to_armed``).
+       recharge, function_wake_avalanche_out_ratio. ``benches/enable.sp`` at dt = 0 and 7, rows
+       enable_out_before_armed (at most 0.9 % of vdd) and enable_latency (an avalanche at the armed
+       instant, worst 475.7 ps at ss_cold), see finding F9.
    * - R4
      - An avalanche during the recharge pulse locks the block with ``out`` high.
      - An avalanche 0.6 ns into a 3 ns one-shot leaves the anode at 0.86 V (Vex 2 V) with no
@@ -64,9 +68,10 @@ First review
        detector model's tests show it self-quenching on a
        passive load. ``benches/function.sp`` fires a second avalanche halfway through the
        reset pulse, which starts a new quench and re-arms at every corner on the schematic (rows
-       function_recharge_avalanche_quench and function_recharge_avalanche_rearmed). The dead-time
-       cases at 25, 50 and 75 % of the recharge are issue 10's (pending
-       ``quench_frontend:spec:dead_time``).
+       function_recharge_avalanche_quench and function_recharge_avalanche_rearmed). ``benches/deadtime.sp``
+       fires avalanches at 25, 50 and 75 % of the reset pulse at both excess biases, and each
+       starts a new quench and re-arms at every corner (rows deadtime_recharge_quench_* and
+       deadtime_recharge_rearmed_*).
    * - R5
      - The prediction band cannot catch a sizer that reads ff tables for ss.
      - ff over ss gives ratios of 0.73 to 1.3 for latency, jitter, dead time and armed
@@ -85,7 +90,8 @@ First review
      - major
      - Compare the transient RMS at the discriminator output with the ``.noise`` output
        integral over the same band, with the step at 2 ps or less.
-     - Not built (pending ``kotsa:check-noise``).
+     - ``make check-noise`` compares the two over 1 to 10 GHz at tt and ss_cold, ratios 1.003 and
+       0.992 (``doc/jitter_bench.md``).
    * - R7
      - CI runs past 60 minutes on 2 cores.
      - 157 bench runs and six faults, with one jitter run of 16 long avalanches taking
@@ -93,7 +99,9 @@ First review
      - critical
      - Jitter over 64 short windows in one run, and a budget in CPU-minutes with the time of
        each stage printed.
-     - ``.ci/run`` prints the time of each stage. The jitter bench waits for the block.
+     - ``.ci/run`` prints the time of each stage. The jitter bench runs 64 windows of under 1 ns
+       in one ngspice run, but each run takes 90 to 170 s of CPU against the plan's minute, and
+       the whole sign-off took 64 CPU-minutes against the plan's 47 (``doc/block_benches.md``).
    * - R8
      - The level shifters lack headroom at ss and -20 C.
      - A thick NMOS at a 1.08 V gate carries 9 to 10 uA/um against 132 to 152 uA/um for the
@@ -105,7 +113,8 @@ First review
        3.3 V on the drain: 10.4 uA/um for the thick NMOS at a 1.08 V gate against 153 uA/um for
        the thick PMOS at 3.3 V, a ratio of 14.7. ``make size`` holds a flip ratio of at least 2 at every
        corner, and ``tests/test_sizing.py`` rejects a shifter of one pull-down finger against four
-       latch fingers. The shifters' benches wait for the cell (pending ``kotsa:cell:level_shifter``).
+       latch fingers. The level shifters' bench holds every edge under 0.45 ns at every corner on the
+       schematic (``doc/cell_benches.md``).
    * - R9
      - The leakage budgets miss the off current of pfet_01v8_lvt at L = 0.35 um.
      - A 0.42/0.35 um device leaks 2.4 nA at tt and 27 C and 250 nA at ff and 85 C.
@@ -116,16 +125,18 @@ First review
        a 0.42 um pfet_01v8_lvt from the tables, 2.44 nA at L 0.35 um and 0.0045 nA at 1 um at
        tt, 27 C and 1.2 V, and 267 nA and 1.93 nA at ff_hot, and compares one off point per
        device and corner with a direct run. ``make size`` sums the leakage device by device
-       in the armed and sleep currents, and keeps every PMOS off the timing path at 1 um. The
-       current bench waits for the block (pending ``quench_frontend:spec:armed_current``).
+       in the armed and sleep currents, and keeps every PMOS off the timing path at 1 um or more.
+       ``benches/current.sp`` gives 9.26 uA armed at ff_hot and 23.0 nA asleep at tt on the
+       schematic, see finding F8.
    * - R10
      - The power-down fault cannot be seen with an ideal bias source.
      - An ideal 1 uA ``ibias`` keeps flowing in sleep and drives the pin to 7.8 V.
      - major
      - The bench feeds ``ibias`` from a PMOS mirror, and currents are counted at the block's
        own pins.
-     - Not built (pending ``kotsa:cell:bias``, ``kotsa:check-sleep``,
-       ``kotsa:fault:powerdown_stuck_on``).
+     - Every block bench feeds ``ibias`` from the mirror. ``make check-sleep`` holds the pin's
+       current and the whole sleep current at tt under 100 nA, and catches the fault
+       powerdown_stuck_on, which leaves the power-down gate conducting.
    * - R11
      - A predicted miss in the sizer stops CI before sign-off.
      - The best trial predicts 510 ps at ss_cold, and ``make size`` exits 1.
@@ -140,7 +151,8 @@ First review
      - 16 samples give about 18 % error on the RMS.
      - minor
      - 64 windows, about 9 % error.
-     - Not built (pending ``quench_frontend:spec:jitter``).
+     - ``benches/jitter.sp`` runs 64 windows, and its row jitter_distinct_crossings fails when two
+       windows repeat a crossing.
 
 Second review
 -------------
@@ -167,7 +179,7 @@ These cases were found by reading the plan. Each held for the plan as written.
      - Own rows at every corner and excess bias for the least time the anode stays within
        0.1 V of vq at ``dt`` = 7, and for a hold-off that lengthens at each code from 7 to 0.
      - The hold-off timer's bench holds holdoff_step, least 15.5 % at ss_cold on the schematic.
-       quench_hold waits for the block's dead-time bench (pending ``quench_frontend:spec:quench_hold``).
+       ``benches/deadtime.sp`` holds quench_hold, least 5.03 ns at ff_hot on the schematic.
    * - S2
      - The dead-time figure ends while the reset switch still blocks detection.
      - An avalanche that arrives while the reset switch conducts holds the anode at
@@ -179,8 +191,9 @@ These cases were found by reading the plan. Each held for the plan as written.
      - The anode stage bench prints ``reset_hold_v`` for that state, 0.54 to 0.78 V at
        Vex 2 V and 0.95 to 1.38 V at Vex 3 V after extraction, so whether ``out`` rises
        depends on the discriminator threshold. The functional bench's avalanche halfway through the
-       reset pulse starts a new quench and re-arms at every corner. The row waits for the dead-time
-       bench (pending ``kotsa:own-row:dead_time_rearm``).
+       reset pulse starts a new quench and re-arms at every corner. ``benches/deadtime.sp`` fires a
+       second avalanche at the dead time's end: its latency is at most 465 ps, its quench hold
+       equals the first, and the block re-arms at every condition (rows deadtime_rearm_*).
    * - S3
      - Thin-oxide pull-downs in the level shifters can exceed 1.8 V with nothing measuring
        them.
@@ -245,8 +258,8 @@ These were found by probing cells after they landed.
        take a PMOS of 0.5 um and a drive of two to four unit gates on heavy nets, and the edge
        equation takes each net's own driver. The delay chains and the gates off that path keep 1 um.
      - The functional bench re-arms the anode 13.2 ns after the onset at ss_cold and raises its armed
-       flag 31.6 ns after ``en`` on the schematic. The binding rows wait for their benches (pending
-       ``quench_frontend:spec:dead_time``, ``quench_frontend:spec:enable_to_armed``).
+       flag 31.6 ns after ``en`` on the schematic. On the present point the dead-time bench gives 19.50 ns and the enable bench 39.4 ns at ss_cold
+       (``doc/block_benches.md``).
    * - F4
      - The reset switch turned on before the quench switch was off.
      - On the schematic at ss_cold, with the recharge phase started from the expiry in parallel with the
@@ -290,4 +303,56 @@ These were found by probing cells after they landed.
        its thin-oxide drain low while the output sits at vq. The sizer's point with it held every
        binding row but predicted quench_hold at 2.92 ns at ff_cold, so it is not in this design
        point.
-     - Row function_parked_before_wake, missed at ss_cold (pending ``quench_frontend:spec:function_*``).
+     - Row function_parked_before_wake, met at every corner on the present point, whose operating
+       point with ``en`` low happens to park the anode. An earlier point of this issue showed both
+       switches on at ss_cold in that state, drawing 0.88 mA from vq, so the finding stays open.
+   * - F8
+     - The vcas detector's PMOS conducts while armed.
+     - The current bench gave 11.57 uA armed at ff_hot against a predicted 9.34 uA. The
+       inverter that watches vcas has its PMOS gate at vcas, 0.8 V at ff_hot, so with 1.32 V
+       on its source the PMOS carries 1.8 uA through the NMOS. The switch-level leakage took
+       vcas for a logic 1.
+     - major
+     - The armed leakage takes that PMOS at vdd - vcas. The detector's PMOS is one 0.42/2 um
+       finger, and its NMOS has four fingers so that the wake pulse still starts early. The
+       search starts from a point with vcas's mirror and diode cut to two and one fingers, and
+       vcas is solved where the mirror's PMOS meets the diode, which also brought the armed
+       current at ss_cold from 0.61 to 0.83 of its prediction.
+     - ``benches/current.sp``, 9.26 uA at ff_hot on the schematic; ``tests/test_sizing.py``
+       sets the crowbar current beside the tables.
+   * - F9
+     - An avalanche at the armed instant waited for the armed flag.
+     - At ss_cold the armed flag rose 0.09 to 0.14 ns after the instant the figure calls armed,
+       so the enable bench's avalanche there gave 692 to 762 ps. A point with a 0.42/1 um input
+       PMOS and a reset pulse of ten stages also quenched again after each avalanche at ff,
+       as in F5, because the release equation took the sense node at vss at the recharged
+       instant.
+     - major
+     - The release equation starts from the recharged anode's level, and the sizer lengthened the
+       reset pulse. The vcas detector's four NMOS fingers start the wake pulse earlier, so the
+       flag is up before the bias settles.
+     - Rows enable_latency (475.7 ps at ss_cold) and function_out_edges; the sizer's check
+       detect_release.
+   * - F10
+     - The quench shifter's thin-oxide drain spikes above 1.8 V when its gate rises.
+     - At fs_cold the off pull-down's drain rests at 1.48 V. As its gate rises, the gate-drain
+       capacitance lifts the drain by 0.3 V for 60 to 300 ps before the device conducts: 1.803 V
+       in the current bench and 1.823 V in the dead-time bench. The level shifters' bench judges
+       states only and gave 1.578 V.
+     - major
+     - Open. In a scratch run of the supply bench at fs_cold, twenty cascode fingers brought the
+       spike to 1.74 V, three pull-down fingers to 1.76 V and both together to 1.68 V. The drain
+       equation gives the resting level only.
+     - Rows thin_oxide_drain_max_current and thin_oxide_drain_max_deadtime, missed (pending
+       ``quench_frontend:spec:thin_oxide_drain_max*``).
+   * - F11
+     - The sizer's latency shift is a third of the simulated one, and its dead time 0.73 of it.
+     - At tt the latency moves by 8.8 ps per 100 mV in the supply bench and by 9.5 ps in static
+       runs at 1.1 and 1.3 V, against 1.4 ps predicted. At ss_cold the dead time is 19.5 ns against
+       14.2 ns predicted, the hold-off 1.31 times its equation.
+     - major
+     - Open. The threshold equation follows vdd to the millivolt, so the gap is in the
+       discriminator delay's dependence on vdd. The control edges' and the hold-off's equations
+       run fast by a similar factor at every corner.
+     - ``tests/test_block_benches.py`` keeps the latency shift as a listed miss;
+       ``doc/block_benches.md`` sets each figure beside its prediction.

@@ -53,3 +53,97 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | holdoff_reference_wide | the hold-off reference Xreference of the bias cell with ten fingers in place of one | spec:dead_time |
 | cascode_fifth | the anode stage's native cascode with one finger in place of five, with the design-point reader's multiple-of-five rule lifted | spec:sense_lag |
 | powerdown_stuck_on | the power-down transmission gate's NMOS gate on vdd and PMOS gate on vss, in the bias cell's template and netlist | make check-sleep |
+
+## Results
+
+`signoff run` on commit c66229c, whose design point and benches are those of this version (the latency bench since prints its sense maximum under one name only), judged every row on the schematic. The block has no layout, so every row below stands open in `signoff/pending` whatever its value.
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| latency | at most 500 ps | 459.7 ps | ss_cold, Vex 2 V | 8.1 % |
+| jitter | at most 20 ps | 0.297 ps | ff_hot, Vex 2 V | 98.5 % |
+| latency_sigma | at most 25 ps | 8.82 ps | tt, Vex 2 V, 40 samples | 64.7 % |
+| dead_time | at most 20 ns | 19.50 ns | ss_cold, Vex 2 V | 2.5 % |
+| enable_to_armed | at most 50 ns | 39.4 ns | ss_cold, Vex 2 V | 21.1 % |
+| armed_current | at most 10 uA | 9.26 uA | ff_hot | 7.4 % |
+| sleep_current (stretch) | at most 10 nA | 23.0 nA | tt | missed |
+| latency_shift (stretch) | at most 20 ps per 100 mV | 37.3 ps | ss_cold, Vex 3 V | missed at four conditions |
+| sense_lag | at most 40 ps | 25.1 ps | ss_hot, Vex 2 V | 37.2 % |
+| sense_max and sense_max_* | at most 1.8 V | 1.340 V | ff_hot, supply bench | 25.6 % |
+| sense_max_convergence, deadtime_sense_convergence | at most 10 mV | 1.26 mV | fs_cold, dead-time bench | |
+| quench_hold | at least 3 ns | 5.03 ns | ff_hot, Vex 2 V | 67.7 % |
+| thin_oxide_drain_max_enable | at most 1.8 V | 1.773 V | fs_cold, Vex 2 V | 1.5 % |
+| thin_oxide_drain_max_supply | at most 1.8 V | 1.764 V | fs_cold, Vex 3 V | 2.0 % |
+| thin_oxide_drain_max_jitter | at most 1.8 V | 1.520 V | fs_cold, Vex 3 V | 15.6 % |
+| thin_oxide_drain_max_current | at most 1.8 V | 1.803 V | fs_cold | missed |
+| thin_oxide_drain_max_deadtime | at most 1.8 V | 1.823 V | fs_cold, Vex 3 V | missed at two conditions |
+| current_drain_convergence, deadtime_drain_convergence | at most 10 mV | 2.70 mV | ss_cold, dead-time bench | |
+| deadtime_rearm_latency | at most 500 ps | 465.1 ps | ss_cold, Vex 2 V | 7.0 % |
+| deadtime_rearm_hold | at least 0.95 | 1.0003 | ss_cold, Vex 3 V | |
+| deadtime_rearm_rearmed, deadtime_recharge_quench_*, deadtime_recharge_rearmed_* | at least 1 | 1 | every condition | |
+| enable_latency | at most 500 ps | 475.7 ps | ss_cold, Vex 2 V | 4.9 % |
+| enable_out_before_armed | at most 0.1 | 0.0087 | ff_hot, Vex 2 V | |
+| jitter_distinct_crossings | at least 64 | 64 | every condition | |
+
+The drain rows miss on a spike, not a level. When the quench shifter's input rises, its off pull-down's gate lifts the drain through the gate-drain capacitance by 0.3 V for 60 to 300 ps before the device conducts, from a steady 1.48 V at fs_cold (finding F10).
+
+The faults were all caught in the same run.
+
+| fault | caught by | figure |
+|---|---|---|
+| holdoff_reference_wide | spec:dead_time | 52.1 ns to the 100 ns window's end, outside at all 14 conditions |
+| cascode_fifth | spec:sense_lag | 59.0 to 107.9 ps, outside at all 14 conditions |
+| powerdown_stuck_on | make check-sleep | exit 2 with "the bias branch conducts in sleep" |
+
+The plan expected the cascode fault to leave latency under 500 ps. On this design point the patched copy's latency bench gave 703 ps at ss_cold and 706 ps at ss_hot, Vex 2 V, and 532 ps at tt, Vex 2 V (`signoff sim` on a patched scratch copy), so the latency row catches the fault as well.
+
+## Prediction
+
+The bench figures at tt and ss_cold from the same run, set beside the sizer's prediction of the committed design point. The bench tests hold the ratios at tt and ss_cold within 0.7 to 1.4, and within 0.6 to 1.6 for jitter, and keep each ratio outside as a listed miss.
+
+| figure | condition | simulated | predicted | ratio |
+|---|---|---|---|---|
+| latency, ps | tt, Vex 2 V | 366.1 | 370.3 | 0.99 |
+| latency, ps | tt, Vex 3 V | 283 | 271.3 | 1.04 |
+| sense lag, ps | tt, Vex 2 V | 18.38 | 26.5 | 0.69 |
+| sense lag, ps | tt, Vex 3 V | 18.09 | 26.5 | 0.68 |
+| jitter, ps | tt, Vex 2 V | 0.2914 | 0.4111 | 0.71 |
+| jitter, ps | tt, Vex 3 V | 0.1584 | 0.2891 | 0.55 |
+| dead time, ns | tt, Vex 2 V | 11.71 | 9.471 | 1.24 |
+| dead time, ns | tt, Vex 3 V | 11.62 | 9.388 | 1.24 |
+| quench hold, ns | tt, Vex 2 V | 5.702 | 4.083 | 1.40 |
+| quench hold, ns | tt, Vex 3 V | 6.067 | 4.439 | 1.37 |
+| en to armed, ns | tt, Vex 2 V | 31.53 | 31.45 | 1.00 |
+| en to armed, ns | tt, Vex 3 V | 31.53 | 31.38 | 1.00 |
+| latency shift, ps | tt, Vex 2 V | 8.797 | 1.364 | 6.45 |
+| latency shift, ps | tt, Vex 3 V | 7.269 | 2.306 | 3.15 |
+| armed current, uA | tt | 4.03 | 4.083 | 0.99 |
+| sleep current, nA | tt | 23.04 | 22.54 | 1.02 |
+| latency, ps | ss_cold, Vex 2 V | 459.7 | 430.7 | 1.07 |
+| latency, ps | ss_cold, Vex 3 V | 363.5 | 319.9 | 1.14 |
+| sense lag, ps | ss_cold, Vex 2 V | 15.79 | 22.49 | 0.70 |
+| sense lag, ps | ss_cold, Vex 3 V | 15.75 | 22.49 | 0.70 |
+| jitter, ps | ss_cold, Vex 2 V | 0.09213 | 1.492 | 0.06 |
+| jitter, ps | ss_cold, Vex 3 V | 0.06336 | 1.095 | 0.06 |
+| dead time, ns | ss_cold, Vex 2 V | 19.5 | 14.19 | 1.37 |
+| dead time, ns | ss_cold, Vex 3 V | 19.4 | 14.1 | 1.38 |
+| quench hold, ns | ss_cold, Vex 2 V | 9.395 | 6.401 | 1.47 |
+| quench hold, ns | ss_cold, Vex 3 V | 9.748 | 6.768 | 1.44 |
+| en to armed, ns | ss_cold, Vex 2 V | 39.44 | 32.94 | 1.20 |
+| en to armed, ns | ss_cold, Vex 3 V | 39.44 | 32.88 | 1.20 |
+| latency shift, ps | ss_cold, Vex 2 V | 36.76 | 11.8 | 3.12 |
+| latency shift, ps | ss_cold, Vex 3 V | 37.17 | 18.49 | 2.01 |
+| armed current, uA | ss_cold | 2.528 | 3.038 | 0.83 |
+| sleep current, nA | ss_cold | 0.1946 | 0.00958 | 20.31 |
+
+Five kinds of ratio lie outside the band, and none is traced to its cause yet.
+
+- Sense lag, 0.68 to 0.70. The equation's sense node carries the 2.3 fF of wire that the anode stage's extraction adds, which the schematic lacks. That explains a fifth of the gap.
+- Jitter, 0.55 at tt and Vex 3 V and 0.06 at ss_cold. The bench sizes its sources on the band from 1 to 10 GHz, which `make check-noise` can test in a minute. At ss_cold the discriminator's gain-bandwidth falls below 1 GHz and most of the noise that moves the crossing lies below the band, as `doc/jitter_bench.md` describes. The row's margin is two orders of magnitude either way.
+- Quench hold at ss_cold, 1.44 and 1.47, and dead time at ss_cold, 1.37 and 1.38, inside the band. The hold-off at code 7 runs 1.31 times its equation in the timer's bench, and the control's edges and the reset pulse run slower than their chain estimates by a similar factor. The equations therefore see a dead-time margin of 29 % where the bench leaves 2.5 %.
+- Latency shift, 2.0 to 6.5. The equation's threshold follows vdd to the millivolt, but its discriminator delay falls by 6 to 8 ps per 100 mV against about 16 ps in the bench, so the two terms no longer cancel as they do in the equation.
+- Sleep current at ss_cold, 20. One microsecond after `en` falls at -20 C the current into vdd is still decaying, while the equation gives the settled leakage. The row is judged at tt only, where the ratio is 1.02.
+
+## Time
+
+The whole `signoff run` of that commit took 10 min 40 s on eight cores and 64 min of CPU, against the plan's 47 CPU-minutes for the sign-off benches, jitter, Monte Carlo, extraction and faults. Single runs with `signoff sim` while the benches were written, on a machine shared with other runs, took 90 to 170 s of CPU for a jitter run of 64 windows, against the plan's minute, because every 2 ps source step is a breakpoint after which ngspice cuts the step to a tenth. A dead-time run took 12 to 22 s, an enable run about 20 s, and a latency run about 2 s, so the latency row's 80 Monte Carlo runs stay near 3 CPU-minutes. `.ci/run` prints each stage's time.

@@ -34,35 +34,36 @@ The figures without rows are compared with the sizer's prediction at tt in `test
 
 ## Results
 
-The worst value of each row from `signoff run` on the schematic at commit 5808f48, at every corner and, for the discriminator's delay, at both excess biases.
+The worst value of each row from `signoff run` on the schematic at commit c66229c, at every corner and, for the discriminator's delay, at both excess biases.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| discriminator_threshold | 0.2 to 0.5 V | 0.694 V | fs_cold | missed at six corners |
-| discriminator_delay | at most 200 ps | 283 ps | ss_cold, Vex 2 V | missed at five conditions |
-| discriminator_out_unarmed | at most 0.1 | 0.0015 | ff_hot | met |
-| level_shifter_quench_fall | at most 1.5 ns | 0.399 ns | ss_cold | met |
-| level_shifter_quench_rise | at most 1.5 ns | 0.440 ns | ss_hot | met |
-| level_shifter_reset_rise | at most 2 ns | 0.386 ns | ss_hot | met |
-| level_shifter_reset_fall | at most 2 ns | 0.376 ns | ss_cold | met |
+| discriminator_threshold | 0.2 to 0.5 V | 0.634 V | fs_cold | missed at two corners |
+| discriminator_delay | at most 200 ps | 292.6 ps | ss_cold, Vex 2 V | missed at six conditions |
+| discriminator_out_unarmed | at most 0.1 | 0.0017 | ff_hot | met |
+| level_shifter_quench_fall | at most 1.5 ns | 0.403 ns | ss_cold | met |
+| level_shifter_quench_rise | at most 1.5 ns | 0.443 ns | ss_hot | met |
+| level_shifter_reset_rise | at most 2 ns | 0.390 ns | ss_hot | met |
+| level_shifter_reset_fall | at most 2 ns | 0.386 ns | ss_cold | met |
 | level_shifter_flipped | at least 1 | 1 | every corner | met |
-| thin_oxide_drain_max | at most 1.8 V | 1.560 V | ss_hot | met |
-| level_shifter_drain_convergence | at most 10 mV | 2.83 mV | fs_cold | met |
+| thin_oxide_drain_max | at most 1.8 V | 1.578 V | sf_hot | met |
+| level_shifter_drain_convergence | at most 10 mV | 2.84 mV | fs_cold | met |
 | holdoff_code7 | at most 8 ns | 7.79 ns | ss_cold | met |
 | holdoff_step | at least 5 % | 15.5 % | ss_cold | met |
 | holdoff_precharge | at most 3.5 ns | 2.29 ns | ss_cold | met |
 | holdoff_sleep_expired | at least 1 | 1 | every corner | met |
-| bias_wakeup | at most 20 ns | 27.9 ns | ss_cold | missed at six corners |
-| bias_vcas_sleep | at most 0.05 V | 5.9 uV | ff_hot | met |
+| bias_wakeup | at most 20 ns | 32.4 ns | ss_cold | missed at every corner |
+| bias_vcas_sleep | at most 0.05 V | 4.0 uV | ff_hot | met |
 | bias_nbias_sleep | at most 0.05 V | 6.6 uV | ff_hot | met |
-| function_parked_before_wake | at least 1 | 0 | ss_cold | missed at ss_cold |
 | function_break | at least 0 ns | 0.35 ns | ff_cold | met |
-| function_wake_break | at least 0 ns | 6.06 ns | fs_cold | met |
+| function_wake_break | at least 0 ns | 7.89 ns | fs_cold | met |
 | every other function_* row | | | every corner | met |
 
-The threshold and the delay of the discriminator miss because a lower threshold or a faster output stage costs armed current at ff_hot through the output PMOS, which the binding armed_current row holds first. The bias misses its wake-up because 1 uA charges the mirror gates on nbias before vcas follows, and `doc/bias_wakeup_study.md` records the attempts on it. At ss_cold the operating point before the wake-up leaves the quench shifter's latch in the released state, so the anode is not parked. With vcas at vss in sleep, the native cascodes under the shifters' pull-downs carry 3 to 6 uA per finger at ss and fs and -20 C against about 200 uA in a latch PMOS, so nothing in sleep sets the latch. Entering sleep from the armed state, from a hold-off or at the wake-up, the latch is set while vcas is still high, and those rows are met. The power-up state is open (finding F7 in `doc/design_review.rst`).
+The threshold and the delay of the discriminator miss because a lower threshold or a faster output stage costs armed current at ff_hot through the output PMOS, which the binding armed_current row holds first. The bias misses its wake-up because 1 uA charges the mirror gates on nbias before vcas follows, and the mirror into the vcas diode now carries two reference currents rather than three (finding F8). `doc/bias_wakeup_study.md` records the attempts on it. With vcas at vss in sleep, the native cascodes under the shifters' pull-downs carry 3 to 6 uA per finger at ss and fs and -20 C against about 200 uA in a latch PMOS, so nothing in sleep sets the latch. Entering sleep from the armed state, from a hold-off or at the wake-up, the latch is set while vcas is still high. On this design point the operating point before the wake-up also parks the anode at every corner, so function_parked_before_wake is met, but the power-up state stays open (finding F7 in `doc/design_review.rst`).
 
-The functional bench's figures without rows, from the same run:
+The block's rows and their benches are in `doc/block_benches.md`.
+
+The functional bench's figures without rows, from the run at commit 5808f48 on the earlier design point:
 
 | corner | `en` to armed flag | latency | onset to anode re-armed | reset pulse | `out` high | break after the avalanche | break at the wake-up |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +79,7 @@ At ss_cold the reset pulse ends 16.5 ns after the onset, later than the anode's 
 
 ## Prediction
 
-Each cell bench's figures are set beside the sizer's equations for the same design point. Over the seven corners of the same run, every ratio of bench to prediction lies within 0.78 and 1.41. The one outside the band of 0.7 to 1.4 is the hold-off at code 7 at ff_cold, 4.92 ns against 3.48 ns (1.41). The hold-off's ramp starts from the level the leg switches leave on their lower nodes, which the tables, taken at zero body bias for the LVT NMOS, put 0.06 to 0.13 V too high.
+Each cell bench's figures are set beside the sizer's equations for the same design point. Over the seven corners of the run at commit 5808f48, on the earlier design point, every ratio of bench to prediction lies within 0.78 and 1.41. The one outside the band of 0.7 to 1.4 is the hold-off at code 7 at ff_cold, 4.92 ns against 3.48 ns (1.41). The hold-off's ramp starts from the level the leg switches leave on their lower nodes, which the tables, taken at zero body bias for the LVT NMOS, put 0.06 to 0.13 V too high.
 
 | figure | tt | ss_cold |
 |---|---|---|

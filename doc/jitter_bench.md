@@ -47,7 +47,7 @@ The bench also prints jitter_latency_ps, the mean crossing less the onset.
 
 ## Results
 
-`signoff sim` on the schematic at every corner and both excess biases, seed 1.
+`signoff sim` on the schematic at every corner and both excess biases, seed 1, on the design point of commit 04fec65. The figures of the present design point are in `doc/block_benches.md`.
 
 | corner | Vex | jitter, ps | latency, ps | sense max, V | drain max, V | S, nV/rtHz | plateau, nV/rtHz | sigma, mV | division |
 |---|---|---|---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@
 
 ## Topology
 
-`design/topology.yaml` holds the plan's cells. Logic gates and delay chains are written as gates there and become unit devices in the design point. A gate may carry a drive, a whole number of unit gates in parallel, and a PMOS length of its own.
+`design/topology.yaml` holds the plan's cells. Logic gates and delay chains are written as gates there and become unit devices in the design point. A gate may carry a drive, a whole number of unit gates in parallel, a PMOS length of its own, and finger counts of its own for either device.
 
 | cell | devices | function |
 |---|---|---|
@@ -17,7 +17,7 @@
 
 The hold-off latch (`start`) is set by `detect` while no recharge phase runs. Its complement `hold_b` rises when the timer expires, which releases the quench switch at once through `quench_off_b` and `quench_off`. Expiry also sets the recharge latch, and the recharge phase's NAND3 waits for `quench_off` as well, so the reset pulse can only follow the quench release's logic edge. After `break_stages` inverters it fires a reset pulse `pulse_stages` inverters long. The pulse's end clears the recharge phase and sets the armed flag. If `detect` is still asserted then, the hold-off latch sets again, which is the plan's new quench after a late avalanche. In sleep, `expired` is held high, so the recharge phase is pending and the first pulse after `en` rises is the wake recharge. That pulse also waits for vcas to pass a unit inverter's threshold. Until the cascode conducts, the pull-up holds the sense node at vdd, and without that wait the functional bench's armed flag rose before vcas did and `out` rose with no avalanche.
 
-The unit gate has a 1 um NMOS of 0.15 um and two 0.42 um PMOS fingers of 0.5 um. The gates on the dead-time path drive the heavy nets, `start`, `hold_b` and the shifters' inputs, with two to four unit gates. The delay chains and the gates off that path, the sleep inverter, the vcas buffer and the armed latch, take PMOS of 1 um, since a 0.5 um PMOS leaks ten times more at ff and 85 C.
+The unit gate has a 1 um NMOS of 0.15 um and two 0.42 um PMOS fingers of 0.5 um. The gates on the dead-time path drive the heavy nets, `start`, `hold_b` and the shifters' inputs, with two to four unit gates. The delay chains and the gates off that path, the sleep inverter, the vcas buffer and the armed latch, take PMOS of 1 um, since a 0.5 um PMOS leaks ten times more at ff and 85 C. The inverter that watches vcas has one 0.42/2 um PMOS finger and four NMOS fingers. Its PMOS gate sits at vcas while the block is armed, so the PMOS conducts at vdd - vcas (finding F8), and the strong NMOS starts the wake pulse at a low vcas, so that the armed flag is up before the bias settles (finding F9).
 
 ## Equations
 
@@ -40,12 +40,13 @@ Every figure is a plain function in `kotsa/equations.py` of table lookups throug
 | precharge | start falling to the timing node within 2 % of vdd, lifted by the precharge PMOS from where a long hold-off leaves it | first-order |
 | quench hold | the anode within 0.1 V of vq from the end of the quench to the reset switch turning on, at code 7 | second-review case 1 |
 | control edges | each gate moves its own output net, with every gate and drain on it, by vdd / 2 on its widest driving device's current over its stack; a gate also waits for the edge that drives it | first-order |
-| discriminator release | the input PMOS alone lifts `detect_b` to vdd / 2 once the sense node is back at vss, then the detect inverter falls; the recharge phase must end after that, or the block quenches again | finding F5 |
+| discriminator release | from the anode recharged to 10 % of Vex, the input PMOS alone lifts `detect_b` to vdd / 2, its gate drive growing as the sense node settles at vss, then the detect inverter falls; the recharge phase must end after that, or the block quenches again | findings F5 and F9 |
 | dead time | at code 7, the onset to the later of the recharge's end and the reset pulse's end, along the control's edges | plan, Figure definitions, second-review case 2 |
 | recharge | the reset switch's saturated current, then its on-resistance (`kotsa.hand.recharge_time`) | `doc/anode_stage.md`, hand sizing |
-| bias wake-up | ibias charges the bias node's gates, at Simpson's mean of their capacitance, to the diode voltage, then ln 50 time constants C / gm, and vcas follows in the same way on its mirrored current | first-order |
+| vcas | where the mirror's output PMOS, at the source-gate voltage of its diode carrying the leg current, and the thick vcas diode carry the same current; at ss and -20 C the diode needs nearly all of vdd and the PMOS leaves saturation | first-order |
+| bias wake-up | ibias charges the bias node's gates, at Simpson's mean of their capacitance, to the diode voltage, then ln 50 time constants C / gm; vcas follows on the mirror's current at half its swing, and settles on the diode's gm and the mirror PMOS's gds together | first-order |
 | enable to armed | the bias wake-up, then the wake recharge, which waits for vcas | plan, Figure definitions |
-| armed current | ibias, the vcas branch, the sense pull-up, the thick devices off with vq across them, the discriminator's off devices, the other thin-oxide devices of the bias and the shifters off with vdd across them, and the logic's off devices with a rail on each side in the armed idle state | review R9 |
+| armed current | ibias, the vcas branch, the sense pull-up, the thick devices off with vq across them, the discriminator's off devices, the other thin-oxide devices of the bias and the shifters off with vdd across them, and the logic's off devices with a rail on each side in the armed idle state, a PMOS with its gate on vcas or nbias at that level | review R9, finding F8 |
 | sleep current | the leakage of the same devices in sleep, with the anode and the latch nodes at vq | review R9 |
 | logic levels | a switch-level evaluation of the control and the timer from their inputs and the latch states of the armed idle state and of sleep, repeated until no net changes | first-order |
 | sense maximum | the parked sense node where the cascode's current from vq equals the pull-up's current back into vdd | second-review case 3, finding F1 |
@@ -59,7 +60,8 @@ The logic's leakage counts only the devices that the switch-level evaluation fin
 | setting | value |
 |---|---|
 | sampler | optuna TPE, multivariate, seed 20261220, one process |
-| trials | 350 trials of the sampler, then at most 150 evaluations of a refinement that steps one size at a time to a neighbouring choice while the rank improves; the committed point's search took 105 s of CPU |
+| trials | 350 trials of the sampler, then at most 150 evaluations of a refinement that steps one size at a time to a neighbouring choice while the rank improves; the committed point's search took 101 s of CPU |
+| first trial | each size's start in `design/topology.yaml`, the point an earlier search found with vcas's mirror and diode cut to two and one fingers |
 | objective | the area equation |
 | held rows | every binding and own row with an equation, at every locked corner and both excess biases, each predicted at least 10 % inside its limit |
 | held checks | shifter flip ratio of at least 2, break-before-make, reset-pulse and discriminator-release margins of at least 0 |
@@ -73,35 +75,35 @@ A row that no trial holds is printed as a miss, with the best value any trial re
 
 ## Predicted rows
 
-`make size` on commit 5808f48 printed the table below for the committed design point. The search took 104.8 s of CPU for 350 trials and 150 refinement steps. No point held every margin, so the point of the best rank was written, and the search printed four misses. armed_current is predicted inside its limit but short of its 10 % margin.
+`make size` on commit c66229c printed the table below for the committed design point. The search took 101.4 s of CPU for 350 trials and 93 refinement steps. No point held every margin, so the point of the best rank was written, and the search printed three misses, all of own rows. The bench figures beside these predictions are in `doc/block_benches.md`.
 
 | row | kind | limit | predicted worst | where | margin |
 |---|---|---|---|---|---|
-| latency | binding | at most 500 ps | 442.5 ps | ss_cold, Vex 2 V | 11.5 % |
-| jitter | binding | at most 20 ps | 0.62 ps | ss_cold, Vex 2 V | 96.9 % |
-| dead_time | binding | at most 20 ns | 12.0 ns | ss_cold, Vex 2 V | 39.9 % |
-| enable_to_armed | binding | at most 50 ns | 27.7 ns | ss_hot, Vex 2 V | 44.7 % |
-| armed_current | binding | at most 10 uA | 9.34 uA | ff_hot | 6.6 %, a miss of the 10 % margin |
-| sleep_current | stretch | at most 10 nA | 20.1 nA | tt | miss |
-| latency_shift | stretch | at most 20 ps per 100 mV | 19.1 ps | ss_cold, Vex 3 V | 4.5 % |
-| area | stretch | at most 600 um2 | 1466 um2 | | miss |
-| sense_lag | own | at most 40 ps | 35.8 ps | ss_hot, Vex 2 V | 10.6 % |
+| latency | binding | at most 500 ps | 430.7 ps | ss_cold, Vex 2 V | 13.9 % |
+| jitter | binding | at most 20 ps | 1.49 ps | ss_cold, Vex 2 V | 92.5 % |
+| dead_time | binding | at most 20 ns | 14.19 ns | ss_cold, Vex 2 V | 29.0 % |
+| enable_to_armed | binding | at most 50 ns | 32.95 ns | ss_hot, Vex 2 V | 34.1 % |
+| armed_current | binding | at most 10 uA | 8.87 uA | ff_hot | 11.3 % |
+| sleep_current | stretch | at most 10 nA | 22.5 nA | tt | miss |
+| latency_shift | stretch | at most 20 ps per 100 mV | 18.5 ps | ss_cold, Vex 3 V | 7.5 % |
+| area | stretch | at most 600 um2 | 1552 um2 | | miss |
+| sense_lag | own | at most 40 ps | 35.8 ps | ss_hot, Vex 2 V | 10.5 % |
 | sense_max | own | at most 1.8 V | 1.37 V | ff_hot | 23.9 % |
-| quench_hold | own | at least 3 ns | 3.51 ns | ff_cold, Vex 2 V | 17.0 % |
+| quench_hold | own | at least 3 ns | 3.50 ns | ff_cold, Vex 2 V | 16.7 % |
 | holdoff_step | own | at least 5 % | 16.7 % | ss_cold | 234 % |
 | holdoff_code7 | own | at most 8 ns | 5.96 ns | ss_cold | 25.5 % |
 | holdoff_precharge | own | at most 3.5 ns | 2.07 ns | ss_cold | 40.8 % |
-| thin_oxide_drain_max | own | at most 1.8 V | 1.52 V | fs_cold | 15.7 % |
-| bias_wakeup | own | at most 20 ns | 24.8 ns | fs_cold | miss; the best trial reached 19.7 ns |
-| discriminator_threshold | own | 0.2 to 0.5 V | 0.694 V | fs_cold | miss; the best trial reached 0.640 V |
-| discriminator_delay | own | at most 200 ps | 256 ps | ss_cold, Vex 2 V | miss; the best trial reached 240 ps |
+| thin_oxide_drain_max | own | at most 1.8 V | 1.52 V | fs_cold | 15.4 % |
+| bias_wakeup | own | at most 20 ns | 30.3 ns | fs_cold | miss; the best trial reached 18.9 ns |
+| discriminator_threshold | own | 0.2 to 0.5 V | 0.634 V | fs_cold | miss; the best trial reached 0.629 V |
+| discriminator_delay | own | at most 200 ps | 270 ps | ss_cold, Vex 2 V | miss; the best trial reached 228 ps |
 | level shifter edges | own | at most 1.5 and 2 ns | 0.46 ns | ss_cold | 69 % or more |
-| shifter_flip | check | at least 2 | 2.31 | ss_hot, Vex 2 V | |
+| shifter_flip | check | at least 2 | 2.28 | ss_cold, Vex 2 V | |
 | break_before_make | check | at least 0 ns | 0.28 ns | ff_cold, Vex 2 V | |
-| reset_pulse | check | at least 0 ns | 0.60 ns | ff_hot, Vex 2 V | |
-| detect_release | check | at least 0 ns | 0.25 ns | ff_hot, Vex 2 V | |
+| reset_pulse | check | at least 0 ns | 1.71 ns | ff_hot, Vex 2 V | |
+| detect_release | check | at least 0 ns | 0.40 ns | ss_cold, Vex 3 V | |
 
-The anode stage's rows are printed as before and not held. The stretch rows are printed and not held. The sleep current misses mostly on the discriminator's output PMOS at 0.35 um, off with vdd across it in sleep. The discriminator's threshold and delay trade against the armed current at ff_hot through the same PMOS, and the bias wake-up waits for 1 uA to charge the mirror gates on nbias.
+The anode stage's rows are printed as before and not held. The stretch rows are printed and not held. The sleep current misses mostly on the discriminator's output PMOS at 0.35 um, off with vdd across it in sleep. The discriminator's threshold and delay trade against the armed current at ff_hot through the same PMOS, and the bias wake-up waits for 1 uA to charge the mirror gates on nbias. The equations' dead time and quench hold run short of the benches by 1.24 to 1.47, so the dead time's 29 % margin here is 2.5 % in the bench (finding F11).
 
 ## Second simulations
 
