@@ -103,6 +103,7 @@ set count = $&count
 * instants as over the whole window, so the whole window is run only when it is not. Every run
 * stops on a whole nanosecond, because a stop at 101.005 ns ended a run at tt in a time step too
 * small on its last point.
+set first_stop = $&first_end
 foreach run_end $&first_end $&window_stop
   tran 10p $run_end 0 $quiet_time
   let reset_start = crossing(v(xdut.reset_gate) - $gate_level, time, $onset)
@@ -136,9 +137,11 @@ let fine_end = smaller(whole_ns(rearmed + 5n), $run_end)
 let fine_span = time le fine_end
 let sense_coarse = vecmax(fine_span * v(xdut.sense))
 let drain_coarse = vecmax(fine_span * drains)
-* The window test reads the unclamped instant, since smaller() of the 1 s that stands for none and
-* the window's end carries a rounding error of about 1e-16 s.
-let in_window = larger(recharged, reset_end) lt $window_end
+* The later cases run only for a block re-armed within the first run, twice the row's limit; a slower
+* one has failed the row already, and its later cases would cost several window-long runs. The test
+* reads the unclamped instant, since smaller() of the 1 s that stands for none and the window's end
+* carries a rounding error of about 1e-16 s.
+let in_window = larger(recharged, reset_end) lt $first_stop
 let dead_time = rearmed - $onset
 set sense_max = $&sense_max
 set drain_max = $&drain_max
@@ -151,8 +154,8 @@ set quench_hold = $&quench_hold_ns
 set reset_start = $&reset_start
 set reset_end = $&reset_end
 
-* The later runs place avalanches at the first run's instants. A block that is not re-armed
-* within the window has no such instant, so their figures are printed failing. Each later run
+* The later runs place avalanches at the first run's instants. For a block that is not re-armed
+* within the first run their figures are printed failing. Each later run
 * ends a quarter dead time and 2 ns after the block should have re-armed once more.
 * The detector fires on a rising trigger edge, so the trigger drops back after each photon.
 if $in_window

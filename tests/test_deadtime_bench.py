@@ -35,6 +35,16 @@ def short_window(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def short_first_run(tmp_path_factory):
+    """The bench with its first run shorter than the dead time and the full window, so that the
+    block re-arms only in the window's run: the dead time is measured and the later cases are not run."""
+    text = re.sub(r"\bt_first=\S+", f"t_first={SHORT_WINDOW_NS:g}n", DECK.read_text())
+    figures = simulate_bench(tmp_path_factory.mktemp("deadtime_first"), "deadtime", CORNER, at=f"vex={VEX}",
+                             may_miss=True, decks={"deadtime.sp": text})
+    return figures[WHERE]
+
+
+@pytest.fixture(scope="module")
 def prediction():
     return committed_circuit(), condition(CORNER, VEX)
 
@@ -95,6 +105,14 @@ def test_a_block_not_rearmed_within_the_window_prints_the_window(short_window):
     assert short_window["deadtime_rearm_hold_ratio"] == 0
     for name in ("deadtime_rearm_rearmed", "deadtime_recharge_quench_25", "deadtime_recharge_rearmed_75"):
         assert short_window[name] == 0, name
+
+
+def test_a_block_rearmed_after_the_first_run_gets_its_dead_time_and_no_later_case(short_first_run, bench):
+    assert short_first_run["dead_time_min_ns"] == pytest.approx(bench["dead_time_min_ns"], rel=0.01)
+    assert short_first_run["dead_time_min_ns"] > SHORT_WINDOW_NS
+    assert short_first_run["deadtime_rearm_hold_ratio"] == 0
+    for name in ("deadtime_rearm_rearmed", "deadtime_recharge_quench_50", "deadtime_recharge_rearmed_25"):
+        assert short_first_run[name] == 0, name
 
 
 def measures():
