@@ -132,8 +132,9 @@ echo "recharged_ns = $&recharged_ns"
 let sense_max = vecmax(v(xdut.sense))
 let drains = larger(larger(v(xdut.xquench_shifter.pull_left), v(xdut.xquench_shifter.pull_right)), larger(v(xdut.xreset_shifter.pull_left), v(xdut.xreset_shifter.pull_right)))
 let drain_max = vecmax(drains)
-* the span that the gmin pass repeats: the first avalanche until 5 ns after it re-armed
-let fine_end = smaller(whole_ns(rearmed + 5n), $run_end)
+* the span that the gmin pass repeats: the first avalanche until 5 ns after it re-armed, and no
+* longer than the first run, so that a block too slow for the later cases does not pay a whole window
+let fine_end = smaller(smaller(whole_ns(rearmed + 5n), $run_end), $first_stop)
 let fine_span = time le fine_end
 let sense_coarse = vecmax(fine_span * v(xdut.sense))
 let drain_coarse = vecmax(fine_span * drains)
@@ -233,7 +234,7 @@ echo "sense_max_v = $sense_max"
 echo "thin_oxide_drain_max_v = $drain_max"
 
 * The sense node and the drains are judged at the configured gmin; the first avalanche is repeated at
-* 1e-18 up to 5 ns after it re-armed, and the change of each maximum over that span is printed.
+* 1e-18 over that span, and the change of each maximum over it is printed.
 alter @vtrigger[pwl] = [ 0 0 $photon_time 0 $photon_end 1 ]
 alter @vlater_cap[pulse] = [ 0 1 1 $spacing_time $spacing_time $spacing_time $period 1 ]
 alter @vrelease_cap[pulse] = [ 0 1 1 $spacing_time $spacing_time $spacing_time $period 1 ]
