@@ -1,0 +1,91 @@
+from kotsa.equations.common import SETTLED, cached, bisect, _diode_voltage
+
+
+def reference_current(circuit):
+    return circuit.inputs["ibias_ua"] * 1e-6
+
+
+@cached(vex=False)
+def nbias(circuit, c):
+    return _diode_voltage(circuit, "bias", "reference", c, reference_current(circuit))
+
+
+@cached(vex=False)
+def _vcas_point(circuit, c):
+    """(vcas, its current, the mirror's source-gate voltage) where the mirror's output PMOS and the
+    vcas diode carry the same current.
+    The PMOS gives the leg current times the mirror ratio while it saturates, and less where the diode
+    needs nearly all of vdd, as the thick diode does at ss and -20 C."""
+    leg = reference_current(circuit) * circuit.device("bias", "vcas_leg").fingers \
+        / circuit.device("bias", "reference").fingers
+    source_gate = _diode_voltage(circuit, "bias", "mirror_diode", c, leg)
+    diode = circuit.device("bias", "vcas_diode")
+    family = circuit.tables.family(diode.model)
+    low = max(family.vgs[0], family.vds[0])
+    high = c.vdd - circuit.tables.family(circuit.device("bias", "mirror_out").model).vds[0]
+    def excess(v):
+        return circuit.current("bias", "mirror_out", c, source_gate, c.vdd - v) - circuit.current("bias", "vcas_diode", c, v, v)
+
+    # A diode that needs more than vdd less the tables' least drain voltage leaves the PMOS in deep
+    # triode with vcas at that bound, the nearest to vdd the tables reach.
+    level = high if excess(high) >= 0 else bisect(excess, low, high, f"vcas at {c.corner}")
+    return level, circuit.current("bias", "vcas_diode", c, level, level), source_gate
+
+
+def vcas_current(circuit, c):
+    """Current the PMOS mirror puts into the vcas diode."""
+    return _vcas_point(circuit, c)[1]
+
+
+def vcas(circuit, c):
+    return _vcas_point(circuit, c)[0]
+
+
+def _nbias_capacitance(circuit, c, gate):
+    """Gates on the bias node: the reference, the vcas leg and the timer's mirror legs, at the bias."""
+    diode = max(gate, circuit.least_vds("bias", "reference"))
+    legs = sum(circuit.capacitance("holdoff_timer", f"leg{leg}_mirror", "cgg", c, gate, c.vdd / 2) for leg in range(4))
+    return (circuit.capacitance("bias", "reference", "cgg", c, gate, diode)
+            + circuit.capacitance("bias", "vcas_leg", "cgg", c, gate, diode) + legs)
+
+
+@cached(vex=False)
+def _bias_wake(circuit, c):
+    """The parts of the bias wake-up: nbias's time, and vcas's level, its mean capacitance, the
+    mirror's charging current and its settling time."""
+    def mean(capacitance, level):
+        return (capacitance(0.0) + 4 * capacitance(level / 2) + capacitance(level)) / 6
+
+    gate = nbias(circuit, c)
+    current = reference_current(circuit)
+    nodes = mean(lambda v: _nbias_capacitance(circuit, c, v)
+                 + circuit.capacitance("bias", "sleep_nbias", "cdd", c, 0.0, max(v, circuit.least_vds("bias", "sleep_nbias"))),
+                 gate)
+    settled = _nbias_capacitance(circuit, c, gate)
+    transconductance = circuit.conductance("bias", "reference", "gm", c, gate, gate)
+    nbias_time = nodes * gate / current + SETTLED * settled / transconductance
+    level = vcas(circuit, c)
+
+    def cascodes(v):
+        return (circuit.capacitance("anode_stage", "cascode", "cgg", c, v, c.vq)
+                + 4 * circuit.capacitance("level_shifter", "cascode_left", "cgg", c, v, c.vq / 2)
+                + circuit.capacitance("bias", "vcas_diode", "cgg", c, v, max(v, circuit.least_vds("bias", "vcas_diode"))))
+
+    # The mirror charges vcas with the headroom of half the swing, and at the end the diode's gm and
+    # the output PMOS's gds, which is large where that PMOS runs out of headroom, settle it together.
+    source_gate = _vcas_point(circuit, c)[2]
+    charging = circuit.current("bias", "mirror_out", c, source_gate, c.vdd - level / 2)
+    settling = circuit.conductance("bias", "vcas_diode", "gm", c, level, level) \
+        + circuit.conductance("bias", "mirror_out", "gds", c, source_gate, c.vdd - level)
+    return {"nbias": nbias_time, "level": level, "capacitance": mean(cascodes, level), "charging": charging,
+            "settling": SETTLED * cascodes(level) / settling}
+
+
+@cached(vex=False)
+def bias_wakeup(circuit, c):
+    """en to nbias and vcas within 2 %: ibias charges the bias node's gates to the diode voltage, which
+    then settles on the reference's gm; vcas follows on the mirrored current in the same way. The gates
+    gain capacitance as they turn on, so the charge is Simpson's mean of the capacitance at 0, half
+    and the full voltage."""
+    parts = _bias_wake(circuit, c)
+    return parts["nbias"] + parts["capacitance"] * parts["level"] / parts["charging"] + parts["settling"]

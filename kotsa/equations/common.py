@@ -1,0 +1,193 @@
+import functools
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from kotsa.design import DesignError
+
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+DETECTOR = ROOT / "benches" / "spad.sp"
+
+
+BOLTZMANN = 1.380649e-23
+
+
+KELVIN = 273.15
+
+
+# The anode must pass this far below vq, as a fraction of Vex, for the recharge to count.
+RECHARGE_END = 0.1
+
+
+# An armed anode reaches its final level within 2 %: ln(1 / 0.02) time constants.
+SETTLED = math.log(50)
+
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+
+class EquationError(RuntimeError):
+    pass
+
+
+def _spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk]?)", text.strip().lower())
+    if not match:
+        raise EquationError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * UNITS[match.group(2)]
+
+
+def detector(path=DETECTOR):
+    """The detector model's parameters (cd, rd, vbd, ilatch, trise) in SI units, from its subcircuit line."""
+    path = Path(path)
+    if not path.is_file():
+        raise EquationError(f"{path}: no detector model")
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".subckt spad "):
+            values = dict(re.findall(r"(\w+)=(\S+)", line))
+            try:
+                return {name: _spice_number(values[name]) for name in ("cd", "rd", "vbd", "ilatch", "trise")}
+            except KeyError as error:
+                raise EquationError(f"{path}: the spad subcircuit has no parameter {error}") from error
+    raise EquationError(f"{path}: no .subckt spad line")
+
+
+@dataclass(frozen=True)
+class Condition:
+    corner: str
+    process: str
+    temperature: float
+    vdd: float
+    vq: float
+    vex: float
+
+    @classmethod
+    def of(cls, corner, vex=None):
+        return cls(corner.name, corner.process, corner.temperature, corner.vdd, corner.vq,
+                   corner.vex if vex is None else vex)
+
+
+def cached(vex=True):
+    """Keep a figure per circuit, condition and arguments; a figure that does not depend on Vex is
+    kept once for both excess biases."""
+    def decorate(function):
+        @functools.wraps(function)
+        def wrapper(circuit, c, *arguments, **keywords):
+            condition = c if vex else (c.corner, c.process, c.temperature, c.vdd, c.vq)
+            key = (function.__name__, condition, arguments, tuple(sorted(keywords.items())) if keywords else ())
+            if key not in circuit.cache:
+                circuit.cache[key] = function(circuit, c, *arguments, **keywords)
+            return circuit.cache[key]
+        return wrapper
+    return decorate
+
+
+def bisect(function, low, high, where, steps=16):
+    """The root of function between low and high, where it changes sign."""
+    f_low, f_high = function(low), function(high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    if (f_low > 0) == (f_high > 0):
+        raise EquationError(f"{where}: no root between {low:g} and {high:g}")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        f_middle = function(middle)
+        if (f_middle > 0) == (f_low > 0):
+            low, f_low = middle, f_middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def charge_time(times, current, charge, where):
+    """First instant of times at which current, integrated over times, has delivered charge."""
+    step = times[1] - times[0]
+    reached = np.nonzero(np.cumsum(current) * step >= charge)[0]
+    if not len(reached):
+        raise EquationError(f"{where}: the load does not move within {times[-1] * 1e9:.1f} ns")
+    return float(times[reached[0]])
+
+
+class Circuit:
+    """The block's design point seen through the device tables at one condition."""
+
+    def __init__(self, tables, block, detector_values=None):
+        self.tables = tables
+        self.block = block
+        self.detector = detector_values or detector()
+        self.inputs = block.inputs
+        self.wiring = block.wiring
+        self.cache = {}
+        self.devices = {(cell.cell, device.name): device for cell in block.cells.values() for device in cell.devices}
+        for name in ("ibias_ua", "out_load_ff"):
+            if name not in self.inputs:
+                raise DesignError(f"the design point's inputs lack {name}")
+        for name in ("anode_ff", "sense_ff"):
+            if name not in self.wiring:
+                raise DesignError(f"the design point's wiring lacks {name}")
+
+    def device(self, cell, name):
+        if (cell, name) not in self.devices:
+            if cell not in self.block.cells:
+                raise DesignError(f"no cell {cell!r} in the design point")
+            return self.block.cells[cell].device(name)
+        return self.devices[(cell, name)]
+
+    def least_vds(self, cell, name):
+        return self.tables.family(self.device(cell, name).model).vds[0]
+
+    def current(self, cell, name, c, vgs, vds, vsb=0.0):
+        device = self.device(cell, name)
+        return self.tables.drive_current(device.model, c.process, device.length_um, vgs, vds, c.temperature,
+                                         device.fingers, vsb)
+
+    def capacitance(self, cell, name, quantity, c, vgs, vds, vsb=0.0):
+        device = self.device(cell, name)
+        per_um = self.tables.value(device.model, quantity, c.process, device.length_um, vgs, vds, c.temperature, vsb)
+        return per_um * device.fingers * device.width_um
+
+    # gm and gds are stored per um like the capacitances
+    conductance = capacitance
+
+    def off_current(self, cell, name, c, vds, vsb=0.0):
+        return self.current(cell, name, c, 0.0, vds, vsb)
+
+    def currents(self, cell, name, c, vgs, vds, vsb=0.0):
+        """Drain currents at many biases at once; vgs, vds and vsb may be arrays."""
+        device = self.device(cell, name)
+        return self.tables.values(device.model, "id", c.process, device.length_um, vgs, vds, c.temperature, vsb) \
+            * device.width_um * device.fingers
+
+
+def _diode_voltage(circuit, cell, name, c, current):
+    """Gate voltage of a diode-connected device that carries current."""
+    device = circuit.device(cell, name)
+    axis = circuit.tables.family(device.model).vgs
+    low = max(axis[0], circuit.tables.family(device.model).vds[0])
+    return bisect(lambda v: circuit.current(cell, name, c, v, v) - current, low, axis[-1],
+                  f"{cell}.{name} as a diode at {current:.3g} A, {c.corner}")
+
+
+def inverter_threshold(circuit, cell, n_name, p_name, c):
+    """Input voltage at which the NMOS and PMOS of an inverter carry equal current, output at vdd / 2."""
+    half = c.vdd / 2
+
+    def balance(v):
+        return circuit.current(cell, n_name, c, v, half) - circuit.current(cell, p_name, c, c.vdd - v, half)
+
+    return bisect(balance, 0.05, c.vdd - 0.05, f"{cell} threshold at {c.corner}")
+
+
+def _schematic(circuit, cell, name, c, vgs, vds, vsb=0.0):
+    """A device's drain capacitance as the schematic simulates it, without the junction, because the
+    schematic gives no junction areas; the extraction adds the junctions with the wires."""
+    return (circuit.capacitance(cell, name, "cdd", c, vgs, vds, vsb)
+            - circuit.capacitance(cell, name, "cjd", c, vgs, vds, vsb))
