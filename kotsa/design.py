@@ -134,15 +134,18 @@ class Block:
     sizes: dict
     inputs: dict
     wiring: dict
+    wire_estimate: dict
 
 
 def parse_block(data, source="design point"):
     """The block's design point: every cell as a DesignPoint, and the instances that join them."""
     if not isinstance(data, dict):
         raise DesignError(f"{source}: expected a mapping at the top level")
-    for key in ("kit", "block", "ports", "finger_width_um", "sizes", "inputs", "wiring", "cells", "instances"):
+    for key in ("kit", "block", "ports", "finger_width_um", "sizes", "inputs", "wiring", "wire_estimate", "cells",
+                "instances"):
         if key not in data:
             raise DesignError(f"{source}: missing key {key!r}")
+    wire_estimate(data["wire_estimate"], source)
     for key in ("inputs", "wiring"):
         if not isinstance(data[key], dict) or not all(
                 isinstance(v, (int, float)) and not isinstance(v, bool) and v >= 0 for v in data[key].values()):
@@ -176,7 +179,26 @@ def parse_block(data, source="design point"):
     if unconnected:
         raise DesignError(f"{source}: block ports {unconnected} reach no instance")
     return Block(data["block"], tuple(data["ports"]), cells, instances, dict(data["sizes"]), dict(data["inputs"]),
-                 dict(data["wiring"]))
+                 dict(data["wiring"]), dict(data["wire_estimate"]))
+
+
+WIRE_ESTIMATE = ("inside_ff", "inside_per_gate_ff", "between_ff", "between_per_gate_ff")
+
+
+def wire_estimate(values, source):
+    """The wire estimate per fan-out: each of its four values a number of fF of at least 0."""
+    if not isinstance(values, dict):
+        raise DesignError(f"{source}: wire_estimate must map {', '.join(WIRE_ESTIMATE)} to numbers")
+    for key in WIRE_ESTIMATE:
+        value = values.get(key)
+        if value is None:
+            raise DesignError(f"{source}: wire_estimate lacks {key}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0 or value == float("inf"):
+            raise DesignError(f"{source}: wire_estimate {key} is {value!r}, not a number of fF of at least 0")
+    unknown = sorted(set(values) - set(WIRE_ESTIMATE))
+    if unknown:
+        raise DesignError(f"{source}: wire_estimate has unknown keys {unknown}")
+    return values
 
 
 def _read(path):

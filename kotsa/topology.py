@@ -6,7 +6,7 @@ from pathlib import Path
 import yaml
 
 from kotsa import KIT, tables
-from kotsa.design import DesignError
+from kotsa.design import DesignError, wire_estimate
 
 ROOT = Path(__file__).resolve().parent.parent
 TOPOLOGY = ROOT / "design" / "topology.yaml"
@@ -58,9 +58,10 @@ def load(path=TOPOLOGY):
         raise DesignError(f"{path}: not readable as YAML: {error}") from error
     if not isinstance(data, dict):
         raise DesignError(f"{path}: expected a mapping at the top level")
-    for key in ("kit", "block", "ports", "sizes", "inputs", "wiring", "unit_gate", "cells", "instances"):
+    for key in ("kit", "block", "ports", "sizes", "inputs", "wiring", "wire_estimate", "unit_gate", "cells", "instances"):
         if key not in data:
             raise DesignError(f"{path}: missing key {key!r}")
+    wire_estimate(data["wire_estimate"], str(path))
     if data["kit"] != KIT:
         raise DesignError(f"{path}: kit {data['kit']!r} is not supported; only {KIT} is")
     sizes = {}
@@ -190,6 +191,7 @@ def design_point(topology, values, generator="kotsa size", grid=None):
         "sizes": values,
         "inputs": dict(data["inputs"]),
         "wiring": dict(data["wiring"]),
+        "wire_estimate": dict(data["wire_estimate"]),
         "cells": cells,
         "instances": copy.deepcopy(data["instances"]),
     }

@@ -92,9 +92,11 @@ def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False
     return found
 
 
-def committed_circuit():
-    """The equations' circuit of the committed design point."""
-    return equations.Circuit(devices.Tables(), design.load_block(ROOT / "design" / "quench_frontend.yaml"))
+def committed_circuit(wiring=None):
+    """The equations' circuit of the committed design point, on the schematic that the benches
+    simulate unless another wiring is given."""
+    return equations.Circuit(devices.Tables(), design.load_block(ROOT / "design" / "quench_frontend.yaml"),
+                             wiring=wiring or equations.Wiring.schematic())
 
 
 def condition(corner, vex=None):

@@ -1,6 +1,6 @@
 from kotsa.equations.common import (
-    BOLTZMANN, DETECTOR, KELVIN, RECHARGE_END, SETTLED, Circuit, Condition, EquationError, _spice_number, bisect,
-    cached, charge_time, detector, inverter_threshold)
+    BOLTZMANN, DETECTOR, KELVIN, RECHARGE_END, SETTLED, Circuit, Condition, EquationError, Wiring, _spice_number,
+    bisect, cached, charge_time, detector, inverter_threshold)
 from kotsa.equations.bias import bias_wakeup, nbias, reference_current, vcas, vcas_current
 from kotsa.equations.control import driver, edge, logic_leakage, logic_levels, net_capacitance
 from kotsa.equations.discriminator import (

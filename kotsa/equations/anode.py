@@ -8,38 +8,42 @@ from kotsa.equations import discriminator
 
 @cached(vex=False)
 def sense_capacitance(circuit, c, v_sense=0.0, wiring=True, inputs=True):
-    """Sense node: cascode source, pull-up drain, the discriminator's gates, and what the extraction of
-    the anode stage adds to the node."""
+    """Sense node: cascode source, pull-up drain, the discriminator's gates, and the node's wire."""
     bias = vcas(circuit, c)
     least = circuit.least_vds("anode_stage", "cascode")
     cascode = _schematic(circuit, "anode_stage", "cascode", c, bias - v_sense, least, v_sense)
     pullup = _schematic(circuit, "anode_stage", "pullup", c, c.vdd, c.vdd - v_sense)
     gates = (circuit.capacitance("discriminator", "input_n", "cgg", c, v_sense, c.vdd / 2)
              + circuit.capacitance("discriminator", "input_p", "cgg", c, c.vdd - v_sense, c.vdd / 2))
-    return cascode + pullup + (gates if inputs else 0.0) + (circuit.wiring["sense_ff"] * 1e-15 if wiring else 0.0)
+    return cascode + pullup + (gates if inputs else 0.0) + (circuit.wire("sense") if wiring else 0.0)
+
+
+@cached(vex=False)
+def _anode_drains(circuit, c):
+    """Every drain of the armed anode stage on the anode, and the cascode's channel to the sense node."""
+    bias = vcas(circuit, c)
+    least = circuit.least_vds("anode_stage", "reset")
+    return (_schematic(circuit, "anode_stage", "quench", c, 0.0, c.vq)
+            + _schematic(circuit, "anode_stage", "reset", c, 0.0, least)
+            + _schematic(circuit, "anode_stage", "keeper", c, c.vdd, least)
+            + _schematic(circuit, "anode_stage", "cascode", c, bias, circuit.least_vds("anode_stage", "cascode")))
 
 
 @cached(vex=False)
 def added_capacitance(circuit, c):
-    """Capacitance the armed stage adds to the anode, as its own bench measures it with the sense node
-    open: every drain on it, the sense node through the conducting cascode, and what the extraction
-    adds over the schematic."""
-    bias = vcas(circuit, c)
-    least = circuit.least_vds("anode_stage", "reset")
-    drains = (_schematic(circuit, "anode_stage", "quench", c, 0.0, c.vq)
-              + _schematic(circuit, "anode_stage", "reset", c, 0.0, least)
-              + _schematic(circuit, "anode_stage", "keeper", c, c.vdd, least)
-              + _schematic(circuit, "anode_stage", "cascode", c, bias, circuit.least_vds("anode_stage", "cascode")))
-    # the anode's extraction already holds the sense wire
-    return drains + sense_capacitance(circuit, c, wiring=False, inputs=False) + circuit.wiring["anode_ff"] * 1e-15
+    """Capacitance the armed stage adds to the anode, as its own bench measures it on its extraction
+    with the sense node open: every drain on it, the sense node through the conducting cascode, and
+    what the extraction adds over the schematic, which already holds the sense wire."""
+    return _anode_drains(circuit, c) + sense_capacitance(circuit, c, wiring=False, inputs=False) \
+        + circuit.wiring["anode_ff"] * 1e-15
 
 
 @cached(vex=False)
 def anode_capacitance(circuit, c):
-    """Everything on the anode in the block: the detector, the stage and the discriminator's gates,
-    which the anode sees through the conducting cascode."""
-    gates = sense_capacitance(circuit, c) - sense_capacitance(circuit, c, inputs=False)
-    return circuit.detector["cd"] + added_capacitance(circuit, c) + gates
+    """Everything on the anode in the block: the detector, the stage, the discriminator's gates, which
+    the anode sees through the conducting cascode, and the anode's wire."""
+    return circuit.detector["cd"] + _anode_drains(circuit, c) + sense_capacitance(circuit, c, wiring=False) \
+        + circuit.wire("anode")
 
 
 @cached()

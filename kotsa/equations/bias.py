@@ -42,11 +42,12 @@ def vcas(circuit, c):
 
 
 def _nbias_capacitance(circuit, c, gate):
-    """Gates on the bias node: the reference, the vcas leg and the timer's mirror legs, at the bias."""
+    """Gates on the bias node: the reference, the vcas leg and the timer's mirror legs, at the bias,
+    and the node's wire."""
     diode = max(gate, circuit.least_vds("bias", "reference"))
     legs = sum(circuit.capacitance("holdoff_timer", f"leg{leg}_mirror", "cgg", c, gate, c.vdd / 2) for leg in range(4))
     return (circuit.capacitance("bias", "reference", "cgg", c, gate, diode)
-            + circuit.capacitance("bias", "vcas_leg", "cgg", c, gate, diode) + legs)
+            + circuit.capacitance("bias", "vcas_leg", "cgg", c, gate, diode) + legs + circuit.wire("nbias"))
 
 
 @cached(vex=False)
@@ -69,7 +70,8 @@ def _bias_wake(circuit, c):
     def cascodes(v):
         return (circuit.capacitance("anode_stage", "cascode", "cgg", c, v, c.vq)
                 + 4 * circuit.capacitance("level_shifter", "cascode_left", "cgg", c, v, c.vq / 2)
-                + circuit.capacitance("bias", "vcas_diode", "cgg", c, v, max(v, circuit.least_vds("bias", "vcas_diode"))))
+                + circuit.capacitance("bias", "vcas_diode", "cgg", c, v, max(v, circuit.least_vds("bias", "vcas_diode")))
+                + circuit.wire("vcas"))
 
     # The mirror charges vcas with the headroom of half the swing, and at the end the diode's gm and
     # the output PMOS's gds, which is large where that PMOS runs out of headroom, settle it together.

@@ -116,10 +116,56 @@ def charge_time(times, current, charge, where):
     return float(times[reached[0]])
 
 
-class Circuit:
-    """The block's design point seen through the device tables at one condition."""
+SUPPLIES = ("vdd", "vss", "vq")
+ESTIMATE_KEYS = ("inside_ff", "inside_per_gate_ff", "between_ff", "between_per_gate_ff")
+# block nets that only the anode stage's extraction has measured, under the design point's wiring keys
+DRAWN_NETS = {"anode": "anode_ff", "sense": "sense_ff"}
+DRAWN_CELLS = ("anode_stage",)
 
-    def __init__(self, tables, block, detector_values=None):
+
+@dataclass(frozen=True)
+class Wiring:
+    """Wire on each block net, in fF, and whether drains carry their junctions. A net inside one cell
+    is named INSTANCE.NET, and any other net joins cells."""
+    inside_ff: float = 0.0
+    inside_per_gate_ff: float = 0.0
+    between_ff: float = 0.0
+    between_per_gate_ff: float = 0.0
+    drawn: tuple = ()
+    junctions: bool = False
+
+    @classmethod
+    def schematic(cls):
+        """The schematic netlists: no wire and no junctions."""
+        return cls()
+
+    @classmethod
+    def fixed(cls, inside_ff, between_ff):
+        """The same wire on every net of each kind, on the schematic's devices."""
+        return cls(inside_ff=inside_ff, between_ff=between_ff)
+
+    @classmethod
+    def estimate(cls, block):
+        """The layout to come: the design point's estimate per fan-out on every net, the anode stage's
+        extracted wire on its own nets, and every drain with its junction."""
+        values = block.wire_estimate
+        return cls(*(float(values[key]) for key in ESTIMATE_KEYS),
+                   drawn=tuple((net, float(block.wiring[key])) for net, key in DRAWN_NETS.items()), junctions=True)
+
+    def capacitance(self, net, gates):
+        """Wire on net in F, with gates the number of device gates on it."""
+        if net in SUPPLIES:
+            return 0.0
+        if "." in net:
+            return (self.inside_ff + self.inside_per_gate_ff * gates) * 1e-15
+        return (dict(self.drawn).get(net, 0.0) + self.between_ff + self.between_per_gate_ff * gates) * 1e-15
+
+
+class Circuit:
+    """The block's design point seen through the device tables at one condition, with wiring on its
+    nets; the default wiring is the layout's estimate."""
+
+    def __init__(self, tables, block, detector_values=None, wiring=None):
         self.tables = tables
         self.block = block
         self.detector = detector_values or detector()
@@ -133,6 +179,29 @@ class Circuit:
         for name in ("anode_ff", "sense_ff"):
             if name not in self.wiring:
                 raise DesignError(f"the design point's wiring lacks {name}")
+        self.wires = wiring if wiring is not None else Wiring.estimate(block)
+        self.nets = self._terminals()
+
+    def _terminals(self):
+        """Every device terminal of the block under its block-level name: a cell port takes the net its
+        instance connects, and a cell's own net becomes INSTANCE.NET."""
+        terminals = {}
+        for instance, entry in self.block.instances.items():
+            cell = self.block.cells[entry["cell"]]
+            for device in cell.devices:
+                for terminal in ("drain", "gate", "source"):
+                    net = getattr(device, terminal)
+                    name = entry["nets"][net] if net in entry["nets"] else f"{instance}.{net}"
+                    if name not in SUPPLIES:
+                        terminals.setdefault(name, []).append((cell.cell, device, terminal))
+        return terminals
+
+    def wire(self, net):
+        """Wiring capacitance of a block-level net in F."""
+        if net not in self.nets:
+            raise EquationError(f"no net {net!r} in the block")
+        gates = sum(1 for _, _, terminal in self.nets[net] if terminal == "gate")
+        return self.wires.capacitance(net, gates)
 
     def device(self, cell, name):
         if (cell, name) not in self.devices:
@@ -187,7 +256,10 @@ def inverter_threshold(circuit, cell, n_name, p_name, c):
 
 
 def _schematic(circuit, cell, name, c, vgs, vds, vsb=0.0):
-    """A device's drain capacitance as the schematic simulates it, without the junction, because the
-    schematic gives no junction areas; the extraction adds the junctions with the wires."""
-    return (circuit.capacitance(cell, name, "cdd", c, vgs, vds, vsb)
-            - circuit.capacitance(cell, name, "cjd", c, vgs, vds, vsb))
+    """A device's drain capacitance as the circuit's wiring has it: without the junction on the
+    schematic, which gives no junction areas, and with it in the layout's estimate. A drawn cell's
+    junctions are in its extracted wiring already."""
+    total = circuit.capacitance(cell, name, "cdd", c, vgs, vds, vsb)
+    if circuit.wires.junctions and cell not in DRAWN_CELLS:
+        return total
+    return total - circuit.capacitance(cell, name, "cjd", c, vgs, vds, vsb)

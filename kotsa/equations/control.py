@@ -1,25 +1,9 @@
-from kotsa.equations.common import EquationError, cached
+from kotsa.equations.common import DRAWN_CELLS, EquationError, cached
 from kotsa.equations.bias import nbias, vcas
 
 
-SUPPLIES = ("vdd", "vss", "vq")
-
-
 def _block_nets(circuit):
-    """Every device terminal of the block under its block-level name: a cell port takes the net its
-    instance connects, and a cell's own net becomes INSTANCE.NET."""
-    if "nets" not in circuit.cache:
-        terminals = {}
-        for instance, entry in circuit.block.instances.items():
-            cell = circuit.block.cells[entry["cell"]]
-            for device in cell.devices:
-                for terminal in ("drain", "gate", "source"):
-                    net = getattr(device, terminal)
-                    name = entry["nets"][net] if net in entry["nets"] else f"{instance}.{net}"
-                    if name not in SUPPLIES:
-                        terminals.setdefault(name, []).append((cell.cell, device, terminal))
-        circuit.cache["nets"] = terminals
-    return circuit.cache["nets"]
+    return circuit.nets
 
 
 @cached(vex=False)
@@ -30,14 +14,20 @@ def _per_width(circuit, c, model, length, quantity):
 
 @cached(vex=False)
 def net_capacitance(circuit, c, net):
-    """Every gate on a block-level net, and every drain or source on it, at half the supply."""
+    """Every gate on a block-level net, every drain or source on it at half the supply, with their
+    junctions where the circuit's wiring counts them, and the net's wire."""
     if net not in _block_nets(circuit):
         raise EquationError(f"no net {net!r} in the block")
     total = 0.0
-    for _, device, terminal in _block_nets(circuit)[net]:
-        quantity = "cgg" if terminal == "gate" else "cdd"
-        total += _per_width(circuit, c, device.model, device.length_um, quantity) * device.width_um * device.fingers
-    return total
+    for cell, device, terminal in _block_nets(circuit)[net]:
+        if terminal == "gate":
+            per_um = _per_width(circuit, c, device.model, device.length_um, "cgg")
+        else:
+            per_um = _per_width(circuit, c, device.model, device.length_um, "cdd")
+            if not circuit.wires.junctions or cell in DRAWN_CELLS:
+                per_um -= _per_width(circuit, c, device.model, device.length_um, "cjd")
+        total += per_um * device.width_um * device.fingers
+    return total + circuit.wire(net)
 
 
 SERIES = {"inv": (1, 1), "nand2": (2, 1), "nand3": (3, 1), "nor2": (1, 2)}
