@@ -52,6 +52,10 @@ def log_figures(path):
     return figures
 
 
+# runs of the committed benches and cells, kept for the whole session so that no bench corner runs twice
+RUNS = {}
+
+
 def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False, timeout=300, decks=None,
                    samples=None):
     """Run `signoff sim` on the schematic in a copy of the project's configuration, benches and cells,
@@ -62,7 +66,16 @@ def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False
     accepts. samples = 0 leaves out the Monte Carlo of a row that has one."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
+    key = None if netlists or decks else (bench, corner, at, samples)
     folder = Path(folder)
+    if key in RUNS:
+        found, missed, runs = RUNS[key]
+        if missed and not may_miss:
+            pytest.fail(f"signoff sim of {bench} at {corner} missed a row:\n{missed}")
+        # callers that read the run's files find them under their own folder
+        if runs != folder / "runs":
+            shutil.copytree(runs, folder / "runs", dirs_exist_ok=True)
+        return found
     for part in ("signoff", "benches", "cells"):
         shutil.copytree(ROOT / part, folder / part)
     for cell, text in (netlists or {}).items():
@@ -89,6 +102,8 @@ def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False
         run = where.replace(" vex=", "_vex_")
         for name, value in log_figures(runs / "spec" / bench / run / "run.log").items():
             figures.setdefault(name, value)
+    if key:
+        RUNS[key] = (found, output[-2000:] if missed else "", runs)
     return found
 
 

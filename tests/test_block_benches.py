@@ -7,10 +7,6 @@ CORNERS = ("tt", "ss_cold")
 LOW, HIGH = 0.7, 1.4
 VEX = 2.0
 
-SENSE_LAG_TT = pytest.mark.xfail(strict=True, reason=(
-    "sense lag at tt, Vex 2 V: 18.4 ps simulated against 26.5 ps predicted, ratio 0.69; the equation's sense "
-    "node carries the 2.3 fF of wire that the anode stage's extraction adds, which the schematic lacks, and "
-    "the rest of the gap was not traced"))
 LATENCY_SHIFT = pytest.mark.xfail(strict=True, reason=(
     "latency shift: 8.8 ps at tt and 36.8 ps at ss_cold simulated against 1.4 and 11.8 ps predicted; the "
     "equation gets the threshold's rise with vdd to the millivolt, but its discriminator delay falls by 6 to "
@@ -47,9 +43,7 @@ def test_the_latency_against_its_prediction(runs, circuit, corner):
     assert LOW <= value <= HIGH, message
 
 
-def test_the_sense_lag_against_its_prediction(runs, circuit, corner, request):
-    if corner == "tt":
-        request.applymarker(SENSE_LAG_TT)
+def test_the_sense_lag_against_its_prediction(runs, circuit, corner):
     predicted = equations.sense_lag(circuit, condition(corner, vex=VEX)) * 1e12
     value, message = ratio(runs["latency"]["sense_lag_ps"], predicted, "sense lag", corner)
     assert LOW <= value <= HIGH, message

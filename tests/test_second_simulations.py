@@ -35,7 +35,7 @@ def table_set():
 
 @pytest.fixture(scope="module")
 def circuit(table_set, block):
-    return equations.Circuit(table_set, block)
+    return equations.Circuit(table_set, block, wiring=equations.Wiring.schematic())
 
 
 @pytest.fixture(scope="module")
