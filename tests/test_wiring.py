@@ -152,7 +152,7 @@ def probe_runs(tmp_path_factory):
     for bench in ("latency", "deadtime"):
         figures = simulate_bench(tmp_path_factory.mktemp(f"probe_{bench}"), bench, PROBE_CORNER,
                                  at=f"vex={PROBE_VEX}", netlists=netlists, may_miss=True, samples=0)
-        found[bench] = figures[f"{PROBE_CORNER} vex={PROBE_VEX:g}"]
+        found[bench] = figures[f"{PROBE_CORNER} vex={PROBE_VEX}"]
     return found
 
 
