@@ -19,7 +19,8 @@ vdt2 dt2 0 {vdd}
 * The discriminator's input noise cannot be placed at its gate inside the block, so it enters at the
 * cathode, which couples to the anode through the detector's 0.2 pF against the anode's other
 * capacitance, and the anode reaches the sense node through the cascode. The source is divided by that
-* transfer, taken from a small-signal run over the noise band.
+* transfer, taken from a small-signal run. The control script sets the source's step and deviation after
+* the .noise run.
 * trrandom holds its last value of the previous window through the next operating point, and the step
 * back at the start of a window would stay on the high-impedance anode for the whole window, so a gate
 * keeps the source at zero until the avalanche starts.
@@ -31,6 +32,10 @@ bnoise cathode cathode_supply v = v(sigma) * v(unit) * v(gate)
 * The trigger's corners sit between the source's steps, because breakpoints a rounding error apart stop
 * ngspice with a time step too small.
 vtrigger trigger 0 pwl(0 0 21p 0 31p 1)
+* The control script moves this source's corner to half a picosecond before each window's stop, which
+* gives ngspice a breakpoint there. Without it, steps at the cap can arrive a rounding error short of
+* the stop, and ngspice stops with a time step too small.
+vfinish finish 0 pwl(0 0 1p 0)
 xspad cathode anode trigger spad
 
 * array periphery: a PMOS mirror from vdd feeds ibias (review R10)
@@ -51,15 +56,12 @@ xstatic static_sense armed_static static_detect_b static_out vdd 0 discriminator
 xstatic_detect static_detect_b static_detect vdd 0 unit_inverter
 cstatic_out static_out 0 10f
 
-vnoise_step noise_step 0 {noise_step}
 vonset onset 0 26p
 
 .control
 op
 let half = v(vdd) / 2
 set half = $&half
-let step = v(noise_step)
-set step = $&step
 let onset = v(onset)
 set onset = $&onset
 
@@ -84,39 +86,62 @@ echo "noise_threshold_v = $&noise_threshold_v"
 alter vstatic dc = $&noise_threshold_v
 
 * input-referred density and gain to detect_b
-* The sources take the band-equivalent density over 1 to 10 GHz, the last 41 points, which weights
-* the density by the gain as the output integral does; check-noise holds a transient with these
-* sources against that integral. The first point, 100 MHz, is printed as the thermal plateau.
-noise v(static_detect_b) vstatic dec 40 100meg 10g
+* The sweep starts at 1 MHz so that check-noise can resolve the band in a transient of tens of
+* microseconds. Below it the output noise stays level and then rises with flicker noise, and is left out.
+noise v(static_detect_b) vstatic dec 40 1meg 100g
 setplot previous
 set noise_plot = $curplot
 let density = inoise_spectrum * inoise_spectrum
 let gain = (onoise_spectrum / inoise_spectrum) ^ 2
 let count = length(frequency)
-let noise_spot_nv = sqrt(density[0]) * 1e9
+let order = vector(count)
+let spot = vecmin(order + count * (frequency lt 99.9meg))
+set spot = $&spot
+let noise_spot_nv = sqrt(density[$spot]) * 1e9
 echo "noise_spot_nv = $&noise_spot_nv"
-let width = frequency[count - 40, count - 1] - frequency[count - 41, count - 2]
-let output_band = mean(width * (density[count - 40, count - 1] * gain[count - 40, count - 1] + density[count - 41, count - 2] * gain[count - 41, count - 2]) / 2)
-let gain_band = mean(width * (gain[count - 40, count - 1] + gain[count - 41, count - 2]) / 2)
+
+* band edges from the cumulative output integral
+* The band runs from the last point whose integral below holds at most 1 % of the sweep's output
+* to the first point whose integral holds 95 %.
+let cumulative = integ(density * gain)
+let share = cumulative / cumulative[count - 1]
+let lower = vecmin(order + count * (share le 0.01)) - 1
+set lower = $&lower
+let upper = vecmin(order + count * (share lt 0.95))
+set upper = $&upper
+let swept = integ(gain)
+let output_band = cumulative[$upper] - cumulative[$lower]
+let gain_band = swept[$upper] - swept[$lower]
 let band_density = output_band / gain_band
 set band_density = $&band_density
+let noise_band_low_hz = frequency[$lower]
+echo "noise_band_low_hz = $&noise_band_low_hz"
+let noise_band_high_hz = frequency[$upper]
+echo "noise_band_high_hz = $&noise_band_high_hz"
 let noise_density_nv = sqrt(band_density) * 1e9
 echo "noise_density_nv = $&noise_density_nv"
-let noise_step_ps = $step * 1e12
-echo "noise_step_ps = $&noise_step_ps"
-let noise_sigma_mv = sqrt(band_density / (2 * $step)) * 1e3
-echo "noise_sigma_mv = $&noise_sigma_mv"
+let noise_output_mv = sqrt(output_band) * 1e3
+echo "noise_output_mv = $&noise_output_mv"
 
-* cathode to sense node at the armed operating point, weighted over the band as the density is
+* source step from the upper edge
+* Half the update rate lies 4 times above the upper edge, where the held source's density has dropped
+* by 5 %. The step is rounded down to an even picosecond and kept at 2 ps or more.
+let step = floor(1 / (8 * noise_band_high_hz) / 2p) * 2p
+let step = step + (step lt 2p) * (2p - step)
+set step = $&step
+let noise_step_ps = step * 1e12
+echo "noise_step_ps = $&noise_step_ps"
+let noise_sigma_mv = sqrt(band_density / (2 * step)) * 1e3
+echo "noise_sigma_mv = $&noise_sigma_mv"
+alter @vunit[trrandom] = [ 2 $step 20p 1 0 ]
+
+* cathode to sense node at the armed operating point
+* The source moves in steps within windows far shorter than the anode's recovery through its bias,
+* so it reaches the sense node through the capacitive plateau of this transfer, its largest value.
 alter vcathode acmag = 1
 alter vstatic acmag = 0
-ac dec 40 100meg 10g
-let division = mag(v(xdut.sense)) ^ 2
-let gain = {$noise_plot}.gain
-let width = {$noise_plot}.width
-let count = length(frequency)
-let divided_band = mean(width * (division[count - 40, count - 1] * gain[count - 40, count - 1] + division[count - 41, count - 2] * gain[count - 41, count - 2]) / 2)
-let noise_division = sqrt(divided_band / {$noise_plot}.gain_band)
+ac dec 40 1meg 100g
+let noise_division = vecmax(mag(v(xdut.sense)))
 echo "noise_division = $&noise_division"
 let cathode_sigma = sqrt($band_density / (2 * $step)) / noise_division
 set cathode_sigma = $&cathode_sigma
@@ -129,18 +154,24 @@ alter vsigma dc = $cathode_sigma
 * Each tran starts again from the armed operating point and draws fresh source values. A first window
 * sets the common stop 20 ps past its crossing, on an odd picosecond between the source's steps, and
 * the 64 windows after it are measured. The crossing is the first sample of out past vdd / 2,
-* interpolated with the sample before it.
-save out xdut.sense xdut.xquench_shifter.pull_left xdut.xquench_shifter.pull_right xdut.xreset_shifter.pull_left xdut.xreset_shifter.pull_right
+* interpolated with the sample before it. The slope of the block's detect_b is read where it first
+* falls past vdd / 2, from the two samples about it. Steps are capped at 5 ps, a quarter of the
+* detector's rise. A 2 ps cap costs half as much again and moves each crossing alike.
+save out xdut.detect_b xdut.sense xdut.xquench_shifter.pull_left xdut.xquench_shifter.pull_right xdut.xreset_shifter.pull_left xdut.xreset_shifter.pull_right
 setplot new
 set keep = $curplot
 let crossings = vector(64) * 0
 let found = vector(64) * 0
 let sense_peaks = vector(64) * 0
 let drain_peaks = vector(64) * 0
+let slopes = vector(64) * 0
 set stop = 901p
 set index = -1
 repeat 65
-  tran 1p $stop 0 2p
+  let finish = $stop - 0.5p
+  set finish = $&finish
+  alter @vfinish[pwl] = [ 0 0 $finish 0 ]
+  tran 1p $stop 0 5p
   let samples = length(time)
   let order = vector(samples)
   let first = vecmin(order + samples * (v(out) lt $half))
@@ -168,6 +199,15 @@ repeat 65
     let other = vecmax(v(xdut.xreset_shifter.pull_right))
     let drain = drain + (other gt drain) * (other - drain)
     let {$keep}.drain_peaks[$index] = drain
+    let fall = vecmin(order + samples * (v(xdut.detect_b) gt $half))
+    if fall lt samples
+      if fall gt 0
+        set fall = $&fall
+        let before = fall - 1
+        set before = $&before
+        let {$keep}.slopes[$index] = (v(xdut.detect_b)[$before] - v(xdut.detect_b)[$fall]) / (time[$fall] - time[$before])
+      end
+    end
   end
   let next = $index + 1
   set index = $&next
@@ -199,5 +239,15 @@ let sense_max_v = vecmax(sense_peaks)
 echo "sense_max_v = $&sense_max_v"
 let thin_oxide_drain_max_v = vecmax(drain_peaks)
 echo "thin_oxide_drain_max_v = $&thin_oxide_drain_max_v"
+
+* the jitter from the .noise run
+* The static copy's output noise over the band, over the mean slope of the block's detect_b at its
+* crossing. It is printed only when every window crossed.
+if vecmin(slopes) gt 0
+  let detect_slope_v_per_ns = mean(slopes) * 1e-9
+  echo "detect_slope_v_per_ns = $&detect_slope_v_per_ns"
+  let noise_jitter_ps = {$noise_plot}.noise_output_mv * 1e-3 / mean(slopes) * 1e12
+  echo "noise_jitter_ps = $&noise_jitter_ps"
+end
 .endc
 .end

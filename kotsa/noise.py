@@ -17,17 +17,16 @@ TABLE = "detect_b.txt"
 # slowest and noisiest discriminator of the seven.
 CORNERS = ("tt", "ss_cold")
 TOLERANCE = 0.15
-STEP = 2e-12
-# A 100 ns transient puts 100 periodogram bins below the band's lower edge of 1 GHz, where most of the
-# output's band power lies; the ratio moves by about 2 % from seed to seed.
-LENGTH = 100e-9
+# The transient runs 20 periods of the band's low edge, so that the band starts 20 periodogram bins
+# above zero and the bins the taper smears across the edge carry little of its power.
+PERIODS = 20
 # share of the transient tapered at each end
 TAPER = 0.1
 GMIN = 1e-15
 # the seed signoff gives the jitter bench
 SEED = 1
-FIGURES = ("noise_threshold_v", "noise_density_nv", "noise_sigma_mv", "band_low_hz", "band_high_hz",
-           "noise_output_uv")
+FIGURES = ("noise_threshold_v", "noise_band_low_hz", "noise_band_high_hz", "noise_density_nv", "noise_output_mv",
+           "noise_step_ps", "noise_sigma_mv", "transient_length_us")
 
 
 @dataclass(frozen=True)
@@ -51,12 +50,12 @@ class Comparison:
         return self.error <= TOLERANCE
 
 
-def render(corner, process, temperature, vdd, library, cells=DISCRIMINATOR, length=LENGTH):
+def render(corner, process, temperature, vdd, library, cells=DISCRIMINATOR, periods=PERIODS):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
                                      undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
     return environment.get_template("noise_check.sp.j2").render(
         corner=corner, process=process, temperature=temperature, vdd=vdd, library=library, cells=cells,
-        gmin=GMIN, seed=SEED, step=STEP, length=length, table=TABLE)
+        gmin=GMIN, seed=SEED, periods=periods, table=TABLE)
 
 
 def read_figures(output, corner):
@@ -72,8 +71,11 @@ def read_figures(output, corner):
         if not math.isfinite(found[name]):
             raise CheckError(f"{corner}: the noise run printed {name} = {found[name]}")
         values[name] = found[name]
-    if not 0 < values["band_low_hz"] < values["band_high_hz"]:
-        raise CheckError(f"{corner}: the noise band {values['band_low_hz']:g} to {values['band_high_hz']:g} Hz is empty")
+    if not 0 < values["noise_band_low_hz"] < values["noise_band_high_hz"]:
+        raise CheckError(f"{corner}: the noise band {values['noise_band_low_hz']:g} to "
+                         f"{values['noise_band_high_hz']:g} Hz is empty")
+    if not values["noise_step_ps"] > 0:
+        raise CheckError(f"{corner}: the noise run printed a source step of {values['noise_step_ps']:g} ps")
     return values
 
 
@@ -88,7 +90,7 @@ def tukey(count, taper=TAPER):
     return window
 
 
-def band_rms(time, values, low, high, step=STEP / 2):
+def band_rms(time, values, low, high, step):
     """RMS of a waveform between low and high: the waveform on an even grid, its mean removed, a Tukey
     window, and the one-sided periodogram summed over the band. ngspice writes both sides of a step at a
     breakpoint under one time, and the later one is kept."""
@@ -112,19 +114,21 @@ def band_rms(time, values, low, high, step=STEP / 2):
     return math.sqrt(np.sum(spectrum[inside]) * (frequency[1] - frequency[0]))
 
 
-def simulate(corner, process, temperature, vdd, library, folder, cells=DISCRIMINATOR, length=LENGTH):
+def simulate(corner, process, temperature, vdd, library, folder, cells=DISCRIMINATOR, periods=PERIODS):
     """One corner's run: (figures, Comparison)."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    output = spice.run(render(corner, process, temperature, vdd, library, cells, length), folder, timeout=600)
+    output = spice.run(render(corner, process, temperature, vdd, library, cells, periods), folder, timeout=600)
     values = read_figures(output, corner)
     try:
         table = spice.read_table(folder / TABLE, ["detect_b", "unit"])
     except ValueError as error:
         raise CheckError(f"{corner}: unreadable transient table: {error}") from error
-    transient = band_rms(table["time"], table["detect_b"], values["band_low_hz"], values["band_high_hz"])
-    return values, Comparison(corner, transient, values["noise_output_uv"] * 1e-6)
+    # half the source step puts the grid's Nyquist frequency twice as far above the band as the source's
+    transient = band_rms(table["time"], table["detect_b"], values["noise_band_low_hz"], values["noise_band_high_hz"],
+                         values["noise_step_ps"] * 0.5e-12)
+    return values, Comparison(corner, transient, values["noise_output_mv"] * 1e-3)
 
 
 def run(corners=CORNERS, runs=None, limits=LIMITS, cells=None):
@@ -146,15 +150,16 @@ def run(corners=CORNERS, runs=None, limits=LIMITS, cells=None):
 
 def report(results):
     """The printed table and whether every ratio lies within the tolerance; the worst ratio decides."""
-    lines = [f"{'corner':8} {'density':>12} {'sigma':>9} {'transient':>11} {'.noise':>11} {'ratio':>7}  result"]
+    lines = [f"{'corner':8} {'band, Hz':>19} {'step':>8} {'density':>11} {'sigma':>9} {'transient':>9} {'.noise':>9} "
+             f"{'ratio':>6}  result"]
     for values, c in results:
-        lines.append(f"{c.corner:8} {values['noise_density_nv']:8.3f} nV {values['noise_sigma_mv']:6.3f} mV "
-                     f"{c.transient * 1e6:8.2f} uV {c.integral * 1e6:8.2f} uV {c.ratio:7.3f}  "
-                     f"{'pass' if c.passed else 'FAIL'}")
+        band = f"{values['noise_band_low_hz']:.3g} to {values['noise_band_high_hz']:.3g}"
+        lines.append(f"{c.corner:8} {band:>19} {values['noise_step_ps']:5.0f} ps {values['noise_density_nv']:7.2f} nV "
+                     f"{values['noise_sigma_mv']:6.3f} mV {c.transient * 1e3:6.3f} mV {c.integral * 1e3:6.3f} mV "
+                     f"{c.ratio:6.3f}  {'pass' if c.passed else 'FAIL'}")
     if not results:
         return "check-noise: no corner was run", False
     worst = max((c for _, c in results), key=lambda c: c.error)
-    low, high = results[0][0]["band_low_hz"], results[0][0]["band_high_hz"]
-    lines.append(f"check-noise: transient RMS of detect_b over {low:.3g} to {high:.3g} Hz against the .noise output "
-                 f"integral; worst ratio {worst.ratio:.3f} at {worst.corner}, limit 1 +/- {TOLERANCE:.0%}")
+    lines.append(f"check-noise: transient RMS of detect_b over each corner's band against the .noise output integral; "
+                 f"worst ratio {worst.ratio:.3f} at {worst.corner}, limit 1 +/- {TOLERANCE:.0%}")
     return "\n".join(lines), worst.passed

@@ -9,8 +9,11 @@ from kotsa.noise import Comparison
 from kotsa.table_check import CheckError
 from tests.simulate import ROOT
 
-FIGURES = {"noise_threshold_v": 0.5658, "noise_density_nv": 13.75, "noise_sigma_mv": 6.876, "band_low_hz": 1e9,
-           "band_high_hz": 1e10, "noise_output_uv": 483.4}
+FIGURES = {"noise_threshold_v": 0.4966, "noise_band_low_hz": 1.122e6, "noise_band_high_hz": 2.239e8,
+           "noise_density_nv": 26.67, "noise_output_mv": 2.089, "noise_step_ps": 558, "noise_sigma_mv": 0.7984,
+           "transient_length_us": 17.83}
+# half the update rate over the band's upper edge, as the bench sets it
+FACTOR = 4
 
 
 def output(figures=FIGURES):
@@ -59,45 +62,54 @@ def test_a_missing_figure_fails(name):
         noise.read_figures(output(figures), "tt")
 
 
-@pytest.mark.parametrize("line", ["noise_output_uv = nan", "noise_output_uv = 4.8.3", "noise_output_uv = inf"])
+@pytest.mark.parametrize("line", ["noise_output_mv = nan", "noise_output_mv = 4.8.3", "noise_output_mv = inf"])
 def test_a_garbled_figure_fails(line):
-    text = output({key: value for key, value in FIGURES.items() if key != "noise_output_uv"}) + line + "\n"
-    with pytest.raises(CheckError, match="noise_output_uv|garbled"):
+    text = output({key: value for key, value in FIGURES.items() if key != "noise_output_mv"}) + line + "\n"
+    with pytest.raises(CheckError, match="noise_output_mv|garbled"):
         noise.read_figures(text, "tt")
 
 
-def test_an_empty_band_fails():
+@pytest.mark.parametrize("low, high", [(2.239e8, 1.122e6), (2.239e8, 2.239e8), (0.0, 2.239e8)])
+def test_an_empty_band_fails(low, high):
     with pytest.raises(CheckError, match="empty"):
-        noise.read_figures(output({**FIGURES, "band_low_hz": 1e10, "band_high_hz": 1e9}), "tt")
+        noise.read_figures(output({**FIGURES, "noise_band_low_hz": low, "noise_band_high_hz": high}), "tt")
+
+
+@pytest.mark.parametrize("step", [0.0, -2.0])
+def test_a_step_of_no_length_fails(step):
+    with pytest.raises(CheckError, match="source step"):
+        noise.read_figures(output({**FIGURES, "noise_step_ps": step}), "tt")
 
 
 def test_band_rms_of_a_tone_inside_and_outside_the_band():
-    # a 1 mV tone at 3 GHz carries 0.707 mV RMS; one at 300 MHz lies outside 1 to 10 GHz
-    time = np.arange(0, 100e-9, 0.5e-12)
-    inside = 1e-3 * np.sin(2 * np.pi * 3e9 * time)
-    outside = 1e-3 * np.sin(2 * np.pi * 3e8 * time)
-    assert noise.band_rms(time, inside, 1e9, 1e10) == pytest.approx(1e-3 / math.sqrt(2), rel=0.02)
-    assert noise.band_rms(time, outside, 1e9, 1e10) < 1e-5
+    # a 1 mV tone at 30 MHz carries 0.707 mV RMS; one at 500 kHz lies below 1.12 to 224 MHz
+    time = np.arange(0, 20e-6, 0.25e-9)
+    inside = 1e-3 * np.sin(2 * np.pi * 3e7 * time)
+    outside = 1e-3 * np.sin(2 * np.pi * 5e5 * time)
+    assert noise.band_rms(time, inside, 1.12e6, 2.24e8, 0.25e-9) == pytest.approx(1e-3 / math.sqrt(2), rel=0.02)
+    assert noise.band_rms(time, outside, 1.12e6, 2.24e8, 0.25e-9) < 1e-5
 
 
 def test_band_rms_of_a_held_random_sequence_matches_its_density():
-    # values held for 2 ps with deviation s have the one-sided density 2 s^2 TS at low frequency
+    # values held for TS with deviation s have the one-sided density 2 s^2 TS well below 1 / TS
     generator = np.random.default_rng(1)
-    step, sigma, count = 2e-12, 1e-3, 50000
-    held = np.repeat(generator.normal(0, sigma, count), 4)
-    time = np.arange(len(held)) * step / 4
-    band = 2 * sigma ** 2 * step * 9e9
-    assert noise.band_rms(time, held, 1e9, 1e10) == pytest.approx(math.sqrt(band), rel=0.05)
+    step, sigma, count = 558e-12, 1e-3, 40000
+    held = np.repeat(generator.normal(0, sigma, count), 2)
+    time = np.arange(len(held)) * step / 2
+    band = 2 * sigma ** 2 * step * (2.24e7 - 1.12e6)
+    assert noise.band_rms(time, held, 1.12e6, 2.24e7, step / 2) == pytest.approx(math.sqrt(band), rel=0.05)
 
 
 def test_band_rms_refuses_a_short_or_disordered_transient():
-    time = np.arange(0, 1e-9, 1e-12)
+    time = np.arange(0, 1e-6, 1e-10)
     with pytest.raises(CheckError, match="does not resolve"):
-        noise.band_rms(time, np.zeros_like(time), 1e8, 1e10)
+        noise.band_rms(time, np.zeros_like(time), 5e5, 2.24e8, 1e-10)
+    with pytest.raises(CheckError, match="does not resolve"):
+        noise.band_rms(time, np.zeros_like(time), 2e6, 2.24e8, 5e-9)
     with pytest.raises(CheckError, match="time order"):
-        noise.band_rms(time[::-1], np.zeros_like(time), 1e9, 1e10)
+        noise.band_rms(time[::-1], np.zeros_like(time), 2e6, 2.24e8, 1e-10)
     with pytest.raises(CheckError, match="finite"):
-        noise.band_rms(time, np.full_like(time, math.nan), 1e9, 1e10)
+        noise.band_rms(time, np.full_like(time, math.nan), 2e6, 2.24e8, 1e-10)
 
 
 def fake_run(text, table):
@@ -151,26 +163,34 @@ def test_the_command_fails_without_the_discriminator(tmp_path, monkeypatch, caps
 
 
 def sizing_lines(text):
-    names = ("width", "output_band", "gain_band", "band_density", "noise_sigma_mv", "density", "gain")
-    return [line.strip() for line in text.splitlines()
-            if re.match(rf"\s*let ({'|'.join(names)}) = ", line) and "{$" not in line]
+    """The lines from the .noise run to the source's deviation, without comments, blank lines, the
+    bench's spot density and its note of the plot."""
+    block = text[text.index("noise v("):text.index('echo "noise_sigma_mv')]
+    return [line.strip() for line in block.splitlines()
+            if line.strip() and not line.startswith("*") and "spot" not in line and "noise_plot" not in line]
 
 
 def test_the_check_sizes_its_sources_as_the_jitter_bench_does():
-    bench = sizing_lines((ROOT / "benches" / "jitter.sp").read_text())
-    check = sizing_lines((ROOT / "templates" / "noise_check.sp.j2").read_text())
-    assert len(check) == 7
-    assert check == bench
-    for text in ((ROOT / "benches" / "jitter.sp").read_text(), (ROOT / "templates" / "noise_check.sp.j2").read_text()):
-        assert "noise v(" in text and "dec 40 100meg 10g" in text
+    bench_text = (ROOT / "benches" / "jitter.sp").read_text()
+    check_text = (ROOT / "templates" / "noise_check.sp.j2").read_text()
+    bench, check = sizing_lines(bench_text), sizing_lines(check_text)
+    assert len(check) == 31
+    assert check[0] == "noise v(detect_b) vstatic dec 40 1meg 100g"
+    assert bench[0] == "noise v(static_detect_b) vstatic dec 40 1meg 100g"
+    assert check[1:] == bench[1:]
+    for text in (bench_text, check_text):
         assert "trrandom(2 {noise_step} " in text
+        assert re.search(r"^alter @vunit\[trrandom\] = \[ 2 \$step \S+ 1 0 \]$", text, re.MULTILINE)
 
 
 def test_a_real_run_at_tt(tmp_path):
     [(values, comparison)] = noise.run(corners=("tt",), runs=tmp_path)
     print(noise.report([(values, comparison)])[0])
-    assert values["band_low_hz"] == pytest.approx(1e9, rel=1e-3)
-    assert values["band_high_hz"] == pytest.approx(1e10, rel=1e-3)
+    low, high, step = values["noise_band_low_hz"], values["noise_band_high_hz"], values["noise_step_ps"] * 1e-12
+    assert 1e6 <= low < high <= 1e11
+    assert values["noise_step_ps"] == round(values["noise_step_ps"]) and round(values["noise_step_ps"]) % 2 == 0
+    assert 1 / (2 * step) >= FACTOR * high
     assert values["noise_sigma_mv"] * 1e-3 == pytest.approx(
-        math.sqrt((values["noise_density_nv"] * 1e-9) ** 2 / (2 * noise.STEP)), rel=1e-4)
+        math.sqrt((values["noise_density_nv"] * 1e-9) ** 2 / (2 * step)), rel=1e-4)
+    assert values["transient_length_us"] * 1e-6 == pytest.approx(noise.PERIODS / low, rel=1e-4)
     assert comparison.passed, comparison
