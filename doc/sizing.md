@@ -21,12 +21,12 @@ The unit gate has a 1 um NMOS of 0.15 um and two 0.42 um PMOS fingers of 0.5 um.
 
 ## Equations
 
-Every figure is a plain function in `kotsa/equations.py` of table lookups through `kotsa.devices`, at one locked corner and excess bias. Device currents and capacitances are the tables' values per um times the device's width and finger count.
+Every figure is a plain function of table lookups through `kotsa.devices`, at one locked corner and excess bias. Device currents and capacitances are the tables' values per um times the device's width and finger count. The functions live in `kotsa/equations/`, one module for each cell (`anode.py`, `discriminator.py`, `level_shifter.py`, `holdoff.py`, `bias.py` and `control.py`), `timeline.py`, which joins them into the latency, the dead time and the enable time, and `block.py` for the block's currents and area. `common.py` holds the circuit, its wiring and the shared solvers.
 
 | figure | equation | source |
 |---|---|---|
 | time to threshold | the avalanche current (Vex - V) / Rd charges the anode, V(t) = Vex (1 - exp(-t / (Rd C))), after half the avalanche's rise | Ultra-high-sensitivity CMOS imagers, section 2.6.1 (the passive quenching equivalent circuit) |
-| anode capacitance | the detector's 0.2 pF, the stage's drains without junctions, the sense node through the cascode, and what the extraction adds over the schematic (12.3 fF) | signoff run of the anode stage on commit 00b4e55 |
+| anode capacitance | the detector's 0.2 pF, the stage's drains, the sense node through the cascode, and the anode's wire | signoff run of the anode stage on commit 00b4e55 for its extracted wire |
 | sense lag | C of the sense node over the cascode's channel conductance at the threshold, the lag of a first-order follower on a ramp | first-order |
 | discriminator threshold | input voltage where the NAND's input NMOS and PMOS carry equal current with the output at vdd / 2 | first-order |
 | discriminator delay | the first stage's net current, integrated as the sense node ramps on past the threshold, until it has moved its load by vdd / 2; the output inverter's PMOS current then follows `detect_b`'s fall until `out` reaches vdd / 2; a node moving from its rail to vdd / 2 leaves its driver 3/4 of vdd and the opposing device 1/4 | first-order |
@@ -53,7 +53,19 @@ Every figure is a plain function in `kotsa/equations.py` of table lookups throug
 | thin-oxide drain maximum | the drain of an off shifter pull-down, where the cascode's current equals the pull-down's off current | second-review case 3 |
 | area | the footprints of the project's laygo2 templates for the thick and native devices, a pitch estimate for the thin devices, times 1.5 for wells, spacing and routing | first-order |
 
-The logic's leakage counts only the devices that the switch-level evaluation finds off with one rail on each side, so a device inside a series stack is left out. The bias and the shifters' thin-oxide devices are still counted off with vdd across them, an upper bound. The discriminator's devices are counted in their known states. The thin-oxide devices have no layout template yet, so their footprint is an estimate, stated in `kotsa/equations.py`.
+The logic's leakage counts only the devices that the switch-level evaluation finds off with one rail on each side, so a device inside a series stack is left out. The bias and the shifters' thin-oxide devices are still counted off with vdd across them, an upper bound. The discriminator's devices are counted in their known states. The thin-oxide devices have no layout template yet, so their footprint is an estimate, stated in `kotsa/equations/block.py`.
+
+## Wiring
+
+Every capacitance of a net in the equations carries that net's wire and counts the junctions of the drains on it, as the circuit's wiring says. The search and `make predict` take the layout's estimate, so that the margins they hold survive extraction. The bench tests compare the equations with the schematic, which has neither.
+
+| wiring | wire on a net | drain junctions | used by |
+|---|---|---|---|
+| estimate | inside a cell 0.5 fF and 0.5 fF for each gate on the net, between cells 3 fF and 1 fF for each gate, and on the anode and sense nets also the wire of the anode stage's extraction (12.3 and 2.3 fF, signoff run of commit 00b4e55) | counted, except in the anode stage, whose extraction holds them | `make size`, `make predict` |
+| schematic | none | left out, as the schematic gives no junction areas | the tests that set the equations beside the benches |
+| fixed | one value inside a cell and one between cells | left out | the test of the probe with wire |
+
+A net inside one cell is named `INSTANCE.NET`, and every other net joins cells. The estimate is written once, under `wire_estimate` in `design/topology.yaml`, and copied into the design point. Its reader refuses a missing, negative or unreadable value. `make wiring` will replace it with the extracted wire of each drawn cell.
 
 ## Search
 
