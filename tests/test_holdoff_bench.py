@@ -3,59 +3,92 @@ import pytest
 from kotsa import equations
 from tests.simulate import committed_circuit, compare, condition, simulate_bench
 
-CORNER = "tt"
-LOW, HIGH = 0.7, 1.4
+CORNERS = ("tt", "ss_cold")
+LOW, HIGH = 0.85, 1.15
 # a hand figure that is off by a factor of 2 either way falls outside
 HAND_LOW, HAND_HIGH = 0.8, 1.25
 CELL = "holdoff_timer"
+# At ss_cold the periphery mirror passes about 0.91 uA through the power-down gate where the
+# equations take 1 uA, and the tables put the leg switches' follower level without their body effect.
+SHORT_AT_SS_COLD = "the equation runs short at ss_cold by the reference current and the switches' body effect"
+MISSES = {
+    ("ss_cold", "holdoff_code7"): "bench 7.79 ns, predicted 6.37 ns, ratio 1.224",
+    ("ss_cold", "holdoff_code6"): "bench 9.00 ns, predicted 7.39 ns, ratio 1.219",
+    ("ss_cold", "holdoff_code5"): "bench 10.55 ns, predicted 8.98 ns, ratio 1.174",
+    ("ss_cold", "holdoff_code4"): "bench 12.72 ns, predicted 10.93 ns, ratio 1.164",
+}
+
+
+def case(corner, *values, figure):
+    """A test case at corner, marked as a listed miss where MISSES names it."""
+    if (corner, figure) in MISSES:
+        return pytest.param(corner, *values, marks=pytest.mark.xfail(
+            strict=True, reason=f"{figure} at {corner}: {MISSES[(corner, figure)]}; {SHORT_AT_SS_COLD}"))
+    return pytest.param(corner, *values)
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    figures = simulate_bench(tmp_path_factory.mktemp("holdoff"), "holdoff", CORNER, may_miss=True)
-    return figures[CORNER]
+def benches(tmp_path_factory):
+    """The bench's figures at a corner, run once per corner for the whole module."""
+    runs = {}
+
+    def run(corner):
+        if corner not in runs:
+            figures = simulate_bench(tmp_path_factory.mktemp(f"holdoff_{corner}"), "holdoff", corner, may_miss=True)
+            runs[corner] = figures[corner]
+        return runs[corner]
+
+    return run
 
 
 @pytest.fixture(scope="module")
-def prediction():
-    return committed_circuit(), condition(CORNER)
+def circuit():
+    return committed_circuit()
 
 
-def ratio(simulated, predicted, what):
-    return compare(simulated, predicted, f"{what} at {CORNER}")
+def ratio(simulated, predicted, what, corner):
+    return compare(simulated, predicted, f"{what} at {corner}")
 
 
-def test_the_timer_is_held_expired_in_sleep(bench):
-    assert bench["sleep_expired"] == 1
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_timer_is_held_expired_in_sleep(benches, corner):
+    assert benches(corner)["sleep_expired"] == 1
 
 
-@pytest.mark.parametrize("code", range(7, -1, -1))
-def test_the_holdoff_against_its_prediction(bench, prediction, code):
-    circuit, c = prediction
-    value, message = ratio(bench[f"holdoff_code{code}_ns"], equations.holdoff(circuit, c, code) * 1e9,
-                           f"hold-off at code {code}, ns")
+@pytest.mark.parametrize("corner, code", [case(corner, code, figure=f"holdoff_code{code}")
+                                          for corner in CORNERS for code in range(7, -1, -1)])
+def test_the_holdoff_against_its_prediction(benches, circuit, corner, code):
+    figures = benches(corner)
+    value, message = ratio(figures[f"holdoff_code{code}_ns"], equations.holdoff(circuit, condition(corner), code) * 1e9,
+                           f"hold-off at code {code}, ns", corner)
     assert LOW <= value <= HIGH, message
 
 
-def test_the_step_against_its_prediction(bench, prediction):
-    circuit, c = prediction
-    value, message = ratio(bench["step_pct"] / 100, equations.holdoff_step(circuit, c), "least step")
+@pytest.mark.parametrize("corner", [case(corner, figure="holdoff_step") for corner in CORNERS])
+def test_the_step_against_its_prediction(benches, circuit, corner):
+    figures = benches(corner)
+    value, message = ratio(figures["step_pct"] / 100, equations.holdoff_step(circuit, condition(corner)), "least step",
+                           corner)
     assert LOW <= value <= HIGH, message
 
 
-def test_the_precharge_against_its_prediction(bench, prediction):
-    circuit, c = prediction
-    value, message = ratio(bench["precharge_ns"], equations.precharge(circuit, c) * 1e9, "precharge, ns")
+@pytest.mark.parametrize("corner", [case(corner, figure="holdoff_precharge") for corner in CORNERS])
+def test_the_precharge_against_its_prediction(benches, circuit, corner):
+    figures = benches(corner)
+    value, message = ratio(figures["precharge_ns"], equations.precharge(circuit, condition(corner)) * 1e9,
+                           "precharge, ns", corner)
     assert LOW <= value <= HIGH, message
 
 
-def test_the_code0_holdoff_by_hand(bench, prediction):
+def test_the_code0_holdoff_by_hand(benches, circuit):
     """The timing node ramps from vdd to the comparator's threshold on leg 0 alone, which mirrors the
     1 uA reference by its finger ratio. The node holds the capacitor's gate, the comparator's gates and
     the drains of the precharge device and the four leg switches, each taken from the tables at the
     middle of the ramp. The comparator's switching on the slow ramp is left out, so the bench runs a
     few percent longer."""
-    circuit, c = prediction
+    corner = "tt"
+    figures = benches(corner)
+    c = condition(corner)
     half = c.vdd / 2
 
     def balance(v):
@@ -73,8 +106,8 @@ def test_the_code0_holdoff_by_hand(bench, prediction):
     mirror = circuit.device(CELL, "leg0_mirror").fingers / circuit.device("bias", "reference").fingers
     current = circuit.inputs["ibias_ua"] * 1e-6 * mirror
     hand = capacitance * (c.vdd - threshold) / current * 1e9
-    value = bench["holdoff_code0_ns"] / hand
-    message = (f"code-0 hold-off at {CORNER}: bench {bench['holdoff_code0_ns']:.3g} ns, hand "
+    value = figures["holdoff_code0_ns"] / hand
+    message = (f"code-0 hold-off at {corner}: bench {figures['holdoff_code0_ns']:.3g} ns, hand "
                f"{capacitance * 1e15:.1f} fF x {c.vdd - threshold:.3f} V / {current * 1e6:.2f} uA = {hand:.3g} ns, "
                f"ratio {value:.3f}")
     print(message)

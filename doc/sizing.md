@@ -36,7 +36,7 @@ Every figure is a plain function in `kotsa/equations.py` of table lookups throug
 | shifter flip | the pull-down path's current, with the native cascode's midpoint solved for, over the latch PMOS at full drive, with the latch node at vq / 2 | review R8 |
 | shifter edges | from the shifter input crossing vdd / 2, the pull-down's gate follows the input's ramp and the pull-down path's current less the latch PMOS at full drive is integrated along it, with the charge of the node under the cascode; the other node rises on its latch PMOS, whose drive follows the falling node; drains are taken without junctions, as the schematic has none | first-order |
 | quench | the quench switch lifts the anode from Vex - Ilatch Rd to vq - 0.1 V on the average of its currents at the two ends | first-order |
-| hold-off | the timing node falls from the level the start edge lifts it to, on (1 + code) mirror units, as a charge integral over its level; the leg switches act as followers, so the legs' lower nodes join only below their level; the mirrors kick the bias node while start rises, and the kick decays with the reference; both comparator inverters are integrated on the ramp with their loads at their real bias, and the NAND follows | first-order |
+| hold-off | the charge of the start edge, the switches' gate charge less its share on the body and the precharge PMOS's gate-drain charge, lifts the timing node and the nodes under the switches to each switch's follower level, and the node then falls on (1 + code) mirror units as a charge integral over its level, while the reference diode draws off the mirrors' kick of the bias node with its own current and the comparator's three stages are each stepped in time on their moving input | first-order |
 | precharge | start falling to the timing node within 2 % of vdd, lifted by the precharge PMOS from where a long hold-off leaves it | first-order |
 | quench hold | the anode within 0.1 V of vq from the end of the quench to the reset switch turning on, at code 7 | second-review case 1 |
 | control edges | each gate moves its own output net, with every gate and drain on it, by vdd / 2 on its widest driving device's current over its stack; a gate also waits for the edge that drives it | first-order |
