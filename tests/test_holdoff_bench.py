@@ -8,22 +8,18 @@ LOW, HIGH = 0.85, 1.15
 # a hand figure that is off by a factor of 2 either way falls outside
 HAND_LOW, HAND_HIGH = 0.8, 1.25
 CELL = "holdoff_timer"
-# At ss_cold the periphery mirror passes about 0.91 uA through the power-down gate where the
-# equations take 1 uA, and the tables put the leg switches' follower level without their body effect.
-SHORT_AT_SS_COLD = "the equation runs short at ss_cold by the reference current and the switches' body effect"
-MISSES = {
-    ("ss_cold", "holdoff_code7"): "bench 7.79 ns, predicted 6.37 ns, ratio 1.224",
-    ("ss_cold", "holdoff_code6"): "bench 9.00 ns, predicted 7.39 ns, ratio 1.219",
-    ("ss_cold", "holdoff_code5"): "bench 10.55 ns, predicted 8.98 ns, ratio 1.174",
-    ("ss_cold", "holdoff_code4"): "bench 12.72 ns, predicted 10.93 ns, ratio 1.164",
-}
+# The tables put the leg switches' follower level without their body effect, so the equation runs
+# short where that matters most.
+SHORT = "the tables hold the leg switches without their body effect"
+# codes whose ratio lies outside the band, with the figures that put them there
+MISSES = {}
 
 
 def case(corner, *values, figure):
     """A test case at corner, marked as a listed miss where MISSES names it."""
     if (corner, figure) in MISSES:
         return pytest.param(corner, *values, marks=pytest.mark.xfail(
-            strict=True, reason=f"{figure} at {corner}: {MISSES[(corner, figure)]}; {SHORT_AT_SS_COLD}"))
+            strict=True, reason=f"{figure} at {corner}: {MISSES[(corner, figure)]}; {SHORT}"))
     return pytest.param(corner, *values)
 
 

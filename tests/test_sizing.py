@@ -342,6 +342,6 @@ def test_vcas_stays_below_vdd_where_the_mirror_runs_out_of_headroom(table_set):
     nominal = equations.Condition.of(corner)
     low = dataclasses.replace(nominal, vdd=round(nominal.vdd - 0.1, 6))
     ratio = circuit.device("bias", "mirror_out").fingers / circuit.device("bias", "mirror_diode").fingers
-    assert equations.vcas_current(circuit, low) < ratio * equations.reference_current(circuit)
+    assert equations.vcas_current(circuit, low) < ratio * equations.reference_current(circuit, low)
     assert low.vdd - 0.1 < equations.vcas(circuit, low) < low.vdd
     assert equations.vcas(circuit, low) < equations.vcas(circuit, nominal)

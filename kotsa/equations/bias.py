@@ -1,13 +1,59 @@
 from kotsa.equations.common import SETTLED, cached, bisect, _diode_voltage
 
 
-def reference_current(circuit):
-    return circuit.inputs["ibias_ua"] * 1e-6
+PERIPHERY = "pfet_01v8_lvt"
+
+
+def _periphery(circuit, c, pin):
+    """Current the benches' periphery mirror puts into the ibias pin at the pin voltage pin: a PMOS
+    mirror of periphery_fingers of PERIPHERY at periphery_length_um from vdd, fed ibias_ua. Below the
+    tables' least drain voltage the output is taken as a resistor."""
+    fingers, length = int(circuit.inputs["periphery_fingers"]), circuit.inputs["periphery_length_um"]
+    family = circuit.tables.family(PERIPHERY)
+
+    def current(vgs, vds):
+        return circuit.tables.drive_current(PERIPHERY, c.process, length, vgs, vds, c.temperature, fingers)
+
+    fed = circuit.inputs["ibias_ua"] * 1e-6
+    gate = bisect(lambda v: current(v, v) - fed, family.vds[0], family.vgs[-1], f"periphery diode at {c.corner}")
+    least = family.vds[0]
+    headroom = c.vdd - pin
+    if headroom >= least:
+        return current(gate, headroom)
+    return current(gate, least) * max(headroom, 0.0) / least
+
+
+def _pass_drop(circuit, c, current, level):
+    """Voltage across the conducting power-down gate carrying current into nbias at level. Below the
+    tables' least drain voltage each device is taken as a resistor."""
+    least = max(circuit.least_vds("bias", "pass_n"), circuit.least_vds("bias", "pass_p"))
+
+    def passed(drop):
+        scale = min(drop / least, 1.0)
+        drain = max(drop, least)
+        return scale * (circuit.current("bias", "pass_n", c, c.vdd - level, drain)
+                        + circuit.current("bias", "pass_p", c, level + drop, drain))
+
+    return bisect(lambda drop: passed(drop) - current, 0.0, c.vdd - level, f"power-down gate at {c.corner}")
+
+
+@cached(vex=False)
+def reference_current(circuit, c):
+    """Current the reference diode carries while armed: the periphery mirror's output where the pin
+    sits at nbias plus the drop of the power-down gate. At ss and -20 C the pin comes within 0.2 V of
+    vdd and the mirror gives about 9 % less than it is fed."""
+    fed = circuit.inputs["ibias_ua"] * 1e-6
+
+    def shortfall(current):
+        level = _diode_voltage(circuit, "bias", "reference", c, current)
+        return _periphery(circuit, c, level + _pass_drop(circuit, c, current, level)) - current
+
+    return bisect(shortfall, 0.5 * fed, 1.2 * fed, f"ibias pin at {c.corner}")
 
 
 @cached(vex=False)
 def nbias(circuit, c):
-    return _diode_voltage(circuit, "bias", "reference", c, reference_current(circuit))
+    return _diode_voltage(circuit, "bias", "reference", c, reference_current(circuit, c))
 
 
 @cached(vex=False)
@@ -16,7 +62,7 @@ def _vcas_point(circuit, c):
     vcas diode carry the same current.
     The PMOS gives the leg current times the mirror ratio while it saturates, and less where the diode
     needs nearly all of vdd, as the thick diode does at ss and -20 C."""
-    leg = reference_current(circuit) * circuit.device("bias", "vcas_leg").fingers \
+    leg = reference_current(circuit, c) * circuit.device("bias", "vcas_leg").fingers \
         / circuit.device("bias", "reference").fingers
     source_gate = _diode_voltage(circuit, "bias", "mirror_diode", c, leg)
     diode = circuit.device("bias", "vcas_diode")
@@ -58,7 +104,8 @@ def _bias_wake(circuit, c):
         return (capacitance(0.0) + 4 * capacitance(level / 2) + capacitance(level)) / 6
 
     gate = nbias(circuit, c)
-    current = reference_current(circuit)
+    # while nbias rises the pin sits lower and the periphery mirror keeps its headroom
+    current = _periphery(circuit, c, gate / 2)
     nodes = mean(lambda v: _nbias_capacitance(circuit, c, v)
                  + circuit.capacitance("bias", "sleep_nbias", "cdd", c, 0.0, max(v, circuit.least_vds("bias", "sleep_nbias"))),
                  gate)

@@ -44,7 +44,7 @@ def armed_current(circuit, c):
     """Into vdd, vq and ibias while armed and idle: the bias current and its vcas branch, the sense
     pull-up through the cascode and keeper, and the leakage of every device. With the sense node low
     and out low, the discriminator's off devices are its input NMOS and its output PMOS."""
-    bias = reference_current(circuit) * (1 + circuit.device("bias", "vcas_leg").fingers
+    bias = reference_current(circuit, c) * (1 + circuit.device("bias", "vcas_leg").fingers
                                          / circuit.device("bias", "reference").fingers) + vcas_current(circuit, c)
     pullup = circuit.current("anode_stage", "pullup", c, c.vdd, c.vdd)
     thick = (circuit.off_current("anode_stage", "quench", c, c.vq)

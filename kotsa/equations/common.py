@@ -173,7 +173,7 @@ class Circuit:
         self.wiring = block.wiring
         self.cache = {}
         self.devices = {(cell.cell, device.name): device for cell in block.cells.values() for device in cell.devices}
-        for name in ("ibias_ua", "out_load_ff"):
+        for name in ("ibias_ua", "out_load_ff", "periphery_fingers", "periphery_length_um"):
             if name not in self.inputs:
                 raise DesignError(f"the design point's inputs lack {name}")
         for name in ("anode_ff", "sense_ff"):
