@@ -10,17 +10,45 @@ from kotsa import equations, spice
 from tests.simulate import ROOT, committed_circuit, compare, condition, simulate_bench
 
 CORNER = "tt"
+CORNERS = ("tt", "ss_cold")
 VEX = 2.0
 WHERE = f"{CORNER} vex={VEX}"
-LOW, HIGH = 0.7, 1.4
+LOW, HIGH = 0.85, 1.15
 DECK = ROOT / "benches" / "deadtime.sp"
 SHORT_WINDOW_NS = 6.0
 
+# start rising to expired rising at code 7 in this bench and in its equation, ns
+HOLDOFF = {"tt": (5.109, 3.911), "ss_cold": (7.802, 5.908)}
+
+
+def holdoff_miss(corner, figure, ratio, corrected):
+    """A listed miss that the hold-off's own error makes."""
+    bench, predicted = HOLDOFF[corner]
+    return pytest.mark.xfail(strict=True, reason=(
+        f"{figure} at {corner} is {ratio} times its equation because the hold-off at code 7 is "
+        f"{bench / predicted:.2f} times its own ({bench} ns in the bench against {predicted} ns); with the "
+        f"bench's hold-off in its place the ratio is {corrected}, and every other segment from the onset "
+        "to the dead time lies within 0.97 to 1.13 of the bench"))
+
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    figures = simulate_bench(tmp_path_factory.mktemp("deadtime"), "deadtime", CORNER, at=f"vex={VEX}")
-    return figures[WHERE]
+def runs(tmp_path_factory):
+    """One bench run per corner, made when a test first needs it."""
+    found = {}
+
+    def run(corner):
+        if corner not in found:
+            figures = simulate_bench(tmp_path_factory.mktemp(f"deadtime_{corner}"), "deadtime", corner,
+                                     at=f"vex={VEX}")
+            found[corner] = figures[f"{corner} vex={VEX}"]
+        return found[corner]
+
+    return run
+
+
+@pytest.fixture(scope="module")
+def bench(runs):
+    return runs(CORNER)
 
 
 @pytest.fixture(scope="module")
@@ -45,39 +73,51 @@ def short_first_run(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def prediction():
-    return committed_circuit(), condition(CORNER, VEX)
+def circuit():
+    return committed_circuit()
 
 
-def ratio(simulated, predicted, what):
-    return compare(simulated, predicted, f"{what} at {CORNER}, Vex {VEX:g} V")
+def ratio(simulated, predicted, what, corner):
+    return compare(simulated, predicted, f"{what} at {corner}, Vex {VEX:g} V")
 
 
-def test_the_dead_time_against_its_prediction(bench, prediction):
-    circuit, c = prediction
-    value, message = ratio(bench["dead_time_min_ns"], equations.dead_time(circuit, c) * 1e9, "dead time")
+@pytest.mark.parametrize("corner", [
+    "tt",
+    pytest.param("ss_cold", marks=holdoff_miss("ss_cold", "the dead time", 1.164, 1.046)),
+])
+def test_the_dead_time_against_its_prediction(runs, circuit, corner):
+    value, message = ratio(runs(corner)["dead_time_min_ns"], equations.dead_time(circuit, condition(corner, VEX)) * 1e9,
+                           "dead time", corner)
     assert LOW <= value <= HIGH, message
 
 
-def test_the_quench_hold_against_its_prediction(bench, prediction):
-    circuit, c = prediction
-    value, message = ratio(bench["quench_hold_ns"], equations.quench_hold(circuit, c) * 1e9, "quench hold")
+@pytest.mark.parametrize("corner", [
+    pytest.param("tt", marks=holdoff_miss("tt", "the quench hold", 1.276, 1.006)),
+    pytest.param("ss_cold", marks=holdoff_miss("ss_cold", "the quench hold", 1.263, 1.007)),
+])
+def test_the_quench_hold_against_its_prediction(runs, circuit, corner):
+    value, message = ratio(runs(corner)["quench_hold_ns"], equations.quench_hold(circuit, condition(corner, VEX)) * 1e9,
+                           "quench hold", corner)
     assert LOW <= value <= HIGH, message
 
 
-def test_the_onset_to_the_anode_recharged_against_the_timeline(bench, prediction):
-    circuit, c = prediction
-    predicted = equations.timeline(circuit, c)["recharged"] * 1e9
-    value, message = ratio(bench["recharged_ns"], predicted, "onset to the anode below 10 % of Vex")
+@pytest.mark.parametrize("corner", [
+    pytest.param("tt", marks=holdoff_miss("tt", "the onset to the anode recharged", 1.172, 1.009)),
+    pytest.param("ss_cold", marks=holdoff_miss("ss_cold", "the onset to the anode recharged", 1.196, 1.023)),
+])
+def test_the_onset_to_the_anode_recharged_against_the_timeline(runs, circuit, corner):
+    predicted = equations.timeline(circuit, condition(corner, VEX))["recharged"] * 1e9
+    value, message = ratio(runs(corner)["recharged_ns"], predicted, "onset to the anode below 10 % of Vex", corner)
     assert LOW <= value <= HIGH, message
 
 
-def test_the_reset_pulse_against_its_delay_chain(bench, prediction):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_reset_pulse_against_its_delay_chain(runs, circuit, corner):
     """A swapped reset-gate edge would give a pulse of zero or one reaching past the window."""
-    circuit, c = prediction
-    events = equations.timeline(circuit, c)
-    pulse = bench["reset_end_ns"] - bench["reset_start_ns"]
-    value, message = ratio(pulse, (events["pulse_end"] - events["reset_on"]) * 1e9, "reset pulse")
+    events = equations.timeline(circuit, condition(corner, VEX))
+    figures = runs(corner)
+    pulse = figures["reset_end_ns"] - figures["reset_start_ns"]
+    value, message = ratio(pulse, (events["pulse_end"] - events["reset_on"]) * 1e9, "reset pulse", corner)
     assert LOW <= value <= HIGH, message
 
 

@@ -39,6 +39,12 @@ def circuit(table_set, block):
 
 
 @pytest.fixture(scope="module")
+def unwired(table_set, block):
+    """The circuit as the shifter deck draws it: junction areas on every drain and no wire."""
+    return equations.Circuit(table_set, block, wiring=equations.Wiring(junctions=True))
+
+
+@pytest.fixture(scope="module")
 def corners():
     return specification.load().corners
 
@@ -186,17 +192,17 @@ def test_shifter_flips_at_ss_cold(shifter_run):
     assert peak > c.vq - FLIP_MARGIN, f"the shifter's output reached only {peak:.3f} V of {c.vq} V"
 
 
-def test_shifter_rise_at_ss_cold(circuit, shifter_run):
+def test_shifter_rise_at_ss_cold(unwired, shifter_run):
     c, figures = shifter_run
     print(f"complement fall simulated {figures['complement_fall_s'] * 1e12:.1f} ps")
     compare("quench shifter rise at ss_cold", figures["rise_s"],
-            equations.shifter(circuit, c, "quench_shifter")["rise"], "ps", 1e12)
+            equations.shifter(unwired, c, "quench_shifter")["rise"], "ps", 1e12)
 
 
-def test_shifter_fall_at_ss_cold(circuit, shifter_run):
+def test_shifter_fall_at_ss_cold(unwired, shifter_run):
     c, figures = shifter_run
     compare("quench shifter fall at ss_cold", figures["fall_s"],
-            equations.shifter(circuit, c, "quench_shifter")["fall"], "ps", 1e12)
+            equations.shifter(unwired, c, "quench_shifter")["fall"], "ps", 1e12)
 
 
 def test_weak_shifter_stays_low_as_the_flip_check_predicts(table_set, block, shifter_run):

@@ -1,9 +1,11 @@
 import math
 
-from kotsa import hand
+import numpy as np
+
 from kotsa.equations.common import RECHARGE_END, EquationError, cached, bisect, _schematic
 from kotsa.equations.bias import vcas
-from kotsa.equations import discriminator
+from kotsa.equations.control import Wave
+from kotsa.equations import discriminator, level_shifter
 
 
 @cached(vex=False)
@@ -74,25 +76,106 @@ def sense_lag(circuit, c):
     return sense_capacitance(circuit, c, threshold) / conductance
 
 
+# anode levels over which the switches' charge integrals are taken
+SWITCH_LEVELS = 200
+
+
+# The anode's fall on the reset switch is followed at most this long.
+SWITCH_WINDOW = 20e-9
+
+
+def _switch_current(circuit, c, name, drops):
+    """Current of an anode switch at full gate drive with drops across it; below the tables' least
+    drain voltage it falls in proportion."""
+    least = circuit.least_vds("anode_stage", name)
+    return circuit.currents("anode_stage", name, c, c.vq, np.maximum(drops, least)) * np.minimum(drops / least, 1.0)
+
+
+@cached(vex=False)
+def cascode_cutoff(circuit, c):
+    """Anode level above which the native cascode stops conducting and the sense node parks at vdd:
+    vcas less the cascode's threshold."""
+    bias = vcas(circuit, c)
+    cascode = circuit.device("anode_stage", "cascode")
+    return bias - circuit.tables.value(cascode.model, "vth", c.process, cascode.length_um, 0.0, c.vq - c.vdd,
+                                       c.temperature, bias)
+
+
+def anode_levels(circuit, c, levels):
+    """The anode's capacitance at each of levels: above the cascode's cutoff it no longer sees the
+    sense node."""
+    parked = sense_capacitance(circuit, c, wiring=False)
+    return anode_capacitance(circuit, c) - np.where(np.asarray(levels) > cascode_cutoff(circuit, c), parked, 0.0)
+
+
 @cached()
 def recharge(circuit, c):
-    """Reset gate at vq to the anode below 10 % of Vex, from vq: the reset switch's saturated current,
-    then its on-resistance at the least drain voltage of the tables (kotsa.hand.recharge_time)."""
-    least = circuit.least_vds("anode_stage", "reset")
-    saturated = circuit.current("anode_stage", "reset", c, c.vq, c.vq)
-    resistance = least / circuit.current("anode_stage", "reset", c, c.vq, least)
-    return hand.recharge_time(anode_capacitance(circuit, c), c.vq, RECHARGE_END * c.vex, saturated, resistance)
+    """Reset gate at vq to the anode below 10 % of Vex, from vq: the anode's charge over the reset
+    switch's current at each level it passes, which falls as the switch leaves saturation for its
+    linear region."""
+    levels = np.linspace(RECHARGE_END * c.vex, c.vq, SWITCH_LEVELS)
+    return float(np.trapezoid(anode_levels(circuit, c, levels) / _switch_current(circuit, c, "reset", levels), levels))
 
 
 @cached()
 def quench(circuit, c):
     """The quench switch lifts the anode from where the avalanche stops by itself, Vex - Ilatch Rd,
-    to within 0.1 V of vq, on the average of its current at the start and the end."""
+    to within 0.1 V of vq: the anode's charge over the switch's current at each level it passes."""
     start = max(c.vex - circuit.detector["ilatch"] * circuit.detector["rd"], 0.0)
-    end = c.vq - 0.1
-    current = 0.5 * (circuit.current("anode_stage", "quench", c, c.vq, c.vq - start)
-                     + circuit.current("anode_stage", "quench", c, c.vq, 0.1))
-    return anode_capacitance(circuit, c) * (end - start) / current
+    levels = np.linspace(start, c.vq - 0.1, SWITCH_LEVELS)
+    return float(np.trapezoid(anode_levels(circuit, c, levels) / _switch_current(circuit, c, "quench", c.vq - levels),
+                              levels))
+
+
+# gate and drain levels over which the reset switch's current is tabulated for the anode's fall
+RESET_GATES = 34
+
+
+RESET_DRAINS = 67
+
+
+@cached(vex=False)
+def release_lift(circuit, c):
+    """How far above vq the quench switch leaves the anode as it turns off: its gate-drain charge over
+    the gate's swing to vq, with no voltage across the switch, on the anode's capacitance."""
+    switch = circuit.device("anode_stage", "quench")
+    least = circuit.least_vds("anode_stage", "quench")
+    gates = np.linspace(0.0, c.vq, RESET_GATES)
+    coupling = circuit.tables.values(switch.model, "cgd", c.process, switch.length_um, gates, least, c.temperature) \
+        * switch.width_um * switch.fingers
+    return float(np.trapezoid(coupling, gates)) / float(anode_levels(circuit, c, c.vq))
+
+
+@cached(vex=False)
+def anode_reset(circuit, c):
+    """The anode's wave from the reset gate crossing vq / 2, falling from where the quench switch's
+    release left it as the reset switch's gate rises on to vq, until it is within 1 mV of vss."""
+    times, gate = level_shifter.gate_rise(circuit, c, "reset_shifter")
+    step = times[1] - times[0]
+    gates = np.linspace(0.0, c.vq, RESET_GATES)
+    start = c.vq + release_lift(circuit, c)
+    drains = np.linspace(0.0, start, RESET_DRAINS)
+    family = circuit.tables.family(circuit.device("anode_stage", "reset").model)
+    # above the tables' top drain voltage the saturated switch is taken at that top
+    table = circuit.currents("anode_stage", "reset", c, gates[:, None],
+                             np.clip(drains, family.vds[0], family.vds[-1])[None, :]) \
+        * np.minimum(drains / family.vds[0], 1.0)[None, :]
+    rows = np.array([np.interp(gate, gates, column) for column in table.T]).T.tolist()
+    capacitance = anode_levels(circuit, c, drains).tolist()
+    pitch = drains[1] - drains[0]
+    level, levels = start, []
+    while level > 1e-3:
+        row = rows[min(len(levels), len(rows) - 1)]
+        position = level / pitch
+        j = min(int(position), RESET_DRAINS - 2)
+        flow = row[j] + (row[j + 1] - row[j]) * (position - j)
+        # the linear region's current falls with the level, so the step is taken implicitly
+        slope = (row[j + 1] - row[j]) / pitch
+        level -= flow * step / (capacitance[j] + slope * step)
+        levels.append(level)
+        if len(levels) * step > SWITCH_WINDOW:
+            raise EquationError(f"the anode does not reach vss within {SWITCH_WINDOW * 1e9:.0f} ns at {c.corner}")
+    return Wave(float(times[0]), np.array(levels))
 
 
 @cached(vex=False)

@@ -2,9 +2,9 @@ import math
 
 import numpy as np
 
-from kotsa.equations.common import BOLTZMANN, KELVIN, cached, charge_time, inverter_threshold
-from kotsa.equations.control import edge
-from kotsa.equations.anode import sense_capacitance, anode_slope
+from kotsa.equations.common import BOLTZMANN, KELVIN, RECHARGE_END, cached, charge_time, inverter_threshold
+from kotsa.equations.control import Wave, respond
+from kotsa.equations.anode import anode_reset, anode_slope, sense_capacitance
 
 
 # Excess noise factor of the discriminator's input pair; short channels sit near 1.
@@ -28,17 +28,22 @@ def _detect_capacitance(circuit, c, sense):
             + circuit.capacitance("control", "detect_p", "cgg", c, half, half))
 
 
+@cached(vex=False)
+def _release(circuit, c):
+    """The reset gate crossing vq / 2 to detect falling. The reset switch takes the anode to vss, and
+    the sense node follows it down from vdd once the cascode conducts. As it falls the input PMOS
+    alone lifts detect_b, whose NMOS had held it low, and the detect inverter answers detect_b's
+    slow rise."""
+    anode = anode_reset(circuit, c)
+    sense = Wave(anode.start, np.minimum(anode.levels, c.vdd))
+    detect_b = respond(circuit, c, "detect_b", "sense", sense)
+    return respond(circuit, c, "control.detect", "detect_b", detect_b).crossing(c.vdd / 2, False)
+
+
 @cached()
 def discriminator_release(circuit, c):
-    """Anode recharged to detect falling: the input PMOS alone lifts detect_b to vdd / 2 on the average
-    of its currents over that swing, then the detect inverter falls. The recharged anode, and the
-    sense node with it, still sits at 10 % of Vex, so the PMOS starts with that much less gate drive
-    and reaches its full drive as the sense node settles at vss."""
-    half = c.vdd / 2
-    recharged = 0.1 * c.vex
-    current = 0.25 * sum(circuit.current("discriminator", "input_p", c, c.vdd - sense, drain)
-                         for sense in (recharged, 0.0) for drain in (c.vdd, half))
-    return _detect_capacitance(circuit, c, 0.0) * half / current + edge(circuit, c, "control.detect", "inv", False)
+    """Anode recharged to 10 % of Vex to detect falling."""
+    return _release(circuit, c) - anode_reset(circuit, c).crossing(RECHARGE_END * c.vex, False)
 
 
 @cached()

@@ -2,9 +2,9 @@ import math
 
 import numpy as np
 
-from kotsa.equations.common import cached, bisect, charge_time, _schematic
+from kotsa.equations.common import EquationError, cached, bisect, charge_time, _schematic
 from kotsa.equations.bias import vcas
-from kotsa.equations.control import edge
+from kotsa.equations.control import WAVE_STEP, respond, step_wave
 
 
 # The shifter's pull-down must carry this many times the latch PMOS current at the trip point (R8).
@@ -51,11 +51,12 @@ SWITCH_LEVELS = 9
 
 
 @cached(vex=False)
-def _shifter_path(circuit, c, v_output):
+def _shifter_path(circuit, c, v_output, dipped=False):
     """(gate voltages from 0 to vdd, currents) of a pull-down under its cascode with the latch node at
-    v_output. At each gate voltage the middle node sits where the two devices carry equal current,
-    found between neighbours on a grid of middle voltages."""
-    bias = vcas(circuit, c)
+    v_output, and vcas lowered by its dip while the shifter flips where dipped. At each gate voltage
+    the middle node sits where the two devices carry equal current, found between neighbours on a
+    grid of middle voltages."""
+    bias = vcas(circuit, c) - (vcas_dip(circuit, c) if dipped else 0.0)
     least = circuit.least_vds("level_shifter", "pull_left")
     gates = np.linspace(0.0, c.vdd, SHIFTER_GATES)
     middles = np.linspace(least, min(v_output - least, 1.8), SHIFTER_MIDDLES)
@@ -72,6 +73,45 @@ def _shifter_path(circuit, c, v_output):
     current = np.where(balance[:, 0] >= 0, cascode[0], current)
     current = np.where(balance[:, -1] < 0, pull[:, -1], current)
     return gates, current
+
+
+# levels of a cascode's gate over its source at which the charge it draws from vcas is summed
+DIP_LEVELS = 20
+
+
+@cached(vex=False)
+def vcas_dip(circuit, c):
+    """How far vcas falls as a shifter flips: the cascode over the pull-down that turns on draws its
+    channel's charge from vcas as its source falls from the off level to the on level, and that
+    charge spreads over every device on vcas. Of the four shifter cascodes one in each shifter
+    conducts, its source low, and the other sits off over its pull-down's off drain. The anode
+    stage's cascode is off, the sense node at vdd."""
+    bias = vcas(circuit, c)
+    off_level = thin_oxide_drain_max(circuit, c)
+    on_level, _ = _shifter_middle(circuit, c, "left", c.vq / 2)
+    cascode = circuit.device("level_shifter", "cascode_left")
+    width = cascode.width_um * cascode.fingers
+
+    def gate(source, drain):
+        return circuit.tables.value(cascode.model, "cgg", c.process, cascode.length_um, bias - source,
+                                    max(drain - source, circuit.least_vds("level_shifter", "cascode_left")),
+                                    c.temperature, source) * width
+
+    sources = np.linspace(on_level, off_level, DIP_LEVELS)
+    drawn = float(np.trapezoid([gate(source, c.vq) for source in sources], sources))
+    held = circuit.wire("vcas") + 2 * (gate(on_level, on_level) + gate(off_level, c.vq))
+    anode = circuit.device("anode_stage", "cascode")
+    for cell, device, terminal in circuit.nets["vcas"]:
+        if device.model == cascode.model and cell == "level_shifter":
+            continue
+        if device is anode:
+            held += circuit.capacitance(cell, device.name, "cgg", c, bias - c.vdd, c.vq - c.vdd, c.vdd)
+        elif terminal == "gate":
+            vgs = c.vdd - bias if device.model.startswith("pfet") else bias
+            held += circuit.capacitance(cell, device.name, "cgg", c, vgs, c.vdd / 2)
+        else:
+            held += _schematic(circuit, cell, device.name, c, c.vdd / 2, c.vdd / 2)
+    return drawn / held
 
 
 @cached(vex=False)
@@ -105,24 +145,42 @@ def _switch_gate_capacitance(circuit, c, instance, rising):
     return float(np.mean(per_um)) * switch.width_um * switch.fingers
 
 
+def _shifter_net(circuit, instance, port):
+    """Block-level name of a shifter's port or inner node."""
+    nets = circuit.block.instances[instance]["nets"]
+    return nets.get(port, f"{instance}.{port}")
+
+
 @cached(vex=False)
 def _shifter_output_capacitance(circuit, c, instance, rising, junctions=True):
-    """The output node: its own latch drain, cascode drain and the other latch PMOS's gate, and the
-    switch gate over the half swing."""
+    """The output node: its own latch drain, cascode drain and the other latch PMOS's gate, the
+    switch gate over the half swing, and the output's wire."""
     half = c.vq / 2
     return (_shifter_drain(circuit, "latch_right", c, half, half, junctions=junctions)
             + _shifter_drain(circuit, "cascode_right", c, 0.0, half, junctions=junctions)
             + circuit.capacitance("level_shifter", "latch_left", "cgg", c, half, half)
-            + _switch_gate_capacitance(circuit, c, instance, rising))
+            + _switch_gate_capacitance(circuit, c, instance, rising)
+            + circuit.wire(_shifter_net(circuit, instance, "output")))
 
 
 @cached(vex=False)
-def _shifter_middle_capacitance(circuit, c, middle, junctions=True):
-    """The node between a pull-down and its cascode."""
+def _shifter_complement_capacitance(circuit, c, instance, junctions=True):
+    """The complement node: its latch drain, cascode drain, the output latch PMOS's gate and its wire."""
+    half = c.vq / 2
+    return (_shifter_drain(circuit, "latch_left", c, half, half, junctions=junctions)
+            + _shifter_drain(circuit, "cascode_left", c, 0.0, half, junctions=junctions)
+            + circuit.capacitance("level_shifter", "latch_right", "cgg", c, half, half)
+            + circuit.wire(_shifter_net(circuit, instance, "output_b")))
+
+
+@cached(vex=False)
+def _shifter_middle_capacitance(circuit, c, instance, side, middle, junctions=True):
+    """The node between a pull-down and its cascode on side, left or right, with its wire."""
     bias = vcas(circuit, c)
     least = circuit.least_vds("level_shifter", "cascode_left")
     return (_shifter_drain(circuit, "pull_left", c, c.vdd, middle, junctions=junctions)
-            + _shifter_drain(circuit, "cascode_left", c, bias - middle, least, middle, junctions=junctions))
+            + _shifter_drain(circuit, "cascode_left", c, bias - middle, least, middle, junctions=junctions)
+            + circuit.wire(_shifter_net(circuit, instance, f"pull_{side}")))
 
 
 @cached(vex=False)
@@ -155,64 +213,124 @@ def _shifter_input(times, vdd, edge_time):
     return np.where(times < 0, below, above)
 
 
-@cached(vex=False)
-def _shifter_crossing(circuit, c, instance, rising, input_edge, junctions):
-    """From a shifter input crossing vdd / 2, with the edge of _shifter_input, to the switch gate
-    crossing vq / 2. The pull-down's current follows its gate up the input's ramp, less the latch PMOS
-    at full drive. It first empties the node under its cascode from the off level. A falling output
-    then comes down on what is left. For a rising output that charge lowers the complement, and the
-    latch PMOS lifts the output as its gate comes down. The node under the output's own cascode is
-    lifted with it until the native cascode stops conducting, at vcas less its threshold."""
+# the switch gate's levels over which the opposing latch PMOS's current is tabulated
+OPPOSING_LEVELS = 34
+
+
+def _shifter_response(circuit, c, instance, rising, times, levels, junctions, dipped=True):
+    """The instant of times at which the switch gate crosses vq / 2, while the pull-down that moves
+    it sees levels on its gate, on a uniform grid of times. The pull-down's current follows its gate,
+    under a cascode whose gate vcas has dipped unless dipped is false, and it first empties the node
+    under the cascode from the off level.
+
+    A falling output comes down on that current less its own latch PMOS, which its complement, still
+    held low, keeps at full drive. That PMOS carries only what the output's drop leaves across it, so
+    the output is followed step by step. For a rising output the pulled charge lowers the complement
+    against the other latch PMOS at full drive, and the output's latch PMOS lifts it as its gate comes
+    down. The node under the output's own cascode is lifted with it until the native cascode stops
+    conducting, at vcas less its threshold."""
     if not _shifter_flips(circuit, c):
         return math.inf
     half = c.vq / 2
-    times = np.arange(-input_edge, SHIFTER_WINDOW, SHIFTER_STEP)
-    gates, path = _shifter_path(circuit, c, half)
-    latch_full = circuit.current("level_shifter", "latch_left", c, c.vq, half)
-    pulled = np.maximum(np.interp(_shifter_input(times, c.vdd, input_edge), gates, path) - latch_full, 0.0)
+    step = times[1] - times[0]
+    gates, path = _shifter_path(circuit, c, half, dipped)
     off_level = thin_oxide_drain_max(circuit, c)
     middle_half, _ = _shifter_middle(circuit, c, "left", half)
-    middle = _shifter_middle_capacitance(circuit, c, middle_half, junctions)
+    middle = _shifter_middle_capacitance(circuit, c, instance, "left" if rising else "right", middle_half, junctions)
     middle_charge = middle * max(off_level - middle_half, 0.0)
     output = _shifter_output_capacitance(circuit, c, instance, rising, junctions)
     where = f"{instance} {'rising' if rising else 'falling'} at {c.corner}"
+    pull = np.interp(levels, gates, path)
     if not rising:
-        return charge_time(times, pulled, output * half + middle_charge, where)
-    complement = (_shifter_drain(circuit, "latch_left", c, half, half, junctions=junctions)
-                  + _shifter_drain(circuit, "cascode_left", c, 0.0, half, junctions=junctions)
-                  + circuit.capacitance("level_shifter", "latch_right", "cgg", c, half, half))
-    lowered = np.maximum(np.cumsum(pulled) * SHIFTER_STEP - middle_charge, 0.0)
+        emptied = np.nonzero(np.cumsum(pull) * step >= middle_charge)[0]
+        if not len(emptied):
+            raise EquationError(f"{where}: the pull-down does not empty its node within {times[-1] * 1e9:.1f} ns")
+        least = circuit.least_vds("level_shifter", "latch_right")
+        drops = np.linspace(0.0, half, OPPOSING_LEVELS)
+        opposing = (circuit.currents("level_shifter", "latch_right", c, c.vq, np.maximum(drops, least))
+                    * np.minimum(drops / least, 1.0)).tolist()
+        pitch, drop, pulls = drops[1], 0.0, pull.tolist()
+        for index in range(int(emptied[0]), len(times)):
+            position = min(drop / pitch, OPPOSING_LEVELS - 1.001)
+            j = int(position)
+            drop += (pulls[index] - opposing[j] - (opposing[j + 1] - opposing[j]) * (position - j)) * step / output
+            drop = max(drop, 0.0)
+            if drop >= half:
+                return float(times[index])
+        raise EquationError(f"{where}: the load does not move within {times[-1] * 1e9:.1f} ns")
+    latch_full = circuit.current("level_shifter", "latch_left", c, c.vq, half)
+    pulled = np.maximum(pull - latch_full, 0.0)
+    complement = _shifter_complement_capacitance(circuit, c, instance, junctions)
+    lowered = np.maximum(np.cumsum(pulled) * step - middle_charge, 0.0)
     level = np.clip(c.vq - lowered / complement, 0.0, c.vq)
     drives, currents = _shifter_lift(circuit, c)
     lift = np.interp(c.vq - level, drives, currents)
-    return charge_time(times, lift, output * half + middle * _shifter_follow(circuit, c), where)
+    follower = _shifter_middle_capacitance(circuit, c, instance, "right", middle_half, junctions)
+    return charge_time(times, lift, output * half + follower * _shifter_follow(circuit, c), where)
+
+
+@cached(vex=False)
+def _shifter_crossing(circuit, c, instance, rising, input_edge, junctions, dipped):
+    """From a shifter input crossing vdd / 2, with the edge of _shifter_input, to the switch gate
+    crossing vq / 2."""
+    times = np.arange(-input_edge, SHIFTER_WINDOW, SHIFTER_STEP)
+    return _shifter_response(circuit, c, instance, rising, times, _shifter_input(times, c.vdd, input_edge),
+                             junctions, dipped)
+
+
+def switch_gate(circuit, c, instance, rising, wave):
+    """Instant at which a switch gate crosses vq / 2 as its shifter's pull-down follows wave, the
+    block's own input on that pull-down, with the drains as the circuit's wiring has them."""
+    times = wave.start + WAVE_STEP * np.arange(len(wave.levels) + int(SHIFTER_WINDOW / WAVE_STEP))
+    levels = np.concatenate((wave.levels, np.full(len(times) - len(wave.levels), wave.levels[-1])))
+    return _shifter_response(circuit, c, instance, rising, times, levels, False)
 
 
 @cached(vex=False)
 def shifter(circuit, c, instance):
-    """Flip ratio and edge delays of a level shifter with its inputs stepped and its drains' junctions
-    counted; shifter_edge() gives the edges on the block's input ramps."""
+    """Flip ratio and edge delays of a level shifter with its inputs stepped, vcas held and its drains'
+    junctions counted; shifter_edge() gives the cell bench's edges and switch_gate() the block's."""
     _, pull_half = _shifter_middle(circuit, c, "left", c.vq / 2)
     latch_full = circuit.current("level_shifter", "latch_left", c, c.vq, c.vq / 2)
     return {"flip_ratio": pull_half / latch_full,
-            "rise": _shifter_crossing(circuit, c, instance, True, 0.0, True),
-            "fall": _shifter_crossing(circuit, c, instance, False, 0.0, True)}
+            "rise": _shifter_crossing(circuit, c, instance, True, 0.0, True, False),
+            "fall": _shifter_crossing(circuit, c, instance, False, 0.0, True, False)}
 
 
-# the control gates on each shifter's inputs: (net, gate kind) of the input whose pull-down lifts
-# the output and of the one whose pull-down lowers it
+# each shifter's input whose pull-down lifts the output and the one whose pull-down lowers it, each
+# with the control net that moves it
 SHIFTER_INPUTS = {
-    "quench_shifter": {True: ("quench_off", "inv"), False: ("quench_off_b", "nand2")},
-    "reset_shifter": {True: ("reset_on", "inv"), False: ("reset_on_b", "nand2")},
+    "quench_shifter": {True: ("quench_off", "quench_off_b"), False: ("quench_off_b", "control.hold_b")},
+    "reset_shifter": {True: ("reset_on", "reset_on_b"), False: ("reset_on_b", "control.done_b")},
 }
 
 
+@cached(vex=False)
 def shifter_edge(circuit, c, instance, rising):
-    """A switch gate's edge in the shifter's cell bench, from its input crossing half the supply. The
-    pull-down conducts while that input still rises, so the input's edge enters as the ramp on the
-    pull-down's gate, and the schematic gives the drains no junctions."""
-    net, kind = SHIFTER_INPUTS[instance][rising]
-    return _shifter_crossing(circuit, c, instance, rising, edge(circuit, c, net, kind, True), False)
+    """A switch gate's edge in the shifter's cell bench, from its input crossing half the supply, with
+    that input rising as its control gate answers a step. switch_gate() gives the edges on the
+    block's own waves."""
+    net, driving = SHIFTER_INPUTS[instance][rising]
+    wave = respond(circuit, c, net, driving, step_wave(0.0, c.vdd, 0.0))
+    return switch_gate(circuit, c, instance, rising, wave) - wave.crossing(c.vdd / 2, True)
+
+
+@cached(vex=False)
+def gate_rise(circuit, c, instance):
+    """(times from the switch gate's crossing of vq / 2, its levels) from a quarter of vq on, as the
+    output's latch PMOS, its complement by then nearly low, lifts it to vq. The switch conducts from
+    about its threshold, so the gate's last quarter below the crossing counts too."""
+    least = circuit.least_vds("level_shifter", "latch_right")
+    drops = np.geomspace(1e-3, 0.75 * c.vq, OPPOSING_LEVELS)
+    lift = circuit.currents("level_shifter", "latch_right", c, c.vq, np.maximum(drops, least)) \
+        * np.minimum(drops / least, 1.0)
+    output = _shifter_output_capacitance(circuit, c, instance, True, False)
+    rates = output / lift
+    # time to each drop left below vq, from the lowest level
+    spent = np.concatenate((np.cumsum((0.5 * (rates[1:] + rates[:-1]) * np.diff(drops))[::-1])[::-1], [0.0]))
+    crossed = float(np.interp(c.vq / 2, drops, spent))
+    times = WAVE_STEP * np.arange(int(min(spent[0], SHIFTER_WINDOW) / WAVE_STEP) + 1)
+    return times - crossed, c.vq - np.interp(times, spent[::-1], drops[::-1])
 
 
 @cached(vex=False)

@@ -34,18 +34,18 @@ Every figure is a plain function in `kotsa/equations.py` of table lookups throug
 | latency shift | the largest latency change with vdd 100 mV up or down | plan, Figure definitions |
 | jitter | the square root of the sense node's kT/C and the first stage's channel noise 4 k T / gm over a bandwidth of 1 / (4 t), over the anode slope at the threshold | Electronics of a 3D photon-to-digital converter for a 10 ps FWHM timing resolution, sections 3.2 and 3.3 (jitter against threshold and excess bias) |
 | shifter flip | the pull-down path's current, with the native cascode's midpoint solved for, over the latch PMOS at full drive, with the latch node at vq / 2 | review R8 |
-| shifter edges | from the shifter input crossing vdd / 2, the pull-down's gate follows the input's ramp and the pull-down path's current less the latch PMOS at full drive is integrated along it, with the charge of the node under the cascode; the other node rises on its latch PMOS, whose drive follows the falling node; drains are taken without junctions, as the schematic has none | first-order |
-| quench | the quench switch lifts the anode from Vex - Ilatch Rd to vq - 0.1 V on the average of its currents at the two ends | first-order |
+| shifter edges | from the shifter input crossing vdd / 2, the pull-down's current follows its gate and first empties the node under its cascode from the off level. The cascode conducts with vcas lowered by the charge its channel draws as its source falls, spread over every device on vcas. A falling output comes down on that current less its own latch PMOS, whose current follows the output's drop from vq, since the PMOS carries nothing while the output still sits at vq. A rising output waits for the complement to fall against the other latch PMOS at full drive, and its latch PMOS lifts it as its gate comes down. The cell bench's rows take the input as its control gate drives it after a step, and the timeline takes the input's own wave. Drains follow the circuit's wiring | first-order |
+| quench | the anode's charge from Vex - Ilatch Rd to vq - 0.1 V over the quench switch's current at each level it passes, at full gate drive. Above the cascode's cutoff, vcas less its threshold, the anode does not see the sense node | first-order |
 | hold-off | the timing node falls from the level the start edge lifts it to, on (1 + code) mirror units, as a charge integral over its level; the leg switches act as followers, so the legs' lower nodes join only below their level; the mirrors kick the bias node while start rises, and the kick decays with the reference; both comparator inverters are integrated on the ramp with their loads at their real bias, and the NAND follows | first-order |
 | precharge | start falling to the timing node within 2 % of vdd, lifted by the precharge PMOS from where a long hold-off leaves it | first-order |
-| quench hold | the anode within 0.1 V of vq from the end of the quench to the reset switch turning on, at code 7 | second-review case 1 |
-| control edges | each gate moves its own output net, with every gate and drain on it, by vdd / 2 on its widest driving device's current over its stack; a gate also waits for the edge that drives it | first-order |
-| discriminator release | from the anode recharged to 10 % of Vex, the input PMOS alone lifts `detect_b` to vdd / 2, its gate drive growing as the sense node settles at vss, then the detect inverter falls; the recharge phase must end after that, or the block quenches again | findings F5 and F9 |
-| dead time | at code 7, the onset to the later of the recharge's end and the reset pulse's end, along the control's edges | plan, Figure definitions, second-review case 2 |
-| recharge | the reset switch's saturated current, then its on-resistance (`kotsa.hand.recharge_time`) | `doc/anode_stage.md`, hand sizing |
+| quench hold | at code 7, the anode within 0.1 V of vq from the end of the quench until the reset switch has pulled it that far down. As the quench switch turns off, its gate-drain charge lifts the anode above vq, and the reset switch's gate follows its latch PMOS from a quarter of vq on | second-review case 1 |
+| control edges | each gate answers the wave of the input that moves it, step by step. Its PMOS and its NMOS chain carry their table currents at the input's and the output's level, with the chain's inner levels solved for. The input's move couples into the output through the switching devices, by their cgd in triode and by the drain's 40 % of the channel charge in saturation (the models' xpart = 0). The output's capacitance follows its level, with each fan-out gate taken at the bias its own output still holds, the fan-out drains' gate-drain charge as they follow their static transfer, and the chain's inner nodes above the switching device | first-order |
+| discriminator release | the reset switch takes the anode on from 10 % of Vex to vss and the sense node follows it down from vdd. The input PMOS alone lifts `detect_b` on the wave this gives its gate, and the detect inverter answers `detect_b`'s rise. The recharge phase must end after that, or the block quenches again | findings F5 and F9 |
+| dead time | at code 7, the onset to the later of the recharge's end and the reset pulse's end. Each gate of the control answers its input's wave, and each shifter's pull-down follows the wave of the gate that drives it | plan, Figure definitions, second-review case 2 |
+| recharge | the anode's charge from vq to 10 % of Vex over the reset switch's current at each level it passes, at full gate drive, which falls as the switch leaves saturation. In the timeline the anode starts above vq by the quench switch's release and the reset switch's gate follows its latch PMOS | `doc/anode_stage.md`, hand sizing |
 | vcas | where the mirror's output PMOS, at the source-gate voltage of its diode carrying the leg current, and the thick vcas diode carry the same current; at ss and -20 C the diode needs nearly all of vdd and the PMOS leaves saturation | first-order |
 | bias wake-up | ibias charges the bias node's gates, at Simpson's mean of their capacitance, to the diode voltage, then ln 50 time constants C / gm; vcas follows on the mirror's current at half its swing, and settles on the diode's gm and the mirror PMOS's gds together | first-order |
-| enable to armed | the bias wake-up, then the wake recharge, which waits for vcas | plan, Figure definitions |
+| enable to armed | the bias wake-up, then the wake recharge, whose pulse starts from vcas reaching the inverter that watches it as a step and follows the gates to the reset switch | plan, Figure definitions |
 | armed current | ibias, the vcas branch, the sense pull-up, the thick devices off with vq across them, the discriminator's off devices, the other thin-oxide devices of the bias and the shifters off with vdd across them, and the logic's off devices with a rail on each side in the armed idle state, a PMOS with its gate on vcas or nbias at that level | review R9, finding F8 |
 | sleep current | the leakage of the same devices in sleep, with the anode and the latch nodes at vq | review R9 |
 | logic levels | a switch-level evaluation of the control and the timer from their inputs and the latch states of the armed idle state and of sleep, repeated until no net changes | first-order |
@@ -115,14 +115,14 @@ The anode stage's rows are printed as before and not held. The stretch rows are 
 | discriminator threshold | tt | 0.5658 V | 0.5654 V | 1.001 |
 | hold-off, code 7 | tt | 4.75 ns | 3.93 ns | 1.208 |
 | hold-off, code 0 | tt | 47.06 ns | 43.0 ns | 1.094 |
-| quench shifter rising edge | ss_cold | 275.8 ps | 254 ps | 1.086 |
-| quench shifter falling edge | ss_cold | 80.7 ps | 114 ps | 0.708 |
+| quench shifter rising edge | ss_cold | 275.6 ps | 256 ps | 1.077 |
+| quench shifter falling edge | ss_cold | 81.6 ps | 82 ps | 0.995 |
 | bias wake-up | fs_cold | 25.51 ns | 24.83 ns | 1.027 |
 | discriminator vdd current, armed | ff_hot | 1868 nA | 1870 nA | 0.999 |
 | anode stage vdd current, armed | ff_hot | 1.358 uA | 1.357 uA | 1.001 |
-| recharge, anode bench | tt, Vex 2 V | 0.817 ns | 0.801 ns | 1.020 |
+| recharge, anode bench | tt, Vex 2 V | 0.817 ns | 0.905 ns | 0.903 |
 
-A shifter of one pull-down finger against four latch fingers, which the flip check rejects with a ratio of 0.14, does not flip at ss_cold in the same deck. The deck steps the shifter's inputs in 20 ps and is compared with the equation for stepped inputs. Its falling edge sits near the band's lower edge, and the cause was not traced. The cell benches' ratios at every corner are in `doc/cell_benches.md`.
+A shifter of one pull-down finger against four latch fingers, which the flip check rejects with a ratio of 0.14, does not flip at ss_cold in the same deck. The deck steps the shifter's inputs in 20 ps, holds vcas and draws no wire, and is compared with the equation for those conditions. The two shifter rows and the recharge row are from the test's run on the working tree of eq-timing based on b83751e. The falling edge sat at 0.708 while the equation held the output's latch PMOS at full current from the start, although that PMOS carries nothing while the output still sits at vq. The cell benches' ratios at every corner are in `doc/cell_benches.md`.
 
 ## Functional bench
 
