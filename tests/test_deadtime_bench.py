@@ -17,20 +17,6 @@ LOW, HIGH = 0.85, 1.15
 DECK = ROOT / "benches" / "deadtime.sp"
 SHORT_WINDOW_NS = 6.0
 
-# start rising to expired rising at code 7 in this bench and in its equation, ns
-HOLDOFF = {"tt": (5.109, 3.911), "ss_cold": (7.802, 5.908)}
-
-
-def holdoff_miss(corner, figure, ratio, corrected):
-    """A listed miss that the hold-off's own error makes."""
-    bench, predicted = HOLDOFF[corner]
-    return pytest.mark.xfail(strict=True, reason=(
-        f"{figure} at {corner} is {ratio} times its equation because the hold-off at code 7 is "
-        f"{bench / predicted:.2f} times its own ({bench} ns in the bench against {predicted} ns); with the "
-        f"bench's hold-off in its place the ratio is {corrected}, and every other segment from the onset "
-        "to the dead time lies within 0.97 to 1.13 of the bench"))
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """One bench run per corner, made when a test first needs it."""
@@ -81,30 +67,21 @@ def ratio(simulated, predicted, what, corner):
     return compare(simulated, predicted, f"{what} at {corner}, Vex {VEX:g} V")
 
 
-@pytest.mark.parametrize("corner", [
-    "tt",
-    pytest.param("ss_cold", marks=holdoff_miss("ss_cold", "the dead time", 1.164, 1.046)),
-])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_the_dead_time_against_its_prediction(runs, circuit, corner):
     value, message = ratio(runs(corner)["dead_time_min_ns"], equations.dead_time(circuit, condition(corner, VEX)) * 1e9,
                            "dead time", corner)
     assert LOW <= value <= HIGH, message
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=holdoff_miss("tt", "the quench hold", 1.276, 1.006)),
-    pytest.param("ss_cold", marks=holdoff_miss("ss_cold", "the quench hold", 1.263, 1.007)),
-])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_the_quench_hold_against_its_prediction(runs, circuit, corner):
     value, message = ratio(runs(corner)["quench_hold_ns"], equations.quench_hold(circuit, condition(corner, VEX)) * 1e9,
                            "quench hold", corner)
     assert LOW <= value <= HIGH, message
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=holdoff_miss("tt", "the onset to the anode recharged", 1.172, 1.009)),
-    pytest.param("ss_cold", marks=holdoff_miss("ss_cold", "the onset to the anode recharged", 1.196, 1.023)),
-])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_the_onset_to_the_anode_recharged_against_the_timeline(runs, circuit, corner):
     predicted = equations.timeline(circuit, condition(corner, VEX))["recharged"] * 1e9
     value, message = ratio(runs(corner)["recharged_ns"], predicted, "onset to the anode below 10 % of Vex", corner)
