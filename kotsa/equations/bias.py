@@ -4,18 +4,29 @@ from kotsa.equations.common import SETTLED, cached, bisect, _diode_voltage
 PERIPHERY = "pfet_01v8_lvt"
 
 
+def _periphery_current(circuit, c, vgs, vds):
+    fingers, length = int(circuit.inputs["periphery_fingers"]), circuit.inputs["periphery_length_um"]
+    return circuit.tables.drive_current(PERIPHERY, c.process, length, vgs, vds, c.temperature, fingers)
+
+
+@cached(vex=False)
+def _periphery_gate(circuit, c):
+    family = circuit.tables.family(PERIPHERY)
+    fed = circuit.inputs["ibias_ua"] * 1e-6
+    return bisect(lambda v: _periphery_current(circuit, c, v, v) - fed, family.vds[0], family.vgs[-1],
+                  f"periphery diode at {c.corner}")
+
+
 def _periphery(circuit, c, pin):
     """Current the benches' periphery mirror puts into the ibias pin at the pin voltage pin: a PMOS
     mirror of periphery_fingers of PERIPHERY at periphery_length_um from vdd, fed ibias_ua. Below the
     tables' least drain voltage the output is taken as a resistor."""
-    fingers, length = int(circuit.inputs["periphery_fingers"]), circuit.inputs["periphery_length_um"]
     family = circuit.tables.family(PERIPHERY)
+    gate = _periphery_gate(circuit, c)
 
     def current(vgs, vds):
-        return circuit.tables.drive_current(PERIPHERY, c.process, length, vgs, vds, c.temperature, fingers)
+        return _periphery_current(circuit, c, vgs, vds)
 
-    fed = circuit.inputs["ibias_ua"] * 1e-6
-    gate = bisect(lambda v: current(v, v) - fed, family.vds[0], family.vgs[-1], f"periphery diode at {c.corner}")
     least = family.vds[0]
     headroom = c.vdd - pin
     if headroom >= least:
@@ -37,18 +48,21 @@ def _pass_drop(circuit, c, current, level):
     return bisect(lambda drop: passed(drop) - current, 0.0, c.vdd - level, f"power-down gate at {c.corner}")
 
 
+# The pin's current moves the pin's level only through the diode's and the gate's slopes, so a few
+# passes of the fixed point settle it far below the tables' own error.
+PIN_PASSES = 4
+
+
 @cached(vex=False)
 def reference_current(circuit, c):
     """Current the reference diode carries while armed: the periphery mirror's output where the pin
     sits at nbias plus the drop of the power-down gate. At ss and -20 C the pin comes within 0.2 V of
     vdd and the mirror gives about 9 % less than it is fed."""
-    fed = circuit.inputs["ibias_ua"] * 1e-6
-
-    def shortfall(current):
+    current = circuit.inputs["ibias_ua"] * 1e-6
+    for _ in range(PIN_PASSES):
         level = _diode_voltage(circuit, "bias", "reference", c, current)
-        return _periphery(circuit, c, level + _pass_drop(circuit, c, current, level)) - current
-
-    return bisect(shortfall, 0.5 * fed, 1.2 * fed, f"ibias pin at {c.corner}")
+        current = _periphery(circuit, c, level + _pass_drop(circuit, c, current, level))
+    return current
 
 
 @cached(vex=False)

@@ -88,6 +88,32 @@ def cached(vex=True):
     return decorate
 
 
+# figures kept across circuits, see shared()
+SHARED = {}
+SHARED_LIMIT = 4000
+
+
+def shared(*cells):
+    """Like cached(vex=False), and kept across circuits whose named cells, wiring, inputs, detector and
+    tables are the same. The search asks the timer's figures again at every trial while other cells'
+    sizes change, and they are most of a trial's time. A figure kept this way must read no cell but
+    those named, and its callers must not change what it returns."""
+    def decorate(function):
+        @functools.wraps(function)
+        def wrapper(circuit, c, *arguments):
+            key = (function.__name__, (c.corner, c.process, c.temperature, c.vdd, c.vq), arguments,
+                   id(circuit.tables), circuit.wires, tuple(sorted(circuit.inputs.items())),
+                   tuple(sorted(circuit.detector.items())),
+                   tuple(circuit.block.cells[cell].devices for cell in cells))
+            if key not in SHARED:
+                if len(SHARED) >= SHARED_LIMIT:
+                    SHARED.clear()
+                SHARED[key] = function(circuit, c, *arguments)
+            return SHARED[key]
+        return wrapper
+    return decorate
+
+
 def bisect(function, low, high, where, steps=16):
     """The root of function between low and high, where it changes sign."""
     f_low, f_high = function(low), function(high)

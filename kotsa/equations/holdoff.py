@@ -1,7 +1,7 @@
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from kotsa.equations.common import EquationError, cached, inverter_threshold, _schematic
+from kotsa.equations.common import EquationError, cached, inverter_threshold, shared, _schematic
 from kotsa.equations.bias import nbias, _nbias_capacitance
 from kotsa.equations.control import edge
 
@@ -39,6 +39,8 @@ QUIET = 0.005
 
 # the timer's instance in the block, whose own nets are named timer.NET
 INSTANCE = "timer"
+# every cell whose devices the timer's figures read
+TIMER_CELLS = ("holdoff_timer", "bias", "control")
 
 
 @cached(vex=False)
@@ -139,7 +141,7 @@ def _start_charge(circuit, c):
     return float(total + np.trapezoid(precharge, gates))
 
 
-@cached(vex=False)
+@shared(*TIMER_CELLS)
 def _timer(circuit, c):
     """What every code's hold-off shares: the comparator's threshold and loads, the timing node's
     capacitance over its swing, the charge of the start edge, the bias node, and each leg's figures."""
@@ -309,7 +311,7 @@ def _stage(timer, stage, times, level, rest):
     return found
 
 
-@cached(vex=False)
+@shared(*TIMER_CELLS)
 def _discharge(circuit, c, code):
     """The timing node from start crossing half the supply, at code code: its times and levels and
     the instant expired crosses half the supply.
