@@ -17,10 +17,6 @@ cout out 0 10f
 
 xdut anode out vdd vdd vdd vdd ibias vdd vq 0 quench_frontend
 
-* breakpoints every 5 ps from 100 ps before the photon to 1.9 ns after it
-vwindow window 0 pulse(0 1 {t_photon - 100p} 5p 5p 0 10p 200)
-rwindow window 0 1k
-
 .nodeset v(xdut.start)=0 v(xdut.armed)={vdd}
 
 vlevels levels 0 {vdd}
@@ -35,9 +31,11 @@ set up = $&up
 set down = $&down
 set sense_worst = 0
 set drain_worst = 0
+* At a step of 50 ps the output edge moved by up to 6 ps, which breakpoints from a PULSE source
+* did not prevent, so every run takes the latency bench's step of 5 ps.
 * no step
 alter @vvdd[pwl] = [ 0 $nominal 1n $nominal 1.1n $nominal ]
-tran 10p 6n 0 50p
+tran 5p 6n 0 5p
 let half = $nominal / 2
 meas tran latency_s trig v(trigger) val=0.5 rise=1 targ v(out) val=$&half rise=1
 let latency_nominal_ps = latency_s * 1e12
@@ -59,7 +57,7 @@ let worst = worst * (worst ge highest) + highest * (highest gt worst)
 set drain_worst = $&worst
 * vdd up 100 mV
 alter @vvdd[pwl] = [ 0 $nominal 1n $nominal 1.1n $up ]
-tran 10p 6n 0 50p
+tran 5p 6n 0 5p
 let half = $up / 2
 meas tran latency_s trig v(trigger) val=0.5 rise=1 targ v(out) val=$&half rise=1
 let latency_up_ps = latency_s * 1e12
@@ -81,7 +79,7 @@ let worst = worst * (worst ge highest) + highest * (highest gt worst)
 set drain_worst = $&worst
 * vdd down 100 mV
 alter @vvdd[pwl] = [ 0 $nominal 1n $nominal 1.1n $down ]
-tran 10p 6n 0 50p
+tran 5p 6n 0 5p
 let half = $down / 2
 meas tran latency_s trig v(trigger) val=0.5 rise=1 targ v(out) val=$&half rise=1
 let latency_down_ps = latency_s * 1e12

@@ -351,8 +351,12 @@ These were found by probing cells after they landed.
        runs at 1.1 and 1.3 V, against 1.4 ps predicted. At ss_cold the dead time is 19.5 ns against
        14.2 ns predicted, the hold-off 1.31 times its equation.
      - major
-     - Open. The threshold equation follows vdd to the millivolt, so the gap is in the
-       discriminator delay's dependence on vdd. The control edges' and the hold-off's equations
-       run fast by a similar factor at every corner.
-     - ``tests/test_block_benches.py`` keeps the latency shift as a listed miss;
-       ``doc/block_benches.md`` sets each figure beside its prediction.
+     - The latency shift's causes are found and its equation replaced. The output stage counted
+       its NMOS's current while ``out`` sat at vss, the sense node's slowing past the threshold and
+       vcas's lift were missing, and the step moves the idle anode and vcas before the avalanche.
+       The supply bench also ran at too coarse a step and now runs at 5 ps. The shift is now 1.09
+       of its prediction at ss_cold and 1.28 at tt, Vex 2 V. The dead time stays open, since the
+       control edges' and the hold-off's equations run fast by a similar factor at every corner.
+     - ``tests/test_block_benches.py`` holds the latency shift within 0.85 to 1.15 at ss_cold and
+       keeps tt as a listed miss; ``doc/block_benches.md``, section Latency shift, gives the
+       evidence.

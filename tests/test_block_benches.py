@@ -7,14 +7,12 @@ CORNERS = ("tt", "ss_cold")
 LOW, HIGH = 0.7, 1.4
 VEX = 2.0
 
-SENSE_LAG_TT = pytest.mark.xfail(strict=True, reason=(
-    "sense lag at tt, Vex 2 V: 18.4 ps simulated against 26.5 ps predicted, ratio 0.69; the equation's sense "
-    "node carries the 2.3 fF of wire that the anode stage's extraction adds, which the schematic lacks, and "
-    "the rest of the gap was not traced"))
-LATENCY_SHIFT = pytest.mark.xfail(strict=True, reason=(
-    "latency shift: 8.8 ps at tt and 36.8 ps at ss_cold simulated against 1.4 and 11.8 ps predicted; the "
-    "equation gets the threshold's rise with vdd to the millivolt, but its discriminator delay falls by 6 to "
-    "8 ps per 100 mV where the simulated one falls by about 16 ps, so the two no longer cancel"))
+HELD_LOW, HELD_HIGH = 0.85, 1.15
+
+LATENCY_SHIFT_TT = pytest.mark.xfail(strict=True, reason=(
+    "latency shift at tt, Vex 2 V: 8.08 ps simulated against 6.30 ps predicted, ratio 1.28; on an ideal sense "
+    "ramp the equation's output stage is 7 to 9 % fast and moves 16 % less with vdd, and its sense lag grows "
+    "by 1.2 ps per 100 mV where the bench's grows by 0.6 ps, which together leave 1.8 ps of the 8.1 ps"))
 
 
 @pytest.fixture(scope="module")
@@ -44,12 +42,10 @@ def ratio(simulated, predicted, what, corner):
 def test_the_latency_against_its_prediction(runs, circuit, corner):
     predicted = equations.latency(circuit, condition(corner, vex=VEX)) * 1e12
     value, message = ratio(runs["latency"]["latency_ps"], predicted, "latency", corner)
-    assert LOW <= value <= HIGH, message
+    assert HELD_LOW <= value <= HELD_HIGH, message
 
 
-def test_the_sense_lag_against_its_prediction(runs, circuit, corner, request):
-    if corner == "tt":
-        request.applymarker(SENSE_LAG_TT)
+def test_the_sense_lag_against_its_prediction(runs, circuit, corner):
     predicted = equations.sense_lag(circuit, condition(corner, vex=VEX)) * 1e12
     value, message = ratio(runs["latency"]["sense_lag_ps"], predicted, "sense lag", corner)
     assert LOW <= value <= HIGH, message
@@ -82,14 +78,15 @@ def test_the_armed_flag_is_up_by_the_armed_instant(runs):
     assert runs["enable"]["enable_flag_ns"] <= runs["enable"]["armed_ns"] + 0.5
 
 
-@LATENCY_SHIFT
-def test_the_latency_shift_against_its_prediction(runs, circuit, corner):
+def test_the_latency_shift_against_its_prediction(runs, circuit, corner, request):
+    if corner == "tt":
+        request.applymarker(LATENCY_SHIFT_TT)
     predicted = equations.latency_shift(circuit, condition(corner, vex=VEX)) * 1e12
     value, message = ratio(runs["supply"]["latency_shift_ps"], predicted, "latency shift", corner)
-    assert LOW <= value <= HIGH, message
+    assert HELD_LOW <= value <= HELD_HIGH, message
 
 
 def test_the_supply_bench_nominal_latency_is_the_latency_benchs(runs):
-    """The supply bench's run without a step repeats the latency bench at a later photon, so the two
-    agree within the settling of the operating point."""
-    assert runs["supply"]["latency_nominal_ps"] == pytest.approx(runs["latency"]["latency_ps"], rel=0.03)
+    """The supply bench's run without a step repeats the latency bench at a later photon and the same
+    step, so the two agree within the settling of the operating point."""
+    assert runs["supply"]["latency_nominal_ps"] == pytest.approx(runs["latency"]["latency_ps"], rel=0.005)

@@ -112,13 +112,15 @@ def discriminator_run(circuit, corners, junctions, block):
     return c, figures
 
 
-def test_discriminator_delay_on_the_anode_slope(circuit, discriminator_run):
+def test_discriminator_delay_on_the_anode_slope(circuit, table_set, block, discriminator_run):
+    """The deck drives the sense node from an ideal ramp and gives its devices junctions and no wire,
+    so the prediction takes the same ramp and wiring."""
     c, figures = discriminator_run
-    first, output = equations.discriminator_delays(circuit, c)
+    ramp = equations.Circuit(table_set, block, wiring=equations.Wiring(junctions=True))
+    first, output = equations.discriminator_delays(ramp, c, slope=equations.anode_slope(circuit, c))
     print(f"first stage simulated {figures['first_stage_s'] * 1e12:.1f} ps, predicted {first * 1e12:.1f} ps; "
           f"output stage simulated {figures['output_stage_s'] * 1e12:.1f} ps, predicted {output * 1e12:.1f} ps")
-    compare("discriminator delay at tt, Vex 2 V", figures["delay_s"], equations.discriminator_delay(circuit, c),
-            "ps", 1e12)
+    compare("discriminator delay at tt, Vex 2 V", figures["delay_s"], first + output, "ps", 1e12)
 
 
 def test_discriminator_threshold_from_a_slow_sweep(circuit, discriminator_run):

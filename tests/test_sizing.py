@@ -132,12 +132,18 @@ def test_a_detector_model_without_its_line_fails(tmp_path):
 
 
 def test_time_to_threshold_against_hand(circuit, spec):
-    # V(t) = Vex (1 - exp(-t / (Rd C))) reaches the threshold after Rd C ln(Vex / (Vex - threshold))
+    # V(t) = Vex - (Vex - V0) exp(-t / (Rd C)) reaches the threshold after Rd C ln((Vex - V0) / (Vex - threshold)),
+    # counted from trise after the onset
     c = equations.Condition.of(spec.corners["tt"], 2.0)
     threshold = equations.discriminator_threshold(circuit, c)
     capacitance = equations.anode_capacitance(circuit, c)
     assert capacitance > 0.2e-12 + equations.added_capacitance(circuit, c)
-    hand = 10e-12 + 2e3 * capacitance * math.log(2.0 / (2.0 - threshold))
+    start = equations.idle_anode(circuit, c)
+    assert start * equations.idle_conductance(circuit, c) == pytest.approx(
+        circuit.current("anode_stage", "pullup", c, c.vdd, c.vdd)
+        + circuit.off_current("anode_stage", "quench", c, c.vq), rel=1e-9)
+    assert 0.0 < start < 0.1
+    hand = 20e-12 + 2e3 * capacitance * math.log((2.0 - start) / (2.0 - threshold))
     assert equations.time_to_threshold(circuit, c) == pytest.approx(hand, rel=1e-9)
     assert 0.3 < threshold < 0.9
 

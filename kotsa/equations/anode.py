@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 from kotsa import hand
 from kotsa.equations.common import RECHARGE_END, EquationError, cached, bisect, _schematic
@@ -46,15 +47,54 @@ def anode_capacitance(circuit, c):
         + circuit.wire("anode")
 
 
+@cached(vex=False)
+def idle_conductance(circuit, c):
+    """Conductance that holds the armed anode near vss: the keeper, its gate on en at vdd, and the
+    reset switch off."""
+    least = circuit.least_vds("anode_stage", "keeper")
+    return (circuit.current("anode_stage", "keeper", c, c.vdd, least)
+            + circuit.current("anode_stage", "reset", c, 0.0, least)) / least
+
+
+@cached(vex=False)
+def idle_anode(circuit, c):
+    """The armed anode's level, where the pull-up's current through the cascode and the quench switch's
+    leakage from vq meet the keeper and the reset switch. It is a few millivolts above vss, and the
+    avalanche starts from it."""
+    inflow = circuit.current("anode_stage", "pullup", c, c.vdd, c.vdd) \
+        + circuit.off_current("anode_stage", "quench", c, c.vq)
+    return inflow / idle_conductance(circuit, c)
+
+
+def anode_after_step(circuit, c, before, delay):
+    """The armed anode delay seconds after vdd steps to c.vdd from before. The keeper's gate on en and
+    the input PMOS's source on vdd move the anode at once by their coupling over its capacitance,
+    and it then settles on the idle conductance towards its new level."""
+    old = replace(c, vdd=before)
+    step = c.vdd - before
+    keeper = circuit.least_vds("anode_stage", "keeper")
+    input_p = circuit.least_vds("discriminator", "input_p")
+    coupling = (circuit.capacitance("anode_stage", "keeper", "cgd", c, c.vdd, keeper)
+                + circuit.capacitance("discriminator", "input_p", "cgg", c, c.vdd, input_p)
+                - circuit.capacitance("discriminator", "input_p", "cgd", c, c.vdd, input_p))
+    capacitance = anode_capacitance(circuit, c)
+    moved = idle_anode(circuit, old) + coupling * step / capacitance
+    final = idle_anode(circuit, c)
+    return final + (moved - final) * math.exp(-delay * idle_conductance(circuit, c) / capacitance)
+
+
 @cached()
 def time_to_threshold(circuit, c):
     """Avalanche onset to the anode at the discriminator threshold: the avalanche current (Vex - V) / Rd
-    charges the anode, so V(t) = Vex (1 - exp(-t / (Rd C))), after half the avalanche's rise."""
+    charges the anode from its idle level, V(t) = Vex - (Vex - V0) exp(-t / (Rd C)). The detector's
+    current follows its state, which rises with the time constant trise, so the charge starts trise
+    late."""
     threshold = discriminator.discriminator_threshold(circuit, c)
     if threshold >= c.vex:
         raise EquationError(f"the threshold {threshold:.3f} V is not below Vex {c.vex} V at {c.corner}")
     tau = circuit.detector["rd"] * anode_capacitance(circuit, c)
-    return circuit.detector["trise"] / 2 + tau * math.log(c.vex / (c.vex - threshold))
+    start = idle_anode(circuit, c)
+    return circuit.detector["trise"] + tau * math.log((c.vex - start) / (c.vex - threshold))
 
 
 @cached()

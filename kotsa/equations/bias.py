@@ -1,4 +1,7 @@
-from kotsa.equations.common import SETTLED, cached, bisect, _diode_voltage
+import math
+from dataclasses import replace
+
+from kotsa.equations.common import SETTLED, cached, bisect, _diode_voltage, _schematic
 
 
 def reference_current(circuit):
@@ -91,3 +94,44 @@ def bias_wakeup(circuit, c):
     and the full voltage."""
     parts = _bias_wake(circuit, c)
     return parts["nbias"] + parts["capacitance"] * parts["level"] / parts["charging"] + parts["settling"]
+
+
+def vcas_capacitance(circuit, c, bias):
+    """Everything on vcas: its gates at the bias, a PMOS gate against vdd, its drains off or, for the
+    diode, at the bias, and the net's wire."""
+    total = circuit.wire("vcas")
+    for cell, device, terminal in circuit.nets["vcas"]:
+        pmos = device.model.startswith("pfet")
+        drive = c.vdd - bias if pmos else bias
+        if terminal == "gate":
+            total += circuit.capacitance(cell, device.name, "cgg", c, drive, c.vdd / 2)
+        elif terminal == "drain":
+            diode = device.gate == device.drain
+            least = circuit.least_vds(cell, device.name)
+            total += _schematic(circuit, cell, device.name, c, drive if diode else 0.0, max(drive, least))
+    return total
+
+
+def vcas_after_step(circuit, c, before, delay):
+    """vcas delay seconds after vdd steps to c.vdd from before. The PMOS on vcas whose sources sit on
+    vdd carry the step onto it at once, through the vcas_low inverter's gate and the mirror output's
+    drain, whose gate follows vdd through the mirror diode. vcas then settles towards its new level
+    on the diode's gm and the output PMOS's gds, as at the wake-up."""
+    old = vcas(circuit, replace(c, vdd=before))
+    level, _, source_gate = _vcas_point(circuit, c)
+    coupling = 0.0
+    for cell, device, terminal in circuit.nets["vcas"]:
+        if not device.model.startswith("pfet") or device.source != "vdd":
+            continue
+        if terminal == "gate":
+            coupling += circuit.capacitance(cell, device.name, "cgg", c, c.vdd - level, c.vdd / 2) \
+                - circuit.capacitance(cell, device.name, "cgd", c, c.vdd - level, c.vdd / 2)
+        elif terminal == "drain":
+            coupling += circuit.capacitance(cell, device.name, "cgd", c, source_gate,
+                                            max(c.vdd - level, circuit.least_vds(cell, device.name)))
+    capacitance = vcas_capacitance(circuit, c, level)
+    settling = circuit.conductance("bias", "vcas_diode", "gm", c, level, level) \
+        + circuit.conductance("bias", "mirror_out", "gds", c, source_gate,
+                              max(c.vdd - level, circuit.least_vds("bias", "mirror_out")))
+    moved = old + coupling * (c.vdd - before) / capacitance
+    return level + (moved - level) * math.exp(-delay * settling / capacitance)

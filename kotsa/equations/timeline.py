@@ -1,23 +1,45 @@
+import math
 from dataclasses import replace
 
-from kotsa.equations.common import cached
-from kotsa.equations.bias import bias_wakeup
+from kotsa.equations.common import EquationError, cached
+from kotsa.equations.bias import bias_wakeup, vcas_after_step
 from kotsa.equations.control import edge, _stages
-from kotsa.equations.discriminator import discriminator_release, discriminator_delays, discriminator_delay
-from kotsa.equations.anode import time_to_threshold, sense_lag, recharge, quench
+from kotsa.equations.discriminator import detection, discriminator_release, discriminator_delays
+from kotsa.equations.anode import anode_after_step, time_to_threshold, sense_lag, recharge, quench
 from kotsa.equations.level_shifter import shifter_edge
 from kotsa.equations.holdoff import holdoff
 
 
+# The supply row steps vdd this long before the avalanche.
+SUPPLY_STEP_LEAD = 2e-9
+
+
 @cached()
 def latency(circuit, c):
-    return time_to_threshold(circuit, c) + sense_lag(circuit, c) + discriminator_delay(circuit, c)
+    """Avalanche onset to out at vdd / 2 from the armed idle state."""
+    return detection(circuit, c)["out"]
+
+
+def largest_change(nominal, changed):
+    """The largest magnitude of the changes from nominal among changed."""
+    values = [nominal, *changed]
+    if not changed or not all(math.isfinite(value) for value in values):
+        raise EquationError(f"no change to pick from {nominal!r} and {changed!r}")
+    return max(abs(value - nominal) for value in changed)
 
 
 @cached()
 def latency_shift(circuit, c):
-    base = latency(circuit, c)
-    return max(abs(latency(circuit, replace(c, vdd=round(c.vdd + step, 6))) - base) for step in (-0.1, 0.1))
+    """The largest latency change when vdd steps by 100 mV up or down SUPPLY_STEP_LEAD before the
+    avalanche. By then the anode has moved from its idle level with the step and vcas has not yet
+    settled, so the avalanche starts from both as they are at that instant."""
+    changed = []
+    for step in (0.1, -0.1):
+        stepped = replace(c, vdd=round(c.vdd + step, 6))
+        start = anode_after_step(circuit, stepped, c.vdd, SUPPLY_STEP_LEAD)
+        bias = vcas_after_step(circuit, stepped, c.vdd, SUPPLY_STEP_LEAD)
+        changed.append(detection(circuit, stepped, start=start, bias=bias)["out"])
+    return largest_change(latency(circuit, c), changed)
 
 
 @cached()

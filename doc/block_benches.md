@@ -18,7 +18,7 @@ Each bench prints the highest sense-node voltage it sees, and each bench that mo
 | `deadtime.sp` | at dt = 7 from the armed idle state, one avalanche over a 40 ns window, or 100 ns when the block has not re-armed by then; a second avalanche at the re-armed instant; an avalanche at 25, 50 and 75 % of the reset pulse in three more runs | dead time, quench hold, the second avalanche's latency and hold-off, re-arming after each case, sense and drain maxima with their change at gmin 1e-18 |
 | `enable.sp` | the block goes to sleep from the armed state and wakes 60 ns later, at dt = 7 and at dt = 0; each code runs again with an avalanche at the armed instant | en to armed, the avalanche's latency, `out` from `en` rising until armed, sense and drain maxima |
 | `current.sp` | wakes the block with no avalanche, holds it armed for 1 ms and lets `en` fall | currents into vdd, vq and `ibias` 1 us after arming and 1 us after `en` falls, sense and drain maxima and their change at gmin 1e-18 |
-| `supply.sp` | from the armed idle state, vdd, `en` and `dt` step by 100 mV up or down 2 ns before the avalanche, against a run with no step | latency shift, sense and drain maxima |
+| `supply.sp` | from the armed idle state, vdd, `en` and `dt` step by 100 mV up or down 2 ns before the avalanche, against a run with no step, each run at the latency bench's step of 5 ps | latency shift, sense and drain maxima |
 | `jitter.sp` | 64 avalanches in windows of under 1 ns with `trrandom` sources sized from the discriminator's `.noise` density | jitter and its window count, sense and drain maxima |
 
 The enable bench takes the armed instant as the later of the anode below 10 % of Vex and both nbias and vcas within 2 % of their armed levels, which is the plan's definition with vcas added. Its first run of each code stops 100 ns after `en` rises, twice the limit, so that a slow wake-up shows as a number. The dead-time bench's instants are the anode below 10 % of Vex and the reset gate falling through vq / 2, and its later runs take their avalanches' instants from the first. The current bench runs at a free step while the block sits still, with breakpoints every 200 ps for 60 ns after `en` rises and every 25 ps for 3 ns after it falls, because the wake pulse is lost at a coarser step at ff_cold. It integrates with Gear's method, since the trapezoidal rule made the pin currents ring at a 1 ns step.
@@ -141,8 +141,39 @@ Five kinds of ratio lie outside the band, and none is traced to its cause yet.
 - Sense lag, 0.68 to 0.70. The equation's sense node carries the 2.3 fF of wire that the anode stage's extraction adds, which the schematic lacks. That explains a fifth of the gap.
 - Jitter, 0.55 at tt and Vex 3 V and 0.06 at ss_cold. The bench sizes its sources on the band from 1 to 10 GHz, which `make check-noise` can test in a minute. At ss_cold the discriminator's gain-bandwidth falls below 1 GHz and most of the noise that moves the crossing lies below the band, as `doc/jitter_bench.md` describes. The row's margin is two orders of magnitude either way.
 - Quench hold at ss_cold, 1.44 and 1.47, and dead time at ss_cold, 1.37 and 1.38, inside the band. The hold-off at code 7 runs 1.31 times its equation in the timer's bench, and the control's edges and the reset pulse run slower than their chain estimates by a similar factor. The equations therefore see a dead-time margin of 29 % where the bench leaves 2.5 %.
-- Latency shift, 2.0 to 6.5. The equation's threshold follows vdd to the millivolt, but its discriminator delay falls by 6 to 8 ps per 100 mV against about 16 ps in the bench, so the two terms no longer cancel as they do in the equation.
+- Latency shift, 2.0 to 6.5. The causes, and the equation that replaced this one, are in the next section.
 - Sleep current at ss_cold, 20. One microsecond after `en` falls at -20 C the current into vdd is still decaying, while the equation gives the settled leakage. The row is judged at tt only, where the ratio is 1.02.
+
+## Latency shift
+
+The latency shift is a difference of terms that each move by 4 to 30 ps per 100 mV, so its equation has to get each term's dependence on vdd. In the supply bench at tt, Vex 2 V, the step down adds 8.1 ps to the latency. The time to threshold gives -5.8 ps of that, the sense lag -0.6 ps, the first stage 5.2 ps and the output stage 9.3 ps.
+
+The earlier equation missed for three reasons.
+
+- The output stage integrated the output NMOS's current while `out` sat at vss, where the NMOS carries none. That charge, 5.7 fC at tt, grew with vdd and cancelled most of the PMOS's gain. At tt the stage moved by 2 and 6 ps per 100 mV up and down where the bench's moves by 7 and 9 ps. Both stages also counted time in 2 ps steps, as large as the effect.
+- Past the threshold the sense node falls behind the anode, because the cascode runs out of gate drive as the node rises. The cascode's own gate charge lifts vcas by about 85 mV during the avalanche at tt, which helps it. With an ideal sense ramp the discriminator takes 171 ps at tt and 237 ps at ss_cold, and in the block 209 ps and 305 ps. The slower edge makes both stages depend more on vdd, most of all at ss_cold. With 1 pF on vcas in a scratch copy of the block, the latency grew by 13 ps at tt and 38 ps at ss_cold.
+- The step reaches the anode before the avalanche does. The keeper's gate on `en` and the input PMOS's source on vdd move the idle anode by 4 mV at once, and vcas moves by 6 to 11 mV. Both settle over nanoseconds, so neither is at its static level 2 ns later. At ss_cold the step down leaves vcas 12 mV above its static level, which takes about 4 ps off the shift.
+
+The detection equation in `doc/sizing.md` takes in each of these. With an ideal sense ramp at 1.1 to 1.3 V at tt and 0.98 to 1.18 V at ss_cold, it gives the first stage within 4 % of the simulated one and the output stage within 9 %, both short.
+
+The bench took its own figure at a step of up to 50 ps, because the PULSE breakpoints did not hold it near 5 ps. At that step the output edge moved by up to 6 ps and the shift at tt read 8.80 ps. At steps of 5, 2 and 1 ps the shift is 8.08 ps at tt and 36.84 ps at ss_cold to within 0.02 ps, and the run without a step repeats the latency bench's 366.1 and 459.7 ps. The bench now runs at 5 ps, which costs about 9 s of CPU at tt against 3 s before. The finer step also resolves the quench shifter's drain spike of finding F10, which now reads 1.840 V at fs_cold, Vex 2 V, and 1.842 V at Vex 3 V, against 1.764 V before. The row thin_oxide_drain_max_supply therefore misses at fs_cold as well.
+
+The figures below are from `signoff sim` on the working tree of eq-shift based on b83751e. The predictions are those of the committed design point on the schematic, before this change and after it, each set beside the same simulated figure.
+
+| figure | condition | simulated | predicted before | ratio before | predicted | ratio |
+|---|---|---|---|---|---|---|
+| latency shift, ps | tt, Vex 2 V | 8.08 | 2.93 | 2.76 | 6.30 | 1.28 |
+| latency shift, ps | ss_cold, Vex 2 V | 36.84 | 12.36 | 2.98 | 33.73 | 1.09 |
+| latency, ps | tt, Vex 2 V | 366.1 | 350.3 | 1.05 | 359.1 | 1.02 |
+| latency, ps | tt, Vex 3 V | 283.0 | 260.0 | 1.09 | 276.6 | 1.02 |
+| latency, ps | ss_cold, Vex 2 V | 459.7 | 411.1 | 1.12 | 447.4 | 1.03 |
+| latency, ps | ss_cold, Vex 3 V | 363.5 | 304.8 | 1.19 | 350.9 | 1.04 |
+| discriminator delay, ps | tt, Vex 2 V | 200.6 | 192.0 | 1.04 | 201.2 | 1.00 |
+| discriminator delay, ps | tt, Vex 3 V | 157.9 | 148.0 | 1.07 | 163.4 | 0.97 |
+| discriminator delay, ps | ss_cold, Vex 2 V | 285.5 | 262.0 | 1.09 | 293.9 | 0.97 |
+| discriminator delay, ps | ss_cold, Vex 3 V | 225.7 | 200.0 | 1.13 | 241.3 | 0.94 |
+
+The bench tests hold the latency and the latency shift within 0.85 to 1.15 at tt and ss_cold, Vex 2 V. The shift at tt stays outside as a listed miss. With static supplies the equation gives 8.4 ps there against the simulated 9.6 ps. Its output stage moves 16 % less with vdd than the simulated one, and its sense lag grows by 1.2 ps per 100 mV where the simulated one grows by 0.6 ps.
 
 ## Time
 

@@ -25,13 +25,15 @@ Every figure is a plain function in `kotsa/equations.py` of table lookups throug
 
 | figure | equation | source |
 |---|---|---|
-| time to threshold | the avalanche current (Vex - V) / Rd charges the anode, V(t) = Vex (1 - exp(-t / (Rd C))), after half the avalanche's rise | Ultra-high-sensitivity CMOS imagers, section 2.6.1 (the passive quenching equivalent circuit) |
+| time to threshold | the avalanche current (Vex - V) / Rd charges the anode from its idle level V0, V(t) = Vex - (Vex - V0) exp(-t / (Rd C)), starting trise after the onset, since the detector model's state rises with that time constant | Ultra-high-sensitivity CMOS imagers, section 2.6.1 (the passive quenching equivalent circuit) |
+| idle anode | the armed anode sits where the sense pull-up's current through the cascode, and the quench switch's leakage, meet the keeper, its gate on `en`, and the reset switch | first-order |
 | anode capacitance | the detector's 0.2 pF, the stage's drains without junctions, the sense node through the cascode, and what the extraction adds over the schematic (12.3 fF) | signoff run of the anode stage on commit 00b4e55 |
 | sense lag | C of the sense node over the cascode's channel conductance at the threshold, the lag of a first-order follower on a ramp | first-order |
 | discriminator threshold | input voltage where the NAND's input NMOS and PMOS carry equal current with the output at vdd / 2 | first-order |
-| discriminator delay | the first stage's net current, integrated as the sense node ramps on past the threshold, until it has moved its load by vdd / 2; the output inverter's PMOS current then follows `detect_b`'s fall until `out` reaches vdd / 2; a node moving from its rail to vdd / 2 leaves its driver 3/4 of vdd and the opposing device 1/4 | first-order |
-| latency | time to threshold, sense lag and discriminator delay | plan, Figure definitions |
-| latency shift | the largest latency change with vdd 100 mV up or down | plan, Figure definitions |
+| detection | from the onset, the sense node, `detect_b` and `out` are integrated in 2 ps steps on their devices' currents at their own voltages; the sense node follows the anode through the cascode, whose gate vcas is lifted by the cascode's gate charge, since nothing on vcas moves charge within a nanosecond; the input NMOS sits over the armed NMOS's on-resistance; each gate's swing couples into its drain through the overlap and the drain's share of the channel charge, 0.4 in saturation and 0.5 in triode as the PDK's models partition it; every gate load is taken at the level of the node that drives it | first-order |
+| discriminator delay | the detection's sense node at the threshold to `detect_b` at vdd / 2, then to `out` at vdd / 2 | first-order |
+| latency | the detection's onset to `out` at vdd / 2 | plan, Figure definitions |
+| latency shift | the largest latency change with vdd 100 mV up or down 2 ns before the avalanche; the step moves the idle anode at once through the keeper's gate-drain and the input PMOS's gate-source capacitance, and it then settles on the keeper's conductance; vcas moves at once through the PMOS whose sources sit on vdd and settles on the diode's gm and the mirror's gds; the detection starts from both as they are at the avalanche | plan, Figure definitions |
 | jitter | the square root of the sense node's kT/C and the first stage's channel noise 4 k T / gm over a bandwidth of 1 / (4 t), over the anode slope at the threshold | Electronics of a 3D photon-to-digital converter for a 10 ps FWHM timing resolution, sections 3.2 and 3.3 (jitter against threshold and excess bias) |
 | shifter flip | the pull-down path's current, with the native cascode's midpoint solved for, over the latch PMOS at full drive, with the latch node at vq / 2 | review R8 |
 | shifter edges | from the shifter input crossing vdd / 2, the pull-down's gate follows the input's ramp and the pull-down path's current less the latch PMOS at full drive is integrated along it, with the charge of the node under the cascode; the other node rises on its latch PMOS, whose drive follows the falling node; drains are taken without junctions, as the schematic has none | first-order |
@@ -121,6 +123,8 @@ The anode stage's rows are printed as before and not held. The stretch rows are 
 | discriminator vdd current, armed | ff_hot | 1868 nA | 1870 nA | 0.999 |
 | anode stage vdd current, armed | ff_hot | 1.358 uA | 1.357 uA | 1.001 |
 | recharge, anode bench | tt, Vex 2 V | 0.817 ns | 0.801 ns | 1.020 |
+
+The discriminator's deck drives the sense node from an ideal ramp at the anode slope, so its prediction is the detection on the same ramp, with the devices' junctions and no wire. On the working tree of eq-shift based on b83751e the deck gave 185.4 ps against 181.0 ps predicted, a ratio of 1.02, with the first stage at 114.6 against 112.8 ps and the output stage at 70.7 against 68.2 ps.
 
 A shifter of one pull-down finger against four latch fingers, which the flip check rejects with a ratio of 0.14, does not flip at ss_cold in the same deck. The deck steps the shifter's inputs in 20 ps and is compared with the equation for stepped inputs. Its falling edge sits near the band's lower edge, and the cause was not traced. The cell benches' ratios at every corner are in `doc/cell_benches.md`.
 
