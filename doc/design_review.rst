@@ -355,8 +355,14 @@ These were found by probing cells after they landed.
        its NMOS's current while ``out`` sat at vss, the sense node's slowing past the threshold and
        vcas's lift were missing, and the step moves the idle anode and vcas before the avalanche.
        The supply bench also ran at too coarse a step and now runs at 5 ps. The shift is now 1.09
-       of its prediction at ss_cold and 1.28 at tt, Vex 2 V. The dead time stays open, since the
-       control edges' and the hold-off's equations run fast by a similar factor at every corner.
+       of its prediction at ss_cold and 1.28 at tt, Vex 2 V. The dead time's causes are found too.
+       Each control gate answers the wave its input gives it, since the LVT gates switch only near
+       the far rail, its loads follow the net's level and the drain's share of the channel charge,
+       and the hold-off takes the start edge's full charge, the kick's recovery, a comparator
+       stepped on its moving input and the current the periphery mirror delivers through the
+       power-down gate. Dead time, quench hold and hold-off lie within 0.85 to 1.15 of their
+       benches at tt and ss_cold.
      - ``tests/test_block_benches.py`` holds the latency shift within 0.85 to 1.15 at ss_cold and
-       keeps tt as a listed miss; ``doc/block_benches.md``, section Latency shift, gives the
-       evidence.
+       keeps tt as a listed miss; ``tests/test_deadtime_bench.py`` and
+       ``tests/test_holdoff_bench.py`` hold the dead time, the quench hold and the hold-off;
+       ``doc/block_benches.md``, section Latency shift, gives the shift's evidence.
