@@ -1,5 +1,4 @@
 import math
-import os
 import time
 from pathlib import Path
 
@@ -58,29 +57,52 @@ def shortfalls(results, needed):
     return values
 
 
-def rank(attributes):
+def rank(attributes, beyond=frozenset()):
     """The order of two points: the least area among points that keep every margin, or else the fewest
     binding rows, checks and rows a fault is caught on short of their margin, then their shortfall to
     the nearest 1 % of the limit, then the fewest rows short, then the least total shortfall. An own row
-    is never bought with a binding one, and a row out of reach does not pull the others down."""
-    if attributes["shortfall"] == 0:
-        return (0, 0.0, 0, 0.0, attributes["area"])
+    is never bought with a binding one. The rows named in beyond, which no trial of the search held,
+    come after all of those, so that a row out of reach does not pull the others down and is still
+    brought as near as the rest allows."""
+    late_first = late_own = 0.0
+    if beyond:
+        rows = attributes["rows"]
+        kept = {name: value for name, value in rows.items() if name not in beyond}
+        late_first = sum(short for name, (short, held_first) in rows.items() if name in beyond and held_first)
+        late_own = sum(short for name, (short, held_first) in rows.items() if name in beyond and not held_first)
+        attributes = dict(attributes, **summary(kept))
+    if attributes["shortfall"] == 0 and late_first == 0 and late_own == 0:
+        return (0, 0.0, 0, 0.0, 0.0, 0.0, attributes["area"])
     return (1 + attributes["binding_short_rows"], round(attributes["binding_shortfall"], 2),
-            attributes["short_rows"], attributes["shortfall"], attributes["area"])
+            attributes["short_rows"], attributes["shortfall"], round(late_first, 2), late_own, attributes["area"])
 
 
-def best_trial(trials):
+def summary(rows):
+    """The shortfall figures of rank over rows, {name: (shortfall, held first)}."""
+    first_rows = [short for short, held_first in rows.values() if held_first]
+    return {"shortfall": sum(short for short, _ in rows.values()), "binding_shortfall": sum(first_rows),
+            "binding_short_rows": sum(1 for short in first_rows if short > 0),
+            "short_rows": sum(1 for short, _ in rows.values() if short > 0)}
+
+
+def out_of_reach(best_seen, needed):
+    """Held rows that no evaluated point kept with their margin."""
+    return frozenset(name for name, margin in needed.items()
+                     if name not in best_seen or best_seen[name].margin < margin)
+
+
+def best_trial(trials, beyond=frozenset()):
     """The trial of the best rank, the earliest among equals."""
     finished = [t for t in trials if "shortfall" in t.user_attrs]
-    return min(finished, key=lambda t: (rank(t.user_attrs), t.number))
+    return min(finished, key=lambda t: (rank(t.user_attrs, beyond), t.number))
 
 
-def refine(values, shape, score, evaluations):
+def refine(values, shape, score, evaluations, beyond=frozenset()):
     """Steps one size at a time to its neighbouring choices from values, in the topology's order, and
     keeps a step that improves the rank, until a pass over every size improves nothing or evaluations
     run out. Deterministic, so the search's result stays reproducible."""
     best = dict(values)
-    best_rank = rank(score(best))
+    best_rank = rank(score(best), beyond)
     used = 0
     improved = True
     while improved and used < evaluations:
@@ -93,7 +115,7 @@ def refine(values, shape, score, evaluations):
                     continue
                 trial = dict(best, **{name: choices[neighbour]})
                 used += 1
-                trial_rank = rank(score(trial))
+                trial_rank = rank(score(trial), beyond)
                 if trial_rank < best_rank:
                     best, best_rank, improved = trial, trial_rank, True
                     break
@@ -124,10 +146,8 @@ def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print, refineme
                     best_seen[result.name] = result
         held = [result for result in results if result.name in needed]
         missing = shortfalls(held, needed)
-        binding = shortfalls([result for result in held if first(result)], needed)
-        return {"held": held, "missing": missing, "shortfall": sum(missing), "binding_shortfall": sum(binding),
-                "binding_short_rows": sum(1 for value in binding if value > 0),
-                "short_rows": sum(1 for value in missing if value > 0), "area": eq.area(circuit)}
+        rows = {result.name: (value, first(result)) for result, value in zip(held, missing)}
+        return {"held": held, "missing": missing, "rows": rows, **summary(rows), "area": eq.area(circuit)}
 
     def objective(trial):
         attributes = score({name: _suggest(trial, size) for name, size in shape.sizes.items()})
@@ -137,6 +157,7 @@ def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print, refineme
             trial.set_constraint(f"row{index}", value * (BINDING_WEIGHT if first(result) else 1.0))
         for key in ("shortfall", "binding_shortfall", "binding_short_rows", "short_rows", "area"):
             trial.set_user_attr(key, attributes[key])
+        trial.set_user_attr("rows", {name: list(value) for name, value in attributes["rows"].items()})
         return attributes["area"]
 
     def progress(study, trial):
@@ -151,8 +172,11 @@ def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print, refineme
     study = optuna.create_study(direction="minimize", sampler=sampler)
     study.enqueue_trial(shape.initial())
     study.optimize(objective, n_trials=trials, callbacks=[progress])
-    best = {name: shape.sizes[name].check(value) for name, value in best_trial(study.trials).params.items()}
-    best, used = refine(best, shape, score, refinement)
+    beyond = out_of_reach(best_seen, needed)
+    if beyond:
+        report(f"out of reach of every trial, ranked after the other rows: {', '.join(sorted(beyond))}")
+    best = {name: shape.sizes[name].check(value) for name, value in best_trial(study.trials, beyond).params.items()}
+    best, used = refine(best, shape, score, refinement, beyond)
     report(f"refine: {used} evaluations from the best trial")
     return best, needed, best_seen
 

@@ -35,9 +35,12 @@ def test_the_reset_pulse_against_its_delay_chain(bench, prediction):
     assert LOW <= value <= HIGH, message
 
 
-def test_the_dead_time_against_its_prediction(bench, prediction):
+def test_the_anode_recharged_against_the_timeline(bench, prediction):
+    """The bench's re-armed instant is the anode's recharge, which the timeline gives apart from the
+    pulse's end that the dead time also waits for."""
     circuit, c = prediction
-    value, message = ratio(bench["rearmed_ns"], equations.dead_time(circuit, c) * 1e9, "avalanche onset to re-armed")
+    value, message = ratio(bench["rearmed_ns"], equations.timeline(circuit, c)["recharged"] * 1e9,
+                           "avalanche onset to the anode recharged")
     assert LOW <= value <= HIGH, message
 
 

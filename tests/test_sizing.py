@@ -351,3 +351,36 @@ def test_vcas_stays_below_vdd_where_the_mirror_runs_out_of_headroom(table_set):
     assert equations.vcas_current(circuit, low) < ratio * equations.reference_current(circuit, low)
     assert low.vdd - 0.1 < equations.vcas(circuit, low) < low.vdd
     assert equations.vcas(circuit, low) < equations.vcas(circuit, nominal)
+
+
+class RowsTrial:
+    """A trial that records each held row's shortfall and whether it is held first."""
+
+    def __init__(self, number, area, rows):
+        self.number = number
+        self.user_attrs = {"area": area, "rows": rows, **size.summary(rows)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_row_out_of_reach_comes_after_the_rows_in_reach(reverse):
+    # latency is out of reach; the point that holds quench_hold wins although its latency is further off
+    trials = [RowsTrial(0, 90.0, {"latency": (0.10, True), "quench_hold": (0.2, False)}),
+              RowsTrial(1, 100.0, {"latency": (0.30, True), "quench_hold": (0.0, False)})]
+    trials = trials[::-1] if reverse else trials
+    assert size.best_trial(trials, frozenset({"latency"})).number == 1
+    assert size.best_trial(trials).number == 0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_among_points_that_hold_the_rest_the_row_out_of_reach_is_brought_nearest(reverse):
+    trials = [RowsTrial(0, 90.0, {"latency": (0.30, True), "dead_time": (0.0, True)}),
+              RowsTrial(1, 120.0, {"latency": (0.20, True), "dead_time": (0.0, True)})]
+    trials = trials[::-1] if reverse else trials
+    assert size.best_trial(trials, frozenset({"latency"})).number == 1
+
+
+def test_a_row_is_out_of_reach_only_below_its_margin():
+    seen = {"latency": predict.Result("latency", "binding", "ps", "", 450.0, "ss_cold", 0.0999),
+            "dead_time": predict.Result("dead_time", "binding", "ns", "", 18.0, "ss_cold", 0.10)}
+    needed = {"latency": 0.10, "dead_time": 0.10, "jitter": 0.10}
+    assert size.out_of_reach(seen, needed) == frozenset({"latency", "jitter"})
