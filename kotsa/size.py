@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import time
 from pathlib import Path
@@ -22,6 +23,8 @@ BINDING_WEIGHT = 10.0
 # own rows that a fault of the plan is caught on; the clean design must meet them for the catch to count
 CAUGHT_ON = {"sense_lag"}
 LANDED_ROWS = "anode_"
+# suffix of a binding row held on the schematic, as sign-off names that item
+SCHEMATIC = "/schematic"
 
 
 def required(spec):
@@ -31,6 +34,18 @@ def required(spec):
     rows = [row.name for row in spec.rows.values()
             if not row.stretch and row.name in predict.FIGURES and not row.name.startswith(LANDED_ROWS)]
     return rows + [check.name for check in predict.CHECKS]
+
+
+def schematic_rows(spec):
+    """Binding rows with an equation, which the search also holds on the schematic. Until the block is
+    drawn, sign-off judges every row on the schematic, so a row out of reach with the layout's wire
+    must still hold there."""
+    return [row.name for row in spec.rows.values() if row.locked and not row.stretch and row.name in predict.FIGURES]
+
+
+def on_schematic(results):
+    """The results of rows predicted on the schematic, each named ROW/schematic."""
+    return [dataclasses.replace(result, name=f"{result.name}{SCHEMATIC}") for result in results]
 
 
 def first(result):
@@ -133,13 +148,15 @@ def _suggest(trial, size):
 def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print, refinement=REFINE):
     """Run the search; returns (best sizes, best results, best value reached per row)."""
     names = required(spec)
-    needed = needed_margins(names)
+    bound = schematic_rows(spec)
+    needed = needed_margins(names + [f"{name}{SCHEMATIC}" for name in bound])
     best_seen = {}
 
     def score(values):
         block = design.parse_block(topology.design_point(shape, values, grid=tables.grid))
         circuit = eq.Circuit(tables, block)
-        results = predict.predict(circuit, spec, names)
+        results = predict.predict(circuit, spec, names) + on_schematic(
+            predict.predict(eq.Circuit(tables, block, wiring=eq.Wiring.schematic()), spec, bound))
         for result in results:
             if result.margin is not None and not math.isnan(result.margin):
                 if result.name not in best_seen or result.margin > best_seen[result.name].margin:
@@ -190,11 +207,13 @@ def run(tables, output=OUTPUT, trials=TRIALS, report=print, configuration=specif
     wall, cpu = time.monotonic() - wall, time.process_time() - cpu
     point = topology.design_point(shape, best, grid=tables.grid)
     topology.write(point, output)
-    circuit = eq.Circuit(tables, design.parse_block(point))
-    results = predict.predict(circuit, spec)
+    block = design.parse_block(point)
+    results = predict.predict(eq.Circuit(tables, block), spec)
     predict.write(results, Path(output).with_suffix(".json"), output)
-    report(predict.table(results))
-    for result in results:
+    bound = on_schematic(predict.predict(eq.Circuit(tables, block, wiring=eq.Wiring.schematic()), spec,
+                                         schematic_rows(spec)))
+    report(predict.table(results + bound))
+    for result in results + bound:
         if result.name in needed and result.margin is not None and result.margin < needed[result.name]:
             seen = best_seen.get(result.name)
             reached = f"{seen.worst:.4g} {seen.unit} at {seen.where}" if seen else "no value"

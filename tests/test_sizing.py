@@ -384,3 +384,10 @@ def test_a_row_is_out_of_reach_only_below_its_margin():
             "dead_time": predict.Result("dead_time", "binding", "ns", "", 18.0, "ss_cold", 0.10)}
     needed = {"latency": 0.10, "dead_time": 0.10, "jitter": 0.10}
     assert size.out_of_reach(seen, needed) == frozenset({"latency", "jitter"})
+
+
+def test_the_binding_rows_with_an_equation_are_also_held_on_the_schematic(spec):
+    rows = size.schematic_rows(spec)
+    assert sorted(rows) == ["armed_current", "dead_time", "enable_to_armed", "jitter", "latency"]
+    renamed = size.on_schematic([predict.Result("latency", "binding", "ps", "", 450.0, "ss_cold", 0.1)])
+    assert renamed[0].name == "latency/schematic" and renamed[0].worst == 450.0 and renamed[0].kind == "binding"
