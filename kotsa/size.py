@@ -11,11 +11,12 @@ from kotsa import equations as eq
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "size" / "quench_frontend.yaml"
 SEED = 20261220
-# Fixed from a timed run: 500 trials took 152 s of CPU on an 8-core machine of the project's kind,
-# inside the 3 CPU-minutes of the plan for sizing and prediction.
-TRIALS = 350
+# Fixed from a timed run: an evaluation takes 2 to 3 s of CPU on the equations that follow each
+# gate's wave, and 60 trials with 60 refinement steps from the start in design/topology.yaml took
+# 354 s of CPU on the machine of the project's kind.
+TRIALS = 60
 # evaluations of the deterministic refinement that follows the sampler
-REFINE = 150
+REFINE = 60
 PROGRESS = 100
 # Every binding and own row must be predicted at least this far inside its limit, as a share of it.
 MARGIN = 0.10
