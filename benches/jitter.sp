@@ -32,10 +32,6 @@ bnoise cathode cathode_supply v = v(sigma) * v(unit) * v(gate)
 * The trigger's corners sit between the source's steps, because breakpoints a rounding error apart stop
 * ngspice with a time step too small.
 vtrigger trigger 0 pwl(0 0 21p 0 31p 1)
-* The control script moves this source's corner to half a picosecond before each window's stop, which
-* gives ngspice a breakpoint there. Without it, steps at the cap can arrive a rounding error short of
-* the stop, and ngspice stops with a time step too small.
-vfinish finish 0 pwl(0 0 1p 0)
 xspad cathode anode trigger spad
 
 * array periphery: a PMOS mirror from vdd feeds ibias (review R10)
@@ -152,11 +148,14 @@ alter vsigma dc = $cathode_sigma
 
 * windows
 * Each tran starts again from the armed operating point and draws fresh source values. A first window
-* sets the common stop 20 ps past its crossing, on an odd picosecond between the source's steps, and
-* the 64 windows after it are measured. The crossing is the first sample of out past vdd / 2,
-* interpolated with the sample before it. The slope of the block's detect_b is read where it first
-* falls past vdd / 2, from the two samples about it. Steps are capped at 5 ps, a quarter of the
-* detector's rise. A 2 ps cap costs half as much again and moves each crossing alike.
+* sets the common stop 20 ps past its crossing, and the 64 windows after it are measured. The crossing
+* is the first sample of out past vdd / 2, interpolated with the sample before it. The slope of the
+* block's detect_b is read where it first falls past vdd / 2, from the two samples about it. Steps are
+* capped at 5 ps, a quarter of the detector's rise. A 2 ps cap costs half as much again and moves each
+* crossing alike.
+* The stop sits a quarter picosecond off the whole and half picoseconds. Steps at the cap from a
+* breakpoint on those grids can otherwise end a rounding error short of the stop, and ngspice then
+* stops the window with a time step too small.
 save out xdut.detect_b xdut.sense xdut.xquench_shifter.pull_left xdut.xquench_shifter.pull_right xdut.xreset_shifter.pull_left xdut.xreset_shifter.pull_right
 setplot new
 set keep = $curplot
@@ -165,12 +164,9 @@ let found = vector(64) * 0
 let sense_peaks = vector(64) * 0
 let drain_peaks = vector(64) * 0
 let slopes = vector(64) * 0
-set stop = 901p
+set stop = 901.25p
 set index = -1
 repeat 65
-  let finish = $stop - 0.5p
-  set finish = $&finish
-  alter @vfinish[pwl] = [ 0 0 $finish 0 ]
   tran 1p $stop 0 5p
   let samples = length(time)
   let order = vector(samples)
@@ -185,7 +181,7 @@ repeat 65
     end
   end
   if $index lt 0
-    let stop = ceil((crossing + 20p) / 2p) * 2p + 1p
+    let stop = ceil((crossing + 20p) / 2p) * 2p + 1.25p
     set stop = $&stop
   else
     let {$keep}.crossings[$index] = crossing

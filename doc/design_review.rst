@@ -366,3 +366,22 @@ These were found by probing cells after they landed.
        keeps tt as a listed miss; ``tests/test_deadtime_bench.py`` and
        ``tests/test_holdoff_bench.py`` hold the dead time, the quench hold and the hold-off;
        ``doc/block_benches.md``, section Latency shift, gives the shift's evidence.
+   * - F12
+     - With the layout's wire estimate, no point of the search holds the latency, the enable time
+       or the sense lag.
+     - The estimate puts 0.5 fF and 0.5 fF for each gate on a net inside a cell, 3 fF and 1 fF for
+       each gate on a net between cells, and the drains' junctions on every cell but the anode
+       stage. On the committed point it adds 140 ps to the latency, 4.4 ns to the dead time and
+       17 ns to the enable time at ss_cold, Vex 2 V. The search's best trial reached 566.9 ps of
+       latency, 46.93 ns of enable time and 44.5 ps of sense lag against margins of 450 ps, 45 ns
+       and 36 ps. A probe with 1 fF on each net inside a cell and 5 fF between cells gave 548.4 ps
+       of latency in the latency bench at ss_cold, Vex 2 V, against 532.2 ps predicted with that
+       wire.
+     - major
+     - Open. The search holds each binding row on the schematic as well, where sign-off judges it
+       until the block is drawn, and ranks rows that no trial held after the others. The
+       discriminator's output PMOS, which the latency needs, and the vcas mirror, which the enable
+       time needs, both draw from the armed current at ff_hot; the discriminator repair and the
+       bias wake-up repair take these rows up.
+     - ``make size`` prints the three misses; ``tests/test_wiring.py`` holds the probe within 0.85
+       to 1.15 for latency and dead time.

@@ -74,14 +74,15 @@ A net inside one cell is named `INSTANCE.NET`, and every other net joins cells. 
 | setting | value |
 |---|---|
 | sampler | optuna TPE, multivariate, seed 20261220, one process |
-| trials | 350 trials of the sampler, then at most 150 evaluations of a refinement that steps one size at a time to a neighbouring choice while the rank improves; the committed point's search took 101 s of CPU |
-| first trial | each size's start in `design/topology.yaml`, the point an earlier search found with vcas's mirror and diode cut to two and one fingers |
+| trials | 60 trials of the sampler, then at most 60 evaluations of a refinement that steps one size at a time to a neighbouring choice while the rank improves; the committed point's search took 354 s of CPU, since an evaluation now follows each gate's wave and costs 2 to 3 s |
+| first trial | each size's start in `design/topology.yaml`, the previous design point with the reset pulse cut to eight stages, the input PMOS at 0.35 um, seven timing capacitor fingers and five input fingers, which the equations put inside every binding row on the schematic |
 | objective | the area equation |
-| held rows | every binding and own row with an equation, at every locked corner and both excess biases, each predicted at least 10 % inside its limit |
+| predictions | with the layout's wire estimate (section Wiring) |
+| held rows | every binding and own row with an equation, at every locked corner and both excess biases, each predicted at least 10 % inside its limit, and each binding row with an equation once more on the schematic as ROW/schematic with the same margin, since sign-off judges every row there until the block is drawn |
 | held checks | shifter flip ratio of at least 2, break-before-make, reset-pulse and discriminator-release margins of at least 0 |
-| held first | binding rows, checks and sense_lag, the own row the cascode fault is caught on; the sampler weighs their shortfall ten times another own row's |
+| held first | binding rows on both wirings, checks and sense_lag, the own row the cascode fault is caught on; the sampler weighs their shortfall ten times another own row's |
 | not held | stretch rows, and the anode stage's rows, which its own bench measures with vcas from a bench source and which its landed sizes meet |
-| best point | the least area among points that hold every margin, or else the fewest rows held first short of their margin, then their shortfall to 1 % of the limit, then the fewest rows short, then the least total shortfall |
+| best point | the least area among points that hold every margin, or else the fewest rows held first short of their margin, then their shortfall to 1 % of the limit, then the fewest rows short, then the least total shortfall; rows that no trial of the sampler held with their margin are ranked after all of these, by their shortfall, so that a row out of reach does not pull the rows in reach down |
 
 Twenty-one sizes are searched, the anode stage's three among them with ranges of one value. Lengths are chosen from the lengths of the device tables, so that every lookup stays on their grid. Searches that let the anode stage's devices widen spent their trials trading its capacitance row, which kept 6 % margin after extraction, against latency, and never held every other row. The rows that no equation predicts are latency_sigma, a Monte Carlo figure, and anode_sense_convergence, a property of the simulator.
 
@@ -89,35 +90,40 @@ A row that no trial holds is printed as a miss, with the best value any trial re
 
 ## Predicted rows
 
-`make size` on commit c66229c printed the table below for the committed design point. The search took 101.4 s of CPU for 350 trials and 93 refinement steps. No point held every margin, so the point of the best rank was written, and the search printed three misses, all of own rows. The bench figures beside these predictions are in `doc/block_benches.md`.
+`make size` on commit 3271453 printed the table below for the committed design point, with the layout's wire estimate and, for the binding rows, once more on the schematic. The search took 353.7 s of CPU for 60 trials and 60 refinement steps. No point held every margin. Six rows were out of reach of every trial and were ranked after the others: latency, enable_to_armed and sense_lag with the wire estimate, bias_wakeup, discriminator_threshold and discriminator_delay. The bench figures beside these predictions are in `doc/block_benches.md`.
 
 | row | kind | limit | predicted worst | where | margin |
 |---|---|---|---|---|---|
-| latency | binding | at most 500 ps | 430.7 ps | ss_cold, Vex 2 V | 13.9 % |
-| jitter | binding | at most 20 ps | 1.49 ps | ss_cold, Vex 2 V | 92.5 % |
-| dead_time | binding | at most 20 ns | 14.19 ns | ss_cold, Vex 2 V | 29.0 % |
-| enable_to_armed | binding | at most 50 ns | 32.95 ns | ss_hot, Vex 2 V | 34.1 % |
-| armed_current | binding | at most 10 uA | 8.87 uA | ff_hot | 11.3 % |
+| latency | binding | at most 500 ps | 588.9 ps | ss_cold, Vex 2 V | miss; the best trial reached 566.9 ps |
+| jitter | binding | at most 20 ps | 0.459 ps | ss_cold, Vex 2 V | 97.7 % |
+| dead_time | binding | at most 20 ns | 17.99 ns | ss_cold, Vex 2 V | 10.1 % |
+| enable_to_armed | binding | at most 50 ns | 60.43 ns | ss_cold, Vex 2 V | miss; the best trial reached 46.93 ns |
+| armed_current | binding | at most 10 uA | 8.95 uA | ff_hot | 10.5 % |
+| latency/schematic | binding | at most 500 ps | 448.4 ps | ss_cold, Vex 2 V | 10.3 % |
+| jitter/schematic | binding | at most 20 ps | 0.525 ps | ss_cold, Vex 2 V | 97.4 % |
+| dead_time/schematic | binding | at most 20 ns | 13.64 ns | ss_cold, Vex 2 V | 31.8 % |
+| enable_to_armed/schematic | binding | at most 50 ns | 43.66 ns | ss_cold, Vex 2 V | 12.7 % |
+| armed_current/schematic | binding | at most 10 uA | 8.95 uA | ff_hot | 10.5 % |
 | sleep_current | stretch | at most 10 nA | 22.5 nA | tt | miss |
-| latency_shift | stretch | at most 20 ps per 100 mV | 18.5 ps | ss_cold, Vex 3 V | 7.5 % |
-| area | stretch | at most 600 um2 | 1552 um2 | | miss |
-| sense_lag | own | at most 40 ps | 35.8 ps | ss_hot, Vex 2 V | 10.5 % |
+| latency_shift | stretch | at most 20 ps per 100 mV | 51.3 ps | ss_cold, Vex 2 V | miss |
+| area | stretch | at most 600 um2 | 1515 um2 | | miss |
+| sense_lag | own | at most 40 ps | 54.3 ps | ss_hot, Vex 2 V | miss; the best trial reached 44.5 ps |
 | sense_max | own | at most 1.8 V | 1.37 V | ff_hot | 23.9 % |
-| quench_hold | own | at least 3 ns | 3.50 ns | ff_cold, Vex 2 V | 16.7 % |
-| holdoff_step | own | at least 5 % | 16.7 % | ss_cold | 234 % |
-| holdoff_code7 | own | at most 8 ns | 5.96 ns | ss_cold | 25.5 % |
-| holdoff_precharge | own | at most 3.5 ns | 2.07 ns | ss_cold | 40.8 % |
-| thin_oxide_drain_max | own | at most 1.8 V | 1.52 V | fs_cold | 15.4 % |
-| bias_wakeup | own | at most 20 ns | 30.3 ns | fs_cold | miss; the best trial reached 18.9 ns |
-| discriminator_threshold | own | 0.2 to 0.5 V | 0.634 V | fs_cold | miss; the best trial reached 0.629 V |
-| discriminator_delay | own | at most 200 ps | 270 ps | ss_cold, Vex 2 V | miss; the best trial reached 228 ps |
-| level shifter edges | own | at most 1.5 and 2 ns | 0.46 ns | ss_cold | 69 % or more |
-| shifter_flip | check | at least 2 | 2.28 | ss_cold, Vex 2 V | |
-| break_before_make | check | at least 0 ns | 0.28 ns | ff_cold, Vex 2 V | |
-| reset_pulse | check | at least 0 ns | 1.71 ns | ff_hot, Vex 2 V | |
-| detect_release | check | at least 0 ns | 0.40 ns | ss_cold, Vex 3 V | |
+| quench_hold | own | at least 3 ns | 3.40 ns | ff_cold, Vex 2 V | 13.2 % |
+| holdoff_step | own | at least 5 % | 15.8 % | ss_hot | 216 % |
+| holdoff_code7 | own | at most 8 ns | 6.13 ns | ss_cold | 23.4 % |
+| holdoff_precharge | own | at most 3.5 ns | 1.90 ns | ss_cold | 45.7 % |
+| thin_oxide_drain_max | own | at most 1.8 V | 1.54 V | fs_cold | 14.5 % |
+| bias_wakeup | own | at most 20 ns | 55.6 ns | ss_cold | miss; the best trial reached 36.1 ns |
+| discriminator_threshold | own | 0.2 to 0.5 V | 0.694 V | fs_cold | miss; the best trial reached 0.625 V |
+| discriminator_delay | own | at most 200 ps | 385 ps | ss_cold, Vex 2 V | miss; the best trial reached 363 ps |
+| level shifter edges | own | at most 1.5 and 2 ns | 0.80 ns | ss_cold | 46 % or more |
+| shifter_flip | check | at least 2 | 2.13 | ss_cold, Vex 2 V | |
+| break_before_make | check | at least 0 ns | 0.60 ns | ff_cold, Vex 2 V | |
+| reset_pulse | check | at least 0 ns | 0.69 ns | ff_hot, Vex 2 V | |
+| detect_release | check | at least 0 ns | 0.083 ns | ff_hot, Vex 2 V | |
 
-The anode stage's rows are printed as before and not held. The stretch rows are printed and not held. The sleep current misses mostly on the discriminator's output PMOS at 0.35 um, off with vdd across it in sleep. The discriminator's threshold and delay trade against the armed current at ff_hot through the same PMOS, and the bias wake-up waits for 1 uA to charge the mirror gates on nbias. The equations' dead time and quench hold run short of the benches by 1.24 to 1.47, so the dead time's 29 % margin here is 2.5 % in the bench (finding F11).
+The wire estimate and the drains' junctions add 140 ps to the latency, 4.4 ns to the dead time and 17 ns to the enable time at ss_cold, Vex 2 V, over the same point on the schematic. With the present discriminator no trial holds the latency after extraction: a larger output PMOS, which the latency needs, leaks into the armed current at ff_hot, and the larger vcas mirror that the enable time needs with wire on vcas and nbias draws from the same 10 uA. The discriminator and bias repairs that follow take these rows up. The anode stage's rows are printed as before and not held. The stretch rows are printed and not held.
 
 ## Second simulations
 
