@@ -106,7 +106,7 @@ def test_a_series_chain_carries_less_than_its_switching_device(circuit, tt):
 
 
 def test_a_saturated_device_turning_on_draws_more_than_its_cgd_through_its_drain(circuit, tt):
-    device = circuit.device("control", "pulse_chain_stage14_p")
+    device = circuit.device("control", "pulse_chain_stage1_p")
     coupling = control._coupling(circuit, tt, device, np.array([tt.vdd]), np.array([tt.vdd]))
     cgd = circuit.capacitance("control", device.name, "cgd", tt, tt.vdd, tt.vdd)
     cgg = circuit.capacitance("control", device.name, "cgg", tt, tt.vdd, tt.vdd)

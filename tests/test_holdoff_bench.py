@@ -8,11 +8,16 @@ LOW, HIGH = 0.85, 1.15
 # a hand figure that is off by a factor of 2 either way falls outside
 HAND_LOW, HAND_HIGH = 0.8, 1.25
 CELL = "holdoff_timer"
-# The tables put the leg switches' follower level without their body effect, so the equation runs
-# short where that matters most.
-SHORT = "the tables hold the leg switches without their body effect"
+# The tables put the leg switches' follower level without their body effect, and the schematic keeps
+# each drain's gate-edge junction, which the equations leave out with the rest of the junction. With
+# seven timing capacitor fingers both weigh most at code 7.
+SHORT = ("the tables hold the leg switches without their body effect, and the equations leave out the gate-edge "
+         "junction that the schematic keeps on every drain")
 # codes whose ratio lies outside the band, with the figures that put them there
-MISSES = {}
+MISSES = {
+    ("tt", "holdoff_code7"): "bench 3.983 ns, predicted 3.375 ns, ratio 1.180",
+    ("tt", "holdoff_step"): "bench 20.5 %, predicted 25.4 %, ratio 0.807",
+}
 
 
 def case(corner, *values, figure):

@@ -96,4 +96,6 @@ def test_the_committed_block_passes_at_tt(tmp_path):
     assert passed, text
     # asleep the pin sees only the open transmission gate's leakage, picoamperes at tt
     assert 0 < found["sleep_ibias_na"] < 1
-    assert found["sleep_na"] == pytest.approx(found["sleep_vdd_na"] + found["sleep_vq_na"] + found["sleep_ibias_na"])
+    # the check prints six significant figures, so the parts add up to the sum within their rounding
+    assert found["sleep_na"] == pytest.approx(found["sleep_vdd_na"] + found["sleep_vq_na"] + found["sleep_ibias_na"],
+                                              rel=1e-5)

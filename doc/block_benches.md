@@ -56,93 +56,88 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 ## Results
 
-`signoff run` on commit c66229c, whose design point and benches are those of this version (the latency bench since prints its sense maximum under one name only), judged every row on the schematic. The block has no layout, so every row below stands open in `signoff/pending` whatever its value.
+`signoff run` on commit 3271453 judged every row on the schematic. Its jitter bench stopped with a time step too small at three conditions, so the jitter rows are from `signoff sim` of the jitter bench at every corner on commit 7d1f07b, which moves each window's stop off the breakpoint grids and changes nothing else. The block has no layout, so every row below stands open in `signoff/pending` whatever its value.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| latency | at most 500 ps | 459.7 ps | ss_cold, Vex 2 V | 8.1 % |
-| jitter | at most 20 ps | 0.297 ps | ff_hot, Vex 2 V | 98.5 % |
-| latency_sigma | at most 25 ps | 8.82 ps | tt, Vex 2 V, 40 samples | 64.7 % |
-| dead_time | at most 20 ns | 19.50 ns | ss_cold, Vex 2 V | 2.5 % |
-| enable_to_armed | at most 50 ns | 39.4 ns | ss_cold, Vex 2 V | 21.1 % |
-| armed_current | at most 10 uA | 9.26 uA | ff_hot | 7.4 % |
+| latency | at most 500 ps | 459.5 ps | ss_cold, Vex 2 V | 8.1 % |
+| jitter | at most 20 ps | 0.372 ps | sf_hot, Vex 2 V | 98.1 % |
+| latency_sigma | at most 25 ps | 8.77 ps | tt, Vex 2 V, 40 samples | 64.9 % |
+| dead_time | at most 20 ns | 15.02 ns | ss_cold, Vex 2 V | 24.9 % |
+| enable_to_armed | at most 50 ns | 45.9 ns | ss_cold, Vex 2 V | 8.1 % |
+| armed_current | at most 10 uA | 9.24 uA | ff_hot | 7.6 % |
 | sleep_current (stretch) | at most 10 nA | 23.0 nA | tt | missed |
-| latency_shift (stretch) | at most 20 ps per 100 mV | 37.3 ps | ss_cold, Vex 3 V | missed at four conditions |
-| sense_lag | at most 40 ps | 25.1 ps | ss_hot, Vex 2 V | 37.2 % |
-| sense_max and sense_max_* | at most 1.8 V | 1.340 V | ff_hot, supply bench | 25.6 % |
-| sense_max_convergence, deadtime_sense_convergence | at most 10 mV | 1.26 mV | fs_cold, dead-time bench | |
-| quench_hold | at least 3 ns | 5.03 ns | ff_hot, Vex 2 V | 67.7 % |
-| thin_oxide_drain_max_enable | at most 1.8 V | 1.773 V | fs_cold, Vex 2 V | 1.5 % |
-| thin_oxide_drain_max_supply | at most 1.8 V | 1.764 V | fs_cold, Vex 3 V | 2.0 % |
-| thin_oxide_drain_max_jitter | at most 1.8 V | 1.520 V | fs_cold, Vex 3 V | 15.6 % |
-| thin_oxide_drain_max_current | at most 1.8 V | 1.803 V | fs_cold | missed |
-| thin_oxide_drain_max_deadtime | at most 1.8 V | 1.823 V | fs_cold, Vex 3 V | missed at two conditions |
-| current_drain_convergence, deadtime_drain_convergence | at most 10 mV | 2.70 mV | ss_cold, dead-time bench | |
-| deadtime_rearm_latency | at most 500 ps | 465.1 ps | ss_cold, Vex 2 V | 7.0 % |
-| deadtime_rearm_hold | at least 0.95 | 1.0003 | ss_cold, Vex 3 V | |
+| latency_shift (stretch) | at most 20 ps per 100 mV | 36.7 ps | ss_cold, Vex 2 V | missed |
+| sense_lag | at most 40 ps | 23.6 ps | ss_hot, Vex 2 V | 41.1 % |
+| sense_max and sense_max_* | at most 1.8 V | 1.345 V | ff_hot, Vex 3 V, supply bench | 25.3 % |
+| sense_max_convergence, deadtime_sense_convergence | at most 10 mV | 0.0096 mV | ss_cold, dead-time bench | |
+| quench_hold | at least 3 ns | 3.81 ns | ff_hot, Vex 2 V | 27.1 % |
+| thin_oxide_drain_max_enable | at most 1.8 V | 1.702 V | fs_cold, Vex 2 V | 5.5 % |
+| thin_oxide_drain_max_supply | at most 1.8 V | 1.770 V | fs_cold, Vex 3 V | 1.7 % |
+| thin_oxide_drain_max_jitter | at most 1.8 V | 1.529 V | fs_cold, Vex 3 V | 15.0 % |
+| thin_oxide_drain_max_current | at most 1.8 V | 1.722 V | fs_cold | 4.3 % |
+| thin_oxide_drain_max_deadtime | at most 1.8 V | 1.753 V | fs_cold, Vex 3 V | 2.6 % |
+| current_drain_convergence, deadtime_drain_convergence | at most 10 mV | 3.15 mV | fs_cold, dead-time bench | |
+| deadtime_rearm_latency | at most 500 ps | 483.5 ps | ss_cold, Vex 2 V | 3.3 % |
+| deadtime_rearm_hold | at least 0.95 | 0.9998 | ss_cold, Vex 2 V | |
 | deadtime_rearm_rearmed, deadtime_recharge_quench_*, deadtime_recharge_rearmed_* | at least 1 | 1 | every condition | |
-| enable_latency | at most 500 ps | 475.7 ps | ss_cold, Vex 2 V | 4.9 % |
-| enable_out_before_armed | at most 0.1 | 0.0087 | ff_hot, Vex 2 V | |
+| enable_latency | at most 500 ps | 473.7 ps | ss_cold, Vex 2 V | 5.3 % |
+| enable_out_before_armed | at most 0.1 | 0.0060 | ff_hot, Vex 2 V | |
 | jitter_distinct_crossings | at least 64 | 64 | every condition | |
 
-The drain rows miss on a spike, not a level. When the quench shifter's input rises, its off pull-down's gate lifts the drain through the gate-drain capacitance by 0.3 V for 60 to 300 ps before the device conducts, from a steady 1.48 V at fs_cold (finding F10).
+The drain rows are met on this point because its shifter cascodes have fifteen fingers against ten before. The spike that finding F10 describes, the off pull-down's gate lifting its drain through the gate-drain capacitance as it rises, is still there and leaves 1.7 % at fs_cold in the supply bench, whose 5 ps step resolves it.
 
 The faults were all caught in the same run.
 
 | fault | caught by | figure |
 |---|---|---|
-| holdoff_reference_wide | spec:dead_time | 52.1 ns to the 100 ns window's end, outside at all 14 conditions |
-| cascode_fifth | spec:sense_lag | 59.0 to 107.9 ps, outside at all 14 conditions |
+| holdoff_reference_wide | spec:dead_time | 40.3 to 88.2 ns, outside at all 14 conditions |
+| cascode_fifth | spec:sense_lag | 51.8 to 99.1 ps, outside at all 14 conditions |
 | powerdown_stuck_on | make check-sleep | exit 2 with "the bias branch conducts in sleep" |
-
-The plan expected the cascode fault to leave latency under 500 ps. On this design point the patched copy's latency bench gave 703 ps at ss_cold and 706 ps at ss_hot, Vex 2 V, and 532 ps at tt, Vex 2 V (`signoff sim` on a patched scratch copy), so the latency row catches the fault as well.
 
 ## Prediction
 
-The bench figures at tt and ss_cold from the same run, set beside the sizer's prediction of the committed design point. The bench tests hold the ratios at tt and ss_cold within 0.7 to 1.4, and within 0.6 to 1.6 for jitter, and keep each ratio outside as a listed miss.
+The bench figures at tt and ss_cold from the same runs, set beside the sizer's equations on the schematic's wiring for the committed design point, which is the wiring these benches simulate. The table was written by a script from that run's `spec/values.csv` and `kotsa.equations`. The bench tests hold dead time, quench hold, hold-off, the control's edges, latency and the latency shift within 0.85 to 1.15 at tt and ss_cold, and the other figures within 0.7 to 1.4, or 0.6 to 1.6 for jitter, and keep each ratio outside as a listed miss.
 
 | figure | condition | simulated | predicted | ratio |
 |---|---|---|---|---|
-| latency, ps | tt, Vex 2 V | 366.1 | 370.3 | 0.99 |
-| latency, ps | tt, Vex 3 V | 283 | 271.3 | 1.04 |
-| sense lag, ps | tt, Vex 2 V | 18.38 | 26.5 | 0.69 |
-| sense lag, ps | tt, Vex 3 V | 18.09 | 26.5 | 0.68 |
-| jitter, ps | tt, Vex 2 V | 0.2914 | 0.4111 | 0.71 |
-| jitter, ps | tt, Vex 3 V | 0.1584 | 0.2891 | 0.55 |
-| dead time, ns | tt, Vex 2 V | 11.71 | 9.471 | 1.24 |
-| dead time, ns | tt, Vex 3 V | 11.62 | 9.388 | 1.24 |
-| quench hold, ns | tt, Vex 2 V | 5.702 | 4.083 | 1.40 |
-| quench hold, ns | tt, Vex 3 V | 6.067 | 4.439 | 1.37 |
-| en to armed, ns | tt, Vex 2 V | 31.53 | 31.45 | 1.00 |
-| en to armed, ns | tt, Vex 3 V | 31.53 | 31.38 | 1.00 |
-| latency shift, ps | tt, Vex 2 V | 8.797 | 1.364 | 6.45 |
-| latency shift, ps | tt, Vex 3 V | 7.269 | 2.306 | 3.15 |
-| armed current, uA | tt | 4.03 | 4.083 | 0.99 |
-| sleep current, nA | tt | 23.04 | 22.54 | 1.02 |
-| latency, ps | ss_cold, Vex 2 V | 459.7 | 430.7 | 1.07 |
-| latency, ps | ss_cold, Vex 3 V | 363.5 | 319.9 | 1.14 |
-| sense lag, ps | ss_cold, Vex 2 V | 15.79 | 22.49 | 0.70 |
-| sense lag, ps | ss_cold, Vex 3 V | 15.75 | 22.49 | 0.70 |
-| jitter, ps | ss_cold, Vex 2 V | 0.09213 | 1.492 | 0.06 |
-| jitter, ps | ss_cold, Vex 3 V | 0.06336 | 1.095 | 0.06 |
-| dead time, ns | ss_cold, Vex 2 V | 19.5 | 14.19 | 1.37 |
-| dead time, ns | ss_cold, Vex 3 V | 19.4 | 14.1 | 1.38 |
-| quench hold, ns | ss_cold, Vex 2 V | 9.395 | 6.401 | 1.47 |
-| quench hold, ns | ss_cold, Vex 3 V | 9.748 | 6.768 | 1.44 |
-| en to armed, ns | ss_cold, Vex 2 V | 39.44 | 32.94 | 1.20 |
-| en to armed, ns | ss_cold, Vex 3 V | 39.44 | 32.88 | 1.20 |
-| latency shift, ps | ss_cold, Vex 2 V | 36.76 | 11.8 | 3.12 |
-| latency shift, ps | ss_cold, Vex 3 V | 37.17 | 18.49 | 2.01 |
-| armed current, uA | ss_cold | 2.528 | 3.038 | 0.83 |
-| sleep current, nA | ss_cold | 0.1946 | 0.00958 | 20.31 |
+| latency, ps | tt, Vex 2 V | 361.4 | 356.5 | 1.01 |
+| latency, ps | tt, Vex 3 V | 278.7 | 274.2 | 1.02 |
+| sense lag, ps | tt, Vex 2 V | 17.01 | 19.99 | 0.85 |
+| sense lag, ps | tt, Vex 3 V | 16.56 | 19.99 | 0.83 |
+| jitter, ps | tt, Vex 2 V | 0.2775 | 0.2924 | 0.95 |
+| jitter, ps | tt, Vex 3 V | 0.1695 | 0.1832 | 0.93 |
+| dead time, ns | tt, Vex 2 V | 8.886 | 8.148 | 1.09 |
+| dead time, ns | tt, Vex 3 V | 8.821 | 8.064 | 1.09 |
+| quench hold, ns | tt, Vex 2 V | 4.551 | 3.904 | 1.17 |
+| quench hold, ns | tt, Vex 3 V | 4.917 | 4.276 | 1.15 |
+| en to armed, ns | tt, Vex 2 V | 36.28 | 39 | 0.93 |
+| en to armed, ns | tt, Vex 3 V | 36.28 | 38.93 | 0.93 |
+| latency shift, ps | tt, Vex 2 V | 8.634 | 6.677 | 1.29 |
+| latency shift, ps | tt, Vex 3 V | 9.069 | 6.786 | 1.34 |
+| armed current, uA | tt | 4.03 | 4.067 | 0.99 |
+| sleep current, nA | tt | 22.98 | 22.5 | 1.02 |
+| latency, ps | ss_cold, Vex 2 V | 459.5 | 448.4 | 1.02 |
+| latency, ps | ss_cold, Vex 3 V | 363.9 | 352.3 | 1.03 |
+| sense lag, ps | ss_cold, Vex 2 V | 15.75 | 18.73 | 0.84 |
+| sense lag, ps | ss_cold, Vex 3 V | 15.56 | 18.73 | 0.83 |
+| jitter, ps | ss_cold, Vex 2 V | 0.3212 | 0.525 | 0.61 |
+| jitter, ps | ss_cold, Vex 3 V | 0.1716 | 0.3486 | 0.49 |
+| dead time, ns | ss_cold, Vex 2 V | 15.02 | 13.64 | 1.10 |
+| dead time, ns | ss_cold, Vex 3 V | 14.92 | 13.54 | 1.10 |
+| quench hold, ns | ss_cold, Vex 2 V | 7.84 | 7 | 1.12 |
+| quench hold, ns | ss_cold, Vex 3 V | 8.193 | 7.365 | 1.11 |
+| en to armed, ns | ss_cold, Vex 2 V | 45.94 | 43.66 | 1.05 |
+| en to armed, ns | ss_cold, Vex 3 V | 45.94 | 43.59 | 1.05 |
+| latency shift, ps | ss_cold, Vex 2 V | 36.65 | 32.19 | 1.14 |
+| latency shift, ps | ss_cold, Vex 3 V | 36.31 | 32.35 | 1.12 |
+| armed current, uA | ss_cold | 2.528 | 2.813 | 0.90 |
 
-Five kinds of ratio lie outside the band, and none is traced to its cause yet.
+Three kinds of ratio lie outside 0.85 to 1.15.
 
-- Sense lag, 0.68 to 0.70. The equation's sense node carries the 2.3 fF of wire that the anode stage's extraction adds, which the schematic lacks. That explains a fifth of the gap.
-- Jitter, 0.55 at tt and Vex 3 V and 0.06 at ss_cold. The bench sizes its sources on the band from 1 to 10 GHz, which `make check-noise` can test in a minute. At ss_cold the discriminator's gain-bandwidth falls below 1 GHz and most of the noise that moves the crossing lies below the band, as `doc/jitter_bench.md` describes. The row's margin is two orders of magnitude either way.
-- Quench hold at ss_cold, 1.44 and 1.47, and dead time at ss_cold, 1.37 and 1.38, inside the band. The hold-off at code 7 runs 1.31 times its equation in the timer's bench, and the control's edges and the reset pulse run slower than their chain estimates by a similar factor. The equations therefore see a dead-time margin of 29 % where the bench leaves 2.5 %.
-- Latency shift, 2.0 to 6.5. The causes, and the equation that replaced this one, are in the next section.
-- Sleep current at ss_cold, 20. One microsecond after `en` falls at -20 C the current into vdd is still decaying, while the equation gives the settled leakage. The row is judged at tt only, where the ratio is 1.02.
+- Quench hold at tt, 1.15 and 1.17. The hold-off at code 7 on this point is 1.18 times its equation in the timer's bench at tt, and the quench hold takes the whole of that error, since it is the hold-off less the quench and plus the release's edges. The tables hold the leg switches without their body effect, and the equations leave out the gate-edge junction that the schematic keeps on every drain.
+- Latency shift at tt, 1.29 and 1.34. On an ideal sense ramp the equation's output stage is 7 to 9 % fast and moves 16 % less with vdd, and its sense lag grows by 1.2 ps per 100 mV where the bench's grows by 0.6 ps (section Latency shift).
+- Jitter at ss_cold, 0.49 and 0.61, and sense lag at 0.83 to 0.85. The sizer's jitter takes the first stage's noise over a bandwidth of 1 / (4 t), while the bench's sources hold one value for a step that at ss_cold outlasts the window (`doc/jitter_bench.md`). The sense lag's equation takes the cascode's conductance at the threshold for the whole ramp.
 
 ## Latency shift
 
@@ -177,4 +172,4 @@ The bench tests hold the latency and the latency shift within 0.85 to 1.15 at tt
 
 ## Time
 
-The whole `signoff run` of that commit took 10 min 40 s on eight cores and 64 min of CPU, against the plan's 47 CPU-minutes for the sign-off benches, jitter, Monte Carlo, extraction and faults. Single runs with `signoff sim` while the benches were written, on a machine shared with other runs, took 90 to 170 s of CPU for a jitter run of 64 windows, against the plan's minute, because every 2 ps source step is a breakpoint after which ngspice cuts the step to a tenth. A dead-time run took 12 to 22 s, an enable run about 20 s, and a latency run about 2 s, so the latency row's 80 Monte Carlo runs stay near 3 CPU-minutes. `.ci/run` prints each stage's time.
+The whole `signoff run` of commit 3271453 took 6 min 56 s on eight cores and 47 min of CPU. A jitter run of 64 windows takes 22 to 29 s of CPU now that its source step follows the noise band (`doc/jitter_bench.md`), and the 14 jitter runs of `signoff sim` on commit 7d1f07b took 5 min 9 s of CPU together. A supply run takes about 9 s at its 5 ps step. `.ci/run` prints each stage's time and sign-off's own CPU.
