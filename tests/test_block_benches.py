@@ -10,9 +10,9 @@ VEX = 2.0
 HELD_LOW, HELD_HIGH = 0.85, 1.15
 
 LATENCY_SHIFT_TT = pytest.mark.xfail(strict=True, reason=(
-    "latency shift at tt, Vex 2 V: 8.08 ps simulated against 6.30 ps predicted, ratio 1.28; on an ideal sense "
+    "latency shift at tt, Vex 2 V: 8.63 ps simulated against 6.68 ps predicted, ratio 1.29; on an ideal sense "
     "ramp the equation's output stage is 7 to 9 % fast and moves 16 % less with vdd, and its sense lag grows "
-    "by 1.2 ps per 100 mV where the bench's grows by 0.6 ps, which together leave 1.8 ps of the 8.1 ps"))
+    "by 1.2 ps per 100 mV where the bench's grows by 0.6 ps"))
 
 
 @pytest.fixture(scope="module")

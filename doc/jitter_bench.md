@@ -72,8 +72,22 @@ The bench gives a second figure for the same jitter. noise_jitter_ps is the stat
 
 Every window gave its own crossing at every corner. The division lay between 0.892 and 0.895, sense_max_v between 0.854 and 0.942 V and thin_oxide_drain_max_v between 1.432 and 1.515 V. At ss_cold, Vex 2 V, the bench's jitter is 0.29 times the sizer's 1.492 ps, against 0.06 with the earlier band of 1 to 10 GHz (`doc/block_benches.md`). At tt it is 0.64 times the sizer's.
 
-The bench's jitter lies within 0.7 to 1.4 times the figure from the `.noise` run at tt, ss_hot, sf_hot and fs_cold, and outside at ss_cold, ff_hot and ff_cold. The two figures weigh the noise differently. Where TS is longer than a window, each window sees one value of the source, with the held source's whole variance S/(2 TS), at least 4 times S times the upper edge, and the window is too short for the discriminator to filter it. The `.noise` figure takes the output noise over the band at the static gain and the block's `detect_b` slope during the crossing. The ratio at ss_cold stands as a listed miss in `tests/test_jitter_bench.py`.
+The bench's jitter lies within 0.7 to 1.4 times the figure from the `.noise` run at tt, ss_hot, sf_hot and fs_cold, and outside at ss_cold, ff_hot and ff_cold. The two figures weigh the noise differently. Where TS is longer than a window, each window sees one value of the source, with the held source's whole variance S/(2 TS), at least 4 times S times the upper edge, and the window is too short for the discriminator to filter it. The `.noise` figure takes the output noise over the band at the static gain and the block's `detect_b` slope during the crossing. On that point the ratio at ss_cold was the listed miss.
 
 The earlier bench, with its 2 ps step, took 111.3 s of CPU at ss_cold, Vex 2 V (`signoff sim` on commit 0ec2723). Source steps of 98 ps to 4.2 ns leave few breakpoints, so the cap rather than the breakpoints sets the number of time points. The deck that `signoff sim` wrote at fs_cold from the working tree of `noise-band` based on 0ec2723, run in ngspice alone, took 33.2 s of user CPU with a 2 ps cap and 21.1 s with 5 ps. The crossings of the two runs differed by 0.36 ps in the mean and by 0.0025 ps RMS about it.
 
-`make check-noise` on the same commit gave ratios of 0.985 at tt and 1.013 at ss_cold, with transients of 17.8 us and 20.0 us, and took 36.3 s of CPU for both corners.
+The design point of commit 3271453 moved the first stage's bandwidth, so the band and the step moved with it. `signoff sim signoff/quench_frontend.toml jitter --schematic` on commit 7d1f07b gave the figures below at Vex 2 V. Its 14 runs took 5 min 9 s of CPU together. On this point the ratio lies outside 0.7 to 1.4 at tt, ff_hot, ff_cold and sf_hot and inside at ss_cold, so tt stands as the listed miss in `tests/test_jitter_bench.py`.
+
+| corner | band, MHz | TS, ps | S, nV/rtHz | sigma, mV | jitter, ps | from .noise, ps | ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 1.58 to 1496.2 | 82 | 14.65 | 1.144 | 0.277 | 0.188 | 1.48 |
+| ss_hot | 1.26 to 473.2 | 264 | 24.94 | 1.085 | 0.286 | 0.333 | 0.86 |
+| ss_cold | 1.06 to 149.6 | 834 | 39.11 | 0.958 | 0.321 | 0.260 | 1.24 |
+| ff_hot | 2.99 to 5308.8 | 22 | 10.60 | 1.598 | 0.237 | 0.151 | 1.57 |
+| ff_cold | 2.51 to 4217.0 | 28 | 8.76 | 1.170 | 0.199 | 0.124 | 1.61 |
+| sf_hot | 1.58 to 891.3 | 140 | 20.35 | 1.216 | 0.372 | 0.221 | 1.68 |
+| fs_cold | 2.11 to 1995.3 | 62 | 10.48 | 0.941 | 0.240 | 0.200 | 1.20 |
+
+The windows of commit 3271453 stopped with a time step too small at tt, ff_cold and fs_cold, at a breakpoint half a picosecond before each window's stop. The stop now sits a quarter picosecond off the whole and half picoseconds, where no run of steps at the 5 ps cap from a breakpoint ends, and that breakpoint is gone.
+
+`make check-noise` on commit 8c53583 gave ratios of 0.985 at tt and 1.013 at ss_cold, with transients of 17.8 us and 20.0 us, and took 36.3 s of CPU for both corners.
