@@ -9,10 +9,6 @@ from kotsa.equations.common import DRAWN_CELLS, EquationError, cached, _schemati
 from kotsa.equations.bias import nbias, vcas
 
 
-def _block_nets(circuit):
-    return circuit.nets
-
-
 @cached(vex=False)
 def _per_width(circuit, c, model, length, quantity):
     half = c.vdd / 2
@@ -23,10 +19,10 @@ def _per_width(circuit, c, model, length, quantity):
 def net_capacitance(circuit, c, net):
     """Every gate on a block-level net, every drain or source on it at half the supply, with their
     junctions where the circuit's wiring counts them, and the net's wire."""
-    if net not in _block_nets(circuit):
+    if net not in circuit.nets:
         raise EquationError(f"no net {net!r} in the block")
     total = 0.0
-    for cell, device, terminal in _block_nets(circuit)[net]:
+    for cell, device, terminal in circuit.nets[net]:
         if terminal == "gate":
             per_um = _per_width(circuit, c, device.model, device.length_um, "cgg")
         else:
@@ -44,7 +40,7 @@ def driver(circuit, net, rising):
     """(cell, device) of the gate that moves net: its widest PMOS (rising) or NMOS (falling) with a
     drain on the net."""
     model = "pfet_01v8_lvt" if rising else "nfet_01v8_lvt"
-    found = [(cell, device) for cell, device, terminal in _block_nets(circuit).get(net, [])
+    found = [(cell, device) for cell, device, terminal in circuit.nets.get(net, [])
              if terminal == "drain" and device.model == model]
     if not found:
         raise EquationError(f"no {model} drives the net {net!r}")

@@ -17,18 +17,6 @@ def discriminator_threshold(circuit, c):
     return inverter_threshold(circuit, "discriminator", "input_n", "input_p", c)
 
 
-def _detect_capacitance(circuit, c, sense):
-    """Everything on detect_b with the sense node at sense and detect_b at vdd / 2."""
-    half = c.vdd / 2
-    return (circuit.capacitance("discriminator", "input_n", "cdd", c, sense, half)
-            + circuit.capacitance("discriminator", "input_p", "cdd", c, c.vdd - sense, half)
-            + circuit.capacitance("discriminator", "armed_p", "cdd", c, 0.0, half)
-            + circuit.capacitance("discriminator", "buffer_p", "cgg", c, half, half)
-            + circuit.capacitance("discriminator", "buffer_n", "cgg", c, half, half)
-            + circuit.capacitance("control", "detect_n", "cgg", c, half, half)
-            + circuit.capacitance("control", "detect_p", "cgg", c, half, half))
-
-
 @cached(vex=False)
 def _release(circuit, c):
     """The reset gate crossing vq / 2 to detect falling. The reset switch takes the anode to vss, and
