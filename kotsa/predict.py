@@ -28,6 +28,7 @@ FIGURES = {
     "sense_lag": lambda circuit, c: eq.sense_lag(circuit, c) * 1e12,
     "sense_max": lambda circuit, c: eq.sense_max(circuit, c),
     "quench_hold": lambda circuit, c: eq.quench_hold(circuit, c) * 1e9,
+    "deadtime_recharge_rearm": lambda circuit, c: eq.recharge_rearm(circuit, c) * 1e9,
     "holdoff_step": lambda circuit, c: eq.holdoff_step(circuit, c) * 100,
     "holdoff_code7": lambda circuit, c: eq.holdoff(circuit, c, 7) * 1e9,
     "holdoff_precharge": lambda circuit, c: eq.precharge(circuit, c) * 1e9,
@@ -70,10 +71,10 @@ CHECKS = (
         "pull-down over latch PMOS current at the shifter's trip point (R8)"),
     Check("break_before_make", "ns", 0.0, lambda circuit, c: eq.break_before_make(circuit, c) * 1e9,
           "quench switch off to reset switch on"),
-    Check("reset_pulse", "ns", 0.0, lambda circuit, c: eq.pulse_margin(circuit, c) * 1e9,
+    Check("reset_pulse", "ns", eq.PULSE_MARGIN * 1e9, lambda circuit, c: eq.pulse_margin(circuit, c) * 1e9,
           "reset pulse end less the recharge end"),
     Check("detect_release", "ns", 0.0, lambda circuit, c: eq.release_margin(circuit, c) * 1e9,
-          "recharge phase end less detect falling after the recharge"),
+          "armed rising at the pulse end less the discriminator released and the sense node below threshold"),
 )
 
 

@@ -57,11 +57,12 @@ def test_the_wake_up_against_its_prediction(bench, prediction):
     assert LOW <= value <= HIGH, message
 
 
-def test_out_stays_high_from_detection_until_the_discriminator_releases(bench, prediction):
-    """A second calculation of out's width from the bench's own instants: the anode recharged, less
-    the latency, plus the discriminator's release after the recharge."""
+def test_out_stays_high_from_detection_until_the_phase_disarms_the_discriminator(bench, prediction):
+    """A second calculation of out's width: detect falling after the recharge phase disarms the
+    discriminator, less the latency, both from the timeline."""
     circuit, c = prediction
-    expected = bench["rearmed_ns"] - bench["latency_ps"] / 1e3 + equations.discriminator_release(circuit, c) * 1e9
+    events = equations.timeline(circuit, c)
+    expected = (events["released"] - equations.latency(circuit, c)) * 1e9
     value, message = ratio(bench["out_high_ns"], expected, "out high")
     assert LOW <= value <= HIGH, message
 

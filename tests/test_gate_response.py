@@ -234,4 +234,5 @@ def test_the_timeline_runs_in_the_order_of_the_control_rules(circuit, tt):
     assert events["detected"] < events["start"] < events["quench_on"] < events["quenched"] < events["expired"]
     assert events["expired"] < events["quench_off"] < events["reset_on"] < events["held"] < events["recharged"]
     assert events["pulse_begin"] < events["reset_on"] < events["pulse_end"]
-    assert events["recharged"] < events["released"]
+    assert events["pulse_begin"] < events["disarmed"] < events["released"] < events["armed"] < events["pulse_end"]
+    assert events["sense_low"] < events["recharged"] < events["armed"]

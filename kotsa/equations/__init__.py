@@ -13,6 +13,6 @@ from kotsa.equations.anode import (
 from kotsa.equations.level_shifter import FLIP_RATIO, shifter, shifter_edge, thin_oxide_drain_max
 from kotsa.equations.holdoff import holdoff, holdoff_step, precharge, timer_threshold
 from kotsa.equations.timeline import (
-    SUPPLY_STEP_LEAD, break_before_make, dead_time, enable_to_armed, largest_change, latency, latency_shift,
-    pulse_margin, quench_hold, release_margin, timeline)
+    PULSE_MARGIN, SUPPLY_STEP_LEAD, break_before_make, dead_time, enable_to_armed, largest_change, latency, latency_shift,
+    held_anode, pulse_margin, quench_hold, recharge_rearm, release_margin, timeline)
 from kotsa.equations.block import area, armed_current, sleep_current

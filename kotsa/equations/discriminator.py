@@ -256,7 +256,9 @@ def detection(circuit, c, start=None, bias=None, slope=None):
                                           ("detect_b", 2, half, -1), ("out", 3, half, 1)):
             now = (anode, level, detect, rising)[index]
             if name not in instants and sign * (now - target) >= 0:
-                instants[name] = time - STEP * (now - target) / (now - previous[index])
+                # a node that starts past its target, as an anode held above the threshold does, has no step to interpolate
+                moved = now - previous[index]
+                instants[name] = time - STEP * (now - target) / moved if moved else time - STEP
     return instants
 
 

@@ -3,12 +3,12 @@ from dataclasses import replace
 
 import numpy as np
 
-from kotsa.equations.common import RECHARGE_END, EquationError, cached
+from kotsa.equations.common import RECHARGE_END, EquationError, bisect, cached
 from kotsa.equations.bias import bias_wakeup, vcas, vcas_after_step
 from kotsa.equations.control import WAVE_STEP, Wave, respond, step_wave, _stages
-from kotsa.equations.discriminator import detection, discriminator_release
+from kotsa.equations.discriminator import detection, discriminator_threshold
 from kotsa.equations.anode import (
-    anode_after_step, anode_capacitance, anode_reset, time_to_threshold, recharge, quench)
+    _switch_current, anode_after_step, anode_capacitance, anode_reset, time_to_threshold, recharge, quench)
 from kotsa.equations.level_shifter import switch_gate
 from kotsa.equations.holdoff import holdoff
 
@@ -112,16 +112,25 @@ def _expiry_edges(circuit, c):
     pulse_begin = _through(circuit, c, phase_b, "control.phase_b",
                            _chain(circuit, "break_chain", "control.pulse_begin"))
     reset_on = _through(circuit, c, pulse_begin, "control.pulse_begin", ["reset_on_b", "reset_on"])
-    done_b = _through(circuit, c, pulse_begin, "control.pulse_begin",
-                      _chain(circuit, "pulse_chain", "control.pulse_end") + ["control.done_b"])
+    late = _through(circuit, c, pulse_begin, "control.pulse_begin", _chain(circuit, "pulse_chain", "control.pulse_late"))
+    arm_b = respond(circuit, c, "control.arm_b", "control.pulse_late", late)
+    done_b = _through(circuit, c, arm_b, "control.arm_b", ["control.pulse_end", "control.done_b"])
     reset_off_b = respond(circuit, c, "reset_on_b", "control.done_b", done_b)
-    # the pulse's end lifts recharge_b, and a detect still asserted then starts a new quench
+    # the phase disarms the discriminator, whose armed PMOS lifts detect_b with the input stack cut off
+    armed_hold = respond(circuit, c, "control.armed_hold", "control.phase_b", phase_b)
+    disarmed = respond(circuit, c, "armed", "control.armed_hold", armed_hold)
+    released = respond(circuit, c, "control.detect", "detect_b", respond(circuit, c, "detect_b", "armed", disarmed))
+    # the pulse's end lifts recharge_b and arms the discriminator again
     recharge_end = respond(circuit, c, "control.recharge_b", "control.done_b", done_b)
+    armed = respond(circuit, c, "armed", "control.arm_b", arm_b)
     return {"quench_off": switch_gate(circuit, c, "quench_shifter", True, released_off),
             "pulse_begin": pulse_begin.crossing(half, True),
             "reset_on": switch_gate(circuit, c, "reset_shifter", True, reset_on),
             "pulse_end": switch_gate(circuit, c, "reset_shifter", False, reset_off_b),
-            "phase_end": recharge_end.crossing(half, True)}
+            "phase_end": recharge_end.crossing(half, True),
+            "disarmed": disarmed.crossing(half, False),
+            "released": released.crossing(half, False),
+            "armed": armed.crossing(half, True)}
 
 
 @cached()
@@ -133,11 +142,11 @@ def timeline(circuit, c, code=7):
     expired = onset["start"] + holdoff(circuit, c, code)
     events = {name: expired + instant for name, instant in _expiry_edges(circuit, c).items()}
     anode = anode_reset(circuit, c)
-    recharged = events["reset_on"] + anode.crossing(RECHARGE_END * c.vex, False)
     return {
         "detected": detected, **onset, "quenched": onset["quench_on"] + quench(circuit, c), "expired": expired,
-        **events, "held": events["reset_on"] + anode.crossing(c.vq - 0.1, False), "recharged": recharged,
-        "released": recharged + discriminator_release(circuit, c),
+        **events, "held": events["reset_on"] + anode.crossing(c.vq - 0.1, False),
+        "recharged": events["reset_on"] + anode.crossing(RECHARGE_END * c.vex, False),
+        "sense_low": events["reset_on"] + anode.crossing(discriminator_threshold(circuit, c), False),
     }
 
 
@@ -161,16 +170,51 @@ def break_before_make(circuit, c):
 
 
 def release_margin(circuit, c):
-    """The recharge phase's end less detect falling after the recharge; negative starts a new quench
-    after every avalanche, and the block never re-arms."""
+    """The armed flag rising at the pulse's end less the later of detect falling, once the phase has
+    disarmed the discriminator, and the anode falling below the threshold. Negative starts a new
+    quench after every avalanche, and the block never re-arms."""
     events = timeline(circuit, c)
-    return events["phase_end"] - events["released"]
+    return events["armed"] - max(events["released"], events["sense_low"])
+
+
+# The reset pulse outlasts the recharge by at least this at every corner. The equations' dead time
+# runs about a tenth short of the bench's, about 1 ns at ss_cold, and half of that is the recharge.
+PULSE_MARGIN = 0.5e-9
 
 
 def pulse_margin(circuit, c):
     """Reset pulse end less the recharge end; negative leaves the anode above 10 % of Vex."""
     events = timeline(circuit, c)
     return events["pulse_end"] - events["recharged"]
+
+
+# shares of the reset pulse at which the dead-time bench fires a second avalanche
+RECHARGE_SHARES = (0.25, 0.5, 0.75)
+
+
+@cached()
+def held_anode(circuit, c):
+    """The anode's level while an avalanche flows into the conducting reset switch, where the
+    detector's current through rd matches the switch's."""
+    rd = circuit.detector["rd"]
+
+    def surplus(level):
+        return (c.vex - level) / rd - float(_switch_current(circuit, c, "reset", np.array([level]))[0])
+
+    return bisect(surplus, 1e-6, c.vex, f"anode held by the reset switch at {c.corner}")
+
+
+@cached()
+def recharge_rearm(circuit, c):
+    """An avalanche that lands in the reset pulse, from its onset to the block re-armed after the
+    quench it starts. The switch holds the anode at held_anode until the pulse ends, the
+    discriminator detects as the anode rises from there, and a whole dead time follows that
+    detection. The earliest share of the pulse waits longest."""
+    events = timeline(circuit, c)
+    pulse = events["pulse_end"] - events["reset_on"]
+    detected = events["pulse_end"] + detection(circuit, c, start=held_anode(circuit, c))["detect_b"]
+    rearmed = detected + dead_time(circuit, c) - events["detected"]
+    return rearmed - (events["reset_on"] + min(RECHARGE_SHARES) * pulse)
 
 
 @cached()
