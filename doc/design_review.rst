@@ -277,9 +277,14 @@ These were found by probing cells after they landed.
        the reset pulse ended at tt. The control took it for a new avalanche, so ``out`` never fell and
        the block quenched every 10 ns.
      - major
-     - A check in the sizer, detect_release, holds the end of the recharge phase after the input PMOS
-       has lifted ``detect_b`` and ``detect`` has fallen, at every corner.
-     - The sizer's check, and the functional bench's rows function_rearmed and function_out_edges.
+     - The recharge phase now clears the armed flag, and the discriminator's armed PMOS, sized by the
+       search at 0.35 um, lifts ``detect_b`` with the input stack cut off, so the release no longer
+       waits for the sense node to fall. The flag is set again one inverter before the reset pulse
+       ends. The sizer's check detect_release holds that instant after ``detect`` has fallen and after
+       the anode has fallen below the threshold, and its check reset_pulse holds the pulse's end at
+       least 0.5 ns after the recharge, at every corner.
+     - The sizer's checks, the functional bench's rows function_rearmed and function_out_edges, and
+       the dead-time bench's row deadtime_recharge_rearm.
    * - F6
      - The gated bias misses its 20 ns wake-up budget.
      - In the bias cell's bench the wake-up takes 19.9 to 27.9 ns on the present point, and took 37.7

@@ -15,9 +15,9 @@
 | bias | transmission gate, diode reference, PMOS mirror, thick diode for vcas, sleep pull-downs | no branch conducts in sleep, and vcas then sits at vss |
 | control | two set-dominant NAND latches, the quench release, recharge one-shot from inverter chains, armed latch, a buffer on vcas | the loop of the plan's control rules |
 
-The hold-off latch (`start`) is set by `detect` while no recharge phase runs. Its complement `hold_b` rises when the timer expires, which releases the quench switch at once through `quench_off_b` and `quench_off`. Expiry also sets the recharge latch, and the recharge phase's NAND3 waits for `quench_off` as well, so the reset pulse can only follow the quench release's logic edge. After `break_stages` inverters it fires a reset pulse `pulse_stages` inverters long. The pulse's end clears the recharge phase and sets the armed flag. If `detect` is still asserted then, the hold-off latch sets again, which is the plan's new quench after a late avalanche. In sleep, `expired` is held high, so the recharge phase is pending and the first pulse after `en` rises is the wake recharge. That pulse also waits for vcas to pass a unit inverter's threshold. Until the cascode conducts, the pull-up holds the sense node at vdd, and without that wait the functional bench's armed flag rose before vcas did and `out` rose with no avalanche.
+The hold-off latch (`start`) is set by `detect` while no recharge phase runs. Its complement `hold_b` rises when the timer expires, which releases the quench switch at once through `quench_off_b` and `quench_off`. Expiry also sets the recharge latch, and the recharge phase's NAND3 waits for `quench_off` as well, so the reset pulse can only follow the quench release's logic edge. After `break_stages` inverters it fires a reset pulse `pulse_stages` plus two inverters long. The phase clears the armed flag as it starts, so the discriminator is disarmed while the reset switch recharges the anode, and its armed PMOS lifts `detect_b` at once. The pulse's last inverter but one sets the armed flag again, and the pulse's end clears the recharge phase. An avalanche that lands in the pulse is detected when the flag rises, and its `detect` sets the hold-off latch again, which is the plan's new quench after a late avalanche. The flag rises before the reset switch opens, because set from the pulse's end it rose 0.3 ns after the switch opened at ss_cold, and an avalanche at the re-armed instant waited for it. In sleep, `expired` is held high, so the recharge phase is pending and the first pulse after `en` rises is the wake recharge. That pulse also waits for vcas to pass a unit inverter's threshold. Until the cascode conducts, the pull-up holds the sense node at vdd, and without that wait the functional bench's armed flag rose before vcas did and `out` rose with no avalanche.
 
-The unit gate has a 1 um NMOS of 0.15 um and two 0.42 um PMOS fingers of 0.5 um. The gates on the dead-time path drive the heavy nets, `start`, `hold_b` and the shifters' inputs, with two to four unit gates. The delay chains and the gates off that path, the sleep inverter, the vcas buffer and the armed latch, take PMOS of 1 um, since a 0.5 um PMOS leaks ten times more at ff and 85 C. The inverter that watches vcas has one 0.42/2 um PMOS finger and four NMOS fingers. Its PMOS gate sits at vcas while the block is armed, so the PMOS conducts at vdd - vcas (finding F8), and the strong NMOS starts the wake pulse at a low vcas, so that the armed flag is up before the bias settles (finding F9).
+The unit gate has a 1 um NMOS of 0.15 um and two 0.42 um PMOS fingers of 0.5 um. The gates on the dead-time path drive the heavy nets, `start`, `hold_b` and the shifters' inputs, with two to four unit gates. The delay chains and the gates off that path, the sleep inverter, the vcas buffer and the armed latch's holding NAND, take PMOS of 1 um, since a 0.5 um PMOS leaks ten times more at ff and 85 C. The NAND that sets the armed flag drives the discriminator's armed NMOS with four unit gates of 0.5 um, because with two of 1 um the flag reached 90 % of vdd 0.6 ns after the reset switch opened at ss_cold, and an avalanche at that instant came 35 ps later than the first. Its PMOS conduct while armed and leak only in sleep, 0.5 nA at tt. The inverter that watches vcas has one 0.42/2 um PMOS finger and four NMOS fingers. Its PMOS gate sits at vcas while the block is armed, so the PMOS conducts at vdd - vcas (finding F8), and the strong NMOS starts the wake pulse at a low vcas, so that the armed flag is up before the bias settles (finding F9).
 
 ## Equations
 
@@ -42,7 +42,8 @@ Every figure is a plain function of table lookups through `kotsa.devices`, at on
 | precharge | start falling to the timing node within 2 % of vdd, lifted by the precharge PMOS from where a long hold-off leaves it | first-order |
 | quench hold | at code 7, the anode within 0.1 V of vq from the end of the quench until the reset switch has pulled it that far down. As the quench switch turns off, its gate-drain charge lifts the anode above vq, and the reset switch's gate follows its latch PMOS from a quarter of vq on | second-review case 1 |
 | control edges | each gate answers the wave of the input that moves it, step by step. Its PMOS and its NMOS chain carry their table currents at the input's and the output's level, with the chain's inner levels solved for. The input's move couples into the output through the switching devices, by their cgd in triode and by the drain's 40 % of the channel charge in saturation (the models' xpart = 0). The output's capacitance follows its level, with each fan-out gate taken at the bias its own output still holds, the fan-out drains' gate-drain charge as they follow their static transfer, and the chain's inner nodes above the switching device | first-order |
-| discriminator release | the reset switch takes the anode on from 10 % of Vex to vss and the sense node follows it down from vdd. The input PMOS alone lifts `detect_b` on the wave this gives its gate, and the detect inverter answers `detect_b`'s rise. The recharge phase must end after that, or the block quenches again | findings F5 and F9 |
+| discriminator release | the recharge phase clears the armed flag, the armed PMOS lifts `detect_b` with the input stack cut off, and the detect inverter answers its rise. The armed flag must rise again after that and after the anode has fallen below the threshold, or the block quenches again | findings F5 and F9 |
+| re-arm after an avalanche in the pulse | the reset switch holds the anode where the avalanche's current through Rd matches the switch's. The discriminator detects from the pulse's end as the anode rises from there, and a whole dead time follows that detection. The avalanche at a quarter of the pulse waits longest | second-review case 2, review R4 |
 | dead time | at code 7, the onset to the later of the recharge's end and the reset pulse's end. Each gate of the control answers its input's wave, and each shifter's pull-down follows the wave of the gate that drives it | plan, Figure definitions, second-review case 2 |
 | recharge | the anode's charge from vq to 10 % of Vex over the reset switch's current at each level it passes, at full gate drive, which falls as the switch leaves saturation. In the timeline the anode starts above vq by the quench switch's release and the reset switch's gate follows its latch PMOS | `doc/anode_stage.md`, hand sizing |
 | vcas | where the mirror's output PMOS, at the source-gate voltage of its diode carrying the leg current, and the thick vcas diode carry the same current; at ss and -20 C the diode needs nearly all of vdd and the PMOS leaves saturation | first-order |
@@ -79,7 +80,7 @@ A net inside one cell is named `INSTANCE.NET`, and every other net joins cells. 
 | objective | the area equation |
 | predictions | with the layout's wire estimate (section Wiring) |
 | held rows | every binding and own row with an equation, at every locked corner and both excess biases, each predicted at least 10 % inside its limit, and each binding row with an equation once more on the schematic as ROW/schematic with the same margin, since sign-off judges every row there until the block is drawn |
-| held checks | shifter flip ratio of at least 2, break-before-make, reset-pulse and discriminator-release margins of at least 0 |
+| held checks | shifter flip ratio of at least 2, break-before-make and discriminator-release margins of at least 0, and a reset pulse that outlasts the recharge by at least 0.5 ns, about half the recharge at ss_cold, since the equations' dead time runs about a tenth short of the bench's |
 | held first | binding rows on both wirings, checks and sense_lag, the own row the cascode fault is caught on; the sampler weighs their shortfall ten times another own row's |
 | not held | stretch rows, and the anode stage's rows, which its own bench measures with vcas from a bench source and which its landed sizes meet |
 | best point | the least area among points that hold every margin, or else the fewest rows held first short of their margin, then their shortfall to 1 % of the limit, then the fewest rows short, then the least total shortfall; rows that no trial of the sampler held with their margin are ranked after all of these, by their shortfall, so that a row out of reach does not pull the rows in reach down |
