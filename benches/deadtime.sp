@@ -123,12 +123,25 @@ echo "quench_hold_ns = $&quench_hold_ns"
 let rearmed = smaller(larger(recharged, reset_end), $window_end)
 let dead_time_min_ns = (rearmed - $onset) * 1e9
 echo "dead_time_min_ns = $&dead_time_min_ns"
-let reset_start_ns = (reset_start - $onset) * 1e9
-echo "reset_start_ns = $&reset_start_ns"
-let reset_end_ns = (reset_end - $onset) * 1e9
-echo "reset_end_ns = $&reset_end_ns"
-let recharged_ns = (recharged - $onset) * 1e9
-echo "recharged_ns = $&recharged_ns"
+* an instant that the last run did not reach prints as none
+if reset_start lt $run_end
+  let reset_start_ns = (reset_start - $onset) * 1e9
+  echo "reset_start_ns = $&reset_start_ns"
+else
+  echo "reset_start_ns = none"
+end
+if reset_end lt $run_end
+  let reset_end_ns = (reset_end - $onset) * 1e9
+  echo "reset_end_ns = $&reset_end_ns"
+else
+  echo "reset_end_ns = none"
+end
+if recharged lt $run_end
+  let recharged_ns = (recharged - $onset) * 1e9
+  echo "recharged_ns = $&recharged_ns"
+else
+  echo "recharged_ns = none"
+end
 let sense_max = vecmax(v(xdut.sense))
 let drains = larger(larger(v(xdut.xquench_shifter.pull_left), v(xdut.xquench_shifter.pull_right)), larger(v(xdut.xreset_shifter.pull_left), v(xdut.xreset_shifter.pull_right)))
 let drain_max = vecmax(drains)
@@ -154,6 +167,13 @@ set dead_time = $&dead_time
 set quench_hold = $&quench_hold_ns
 set reset_start = $&reset_start
 set reset_end = $&reset_end
+* The limit of deadtime_recharge_rearm sets how long the runs in the recharge last. It is written
+* here and not read from a source like the levels above, because one more source changed the step
+* sequence of the gmin pass, and its sense change at tt from 0.004 to 1.2 mV.
+set rearm_limit = 20n
+* ngspice ends a variable's name only at a character that no name holds, so the unit of the
+* figures named by percent comes from a variable.
+set in_ns = _ns
 
 * The later runs place avalanches at the first run's instants. For a block that is not re-armed
 * within the first run their figures are printed failing. Each later run
@@ -192,13 +212,14 @@ if $in_window
 
   * Avalanches at 25, 50 and 75 % of the first reset pulse (review R4). The reset switch holds the
   * anode low under each until the pulse ends, so the step is capped at the onset and again from
-  * just before that release, as the anode rises and is quenched.
+  * just before that release, as the anode rises and is quenched. Each run lasts at least 2 ns past
+  * the row's limit from its avalanche, so that a re-arm near the limit is measured, not clipped.
   alter @vlater_cap[pulse] = [ 0 1 1 $spacing_time $spacing_time $spacing_time $period 1 ]
   foreach percent 25 50 75
     let later_onset = $reset_start + $percent / 100 * ($reset_end - $reset_start)
     let later_photon = later_onset - $edge_time / 2
     let later_end = later_photon + $edge_time
-    let run_end = whole_ns($reset_end + 1.25 * $dead_time + 2n)
+    let run_end = whole_ns(larger($reset_end + 1.25 * $dead_time + 2n, later_onset + $rearm_limit + 2n))
     let later_cap = later_photon - $lead_time
     let release_cap = larger($reset_end - 250p, later_photon + 500p)
     let release_count = ceil(($reset_end + $cap_time - release_cap) / $period)
@@ -211,6 +232,15 @@ if $in_window
     let quenched = crossing($gate_level - v(xdut.quench_gate), time, $later_onset)
     let deadtime_recharge_quench = quenched lt $run_end
     echo "deadtime_recharge_quench_$percent = $&deadtime_recharge_quench"
+    * re-armed after the second reset pulse, the one that the new quench's hold-off starts
+    let first_pulse_end = crossing($gate_level - v(xdut.reset_gate), time, $later_onset)
+    let second_start = crossing(v(xdut.reset_gate) - $gate_level, time, first_pulse_end)
+    let second_end = crossing($gate_level - v(xdut.reset_gate), time, second_start)
+    let second_recharged = crossing($anode_level - v(anode), time, second_start)
+    let recharge_rearmed = smaller(larger(second_recharged, second_end), $run_end)
+    let recharge_rearm = (recharge_rearmed - $later_onset) * 1e9
+    set recharge_rearm_$percent = $&recharge_rearm
+    echo "deadtime_recharge_rearm_$percent$in_ns = $&recharge_rearm"
     let last = length(time) - 1
     let deadtime_recharge_rearmed = (v(out)[last] lt $half) * (v(anode)[last] lt $anode_level) * (v(xdut.armed)[last] gt $half)
     echo "deadtime_recharge_rearmed_$percent = $&deadtime_recharge_rearmed"
@@ -225,11 +255,16 @@ else
   echo "deadtime_rearm_latency_ps = $&deadtime_rearm_latency_ps"
   echo "deadtime_rearm_hold_ratio = 0"
   echo "deadtime_rearm_rearmed = 0"
+  let recharge_rearm = ($run_end - $onset) * 1e9
   foreach percent 25 50 75
     echo "deadtime_recharge_quench_$percent = 0"
     echo "deadtime_recharge_rearmed_$percent = 0"
+    set recharge_rearm_$percent = $&recharge_rearm
+    echo "deadtime_recharge_rearm_$percent$in_ns = $&recharge_rearm"
   end
 end
+let deadtime_recharge_rearm_ns = larger(larger($recharge_rearm_25, $recharge_rearm_50), $recharge_rearm_75)
+echo "deadtime_recharge_rearm_ns = $&deadtime_recharge_rearm_ns"
 echo "sense_max_v = $sense_max"
 echo "thin_oxide_drain_max_v = $drain_max"
 

@@ -122,9 +122,20 @@ def test_every_case_ends_rearmed_and_the_second_hold_is_full(bench):
         assert bench[name] == 1, name
 
 
+def test_the_recharge_rearm_is_the_longest_of_the_three(bench):
+    each = [bench[f"deadtime_recharge_rearm_{percent}_ns"] for percent in (25, 50, 75)]
+    assert bench["deadtime_recharge_rearm_ns"] == max(each)
+    assert all(bench["dead_time_min_ns"] / 2 < value < 20 for value in each), each
+
+
 def test_a_block_not_rearmed_within_the_window_prints_the_window(short_window):
     assert short_window["dead_time_min_ns"] == pytest.approx(SHORT_WINDOW_NS, abs=1e-3)
     assert short_window["deadtime_rearm_latency_ps"] > SHORT_WINDOW_NS * 1e3
+    assert short_window["reset_end_ns"] is None and short_window["recharged_ns"] is None
+    for percent in (25, 50, 75):
+        assert short_window[f"deadtime_recharge_rearm_{percent}_ns"] == pytest.approx(
+            short_window["deadtime_rearm_latency_ps"] / 1e3, abs=1e-3)
+    assert short_window["deadtime_recharge_rearm_ns"] > SHORT_WINDOW_NS
     assert short_window["deadtime_rearm_hold_ratio"] == 0
     for name in ("deadtime_rearm_rearmed", "deadtime_recharge_quench_25", "deadtime_recharge_rearmed_75"):
         assert short_window[name] == 0, name
@@ -134,6 +145,8 @@ def test_a_block_rearmed_after_the_first_run_gets_its_dead_time_and_no_later_cas
     assert short_first_run["dead_time_min_ns"] == pytest.approx(bench["dead_time_min_ns"], rel=0.01)
     assert short_first_run["dead_time_min_ns"] > SHORT_WINDOW_NS
     assert short_first_run["deadtime_rearm_hold_ratio"] == 0
+    assert short_first_run["recharged_ns"] == pytest.approx(bench["recharged_ns"], rel=0.01)
+    assert short_first_run["deadtime_recharge_rearm_ns"] > 20
     for name in ("deadtime_rearm_rearmed", "deadtime_recharge_quench_50", "deadtime_recharge_rearmed_25"):
         assert short_first_run[name] == 0, name
 
@@ -217,6 +230,89 @@ def test_a_missing_wave_fails(tmp_path):
             "let missing = crossing(v(nowhere) - 0.25, time, 0)",
             'echo "missing = $&missing"',
         ]))
+
+
+def bench_lines(first, last):
+    """The bench's own lines from the one that starts with first to the one that starts with last."""
+    lines = [line.strip() for line in DECK.read_text().splitlines()]
+    begin = next((index for index, line in enumerate(lines) if line.startswith(first)), None)
+    end = next((index for index, line in enumerate(lines) if line.startswith(last)), None)
+    assert begin is not None and end is not None and begin < end, f"{DECK} has no lines {first!r} to {last!r}"
+    return "\n".join(lines[begin:end + 1])
+
+
+def run_rearm(tmp_path, gate, anode):
+    """The bench's re-arm measure of the run with an avalanche at 3 ns in the first reset pulse, on a
+    planted reset gate and anode, in a run that ends at 20 ns."""
+    deck = f"""re-arm measure of the dead-time bench
+.subckt block
+vgate reset_gate 0 pwl({gate})
+rgate reset_gate 0 1k
+.ends
+xdut block
+vanode anode 0 pwl({anode})
+ranode anode 0 1k
+.control
+{measures()}
+set gate_level = 1.65
+set anode_level = 0.2
+set later_onset = 3n
+set run_end = 20n
+set percent = 25
+set in_ns = _ns
+tran 10p 20n 0 50p
+{bench_lines("let first_pulse_end", 'echo "deadtime_recharge_rearm_')}
+.endc
+.end
+"""
+    return spice.figures(spice.run(deck, tmp_path))["deadtime_recharge_rearm_25_ns"]
+
+
+# reset pulses from 2 to 4 ns and from 10 to 12 ns, with an anode quenched from 4 ns
+FIRST_PULSE = "0 0 1.9n 0 2n 3.3 3.9n 3.3 4n 0"
+BOTH_PULSES = FIRST_PULSE + " 9.9n 0 10n 3.3 11.9n 3.3 12n 0"
+QUENCHED = "0 0 3.9n 0 4n 3.3 10.5n 3.3 {fall} 0"
+
+
+@pytest.mark.parametrize("fall", ["11n", "13n"])
+def test_the_recharge_rearm_is_the_later_of_the_anode_and_the_second_pulse(tmp_path, fall):
+    """The anode falls from 3.3 V at 10.5 ns to 0 at fall, through its 0.2 V level before the second
+    pulse ends at 11.95 ns, or after it."""
+    found = run_rearm(tmp_path, BOTH_PULSES, QUENCHED.format(fall=fall))
+    crossing = 10.5 + (float(fall[:-1]) - 10.5) * (3.3 - 0.2) / 3.3
+    assert found == pytest.approx(max(crossing, 11.95) - 3, abs=2e-3)
+
+
+def test_a_run_with_no_second_pulse_gives_its_end(tmp_path):
+    assert run_rearm(tmp_path, FIRST_PULSE, QUENCHED.format(fall="11n")) == pytest.approx(17, abs=1e-6)
+
+
+def run_pick(tmp_path, settings):
+    deck = f"""pick of the dead-time bench
+vone one 0 1
+rone one 0 1k
+.control
+{measures()}
+op
+{settings}
+{bench_lines("let deadtime_recharge_rearm_ns", 'echo "deadtime_recharge_rearm_ns')}
+.endc
+.end
+"""
+    return spice.figures(spice.run(deck, tmp_path))["deadtime_recharge_rearm_ns"]
+
+
+@pytest.mark.parametrize("times", [(17.1, 16.9, 15.9), (15.9, 16.9, 17.1), (16.9, 17.1, 15.9)])
+def test_the_bench_picks_the_longest_recharge_rearm_in_any_order(tmp_path, times):
+    settings = "\n".join(f"set recharge_rearm_{percent} = {value}" for percent, value in zip((25, 50, 75), times))
+    assert run_pick(tmp_path, settings) == pytest.approx(17.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("times", [(17.1, 16.9), (17.1, "none", 15.9)])
+def test_the_bench_prints_no_recharge_rearm_from_a_missing_or_garbled_time(tmp_path, times):
+    settings = "\n".join(f"set recharge_rearm_{percent} = {value}" for percent, value in zip((25, 50, 75), times))
+    with pytest.raises(spice.SimulationError):
+        run_pick(tmp_path, settings)
 
 
 def test_the_hold_off_fault_patches_the_design_point_and_its_netlist_alike(tmp_path):

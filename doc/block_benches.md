@@ -15,13 +15,13 @@ Each bench prints the highest sense-node voltage it sees, and each bench that mo
 | bench | what it runs | figures with rows |
 |---|---|---|
 | `latency.sp` | from the armed idle state, one avalanche at 100 ps, over 3 ns at a 5 ps step; a second, armed discriminator swept on its own gives the threshold | latency, sense lag at the threshold, highest sense node; the latency row's 40-sample Monte Carlo |
-| `deadtime.sp` | at dt = 7 from the armed idle state, one avalanche over a 40 ns window, or 100 ns when the block has not re-armed by then; a second avalanche at the re-armed instant; an avalanche at 25, 50 and 75 % of the reset pulse in three more runs | dead time, quench hold, the second avalanche's latency and hold-off, re-arming after each case, sense and drain maxima with their change at gmin 1e-18 |
+| `deadtime.sp` | at dt = 7 from the armed idle state, one avalanche over a 40 ns window, or 100 ns when the block has not re-armed by then; a second avalanche at the re-armed instant; an avalanche at 25, 50 and 75 % of the reset pulse in three more runs | dead time, quench hold, the second avalanche's latency and hold-off, re-arming after each case, the time to re-arm after an avalanche in the reset pulse, sense and drain maxima with their change at gmin 1e-18 |
 | `enable.sp` | the block goes to sleep from the armed state and wakes 60 ns later, at dt = 7 and at dt = 0; each code runs again with an avalanche at the armed instant | en to armed, the avalanche's latency, `out` from `en` rising until armed, sense and drain maxima |
 | `current.sp` | wakes the block with no avalanche, holds it armed for 1 ms and lets `en` fall | currents into vdd, vq and `ibias` 1 us after arming and 1 us after `en` falls, sense and drain maxima and their change at gmin 1e-18 |
 | `supply.sp` | from the armed idle state, vdd, `en` and `dt` step by 100 mV up or down 2 ns before the avalanche, against a run with no step, each run at the latency bench's step of 5 ps | latency shift, sense and drain maxima |
 | `jitter.sp` | 64 avalanches in windows of under 1 ns with `trrandom` sources sized from the discriminator's `.noise` density | jitter and its window count, sense and drain maxima |
 
-The enable bench takes the armed instant as the later of the anode below 10 % of Vex and both nbias and vcas within 2 % of their armed levels, which is the plan's definition with vcas added. Its first run of each code stops 100 ns after `en` rises, twice the limit, so that a slow wake-up shows as a number. The dead-time bench's instants are the anode below 10 % of Vex and the reset gate falling through vq / 2, and its later runs take their avalanches' instants from the first. The current bench runs at a free step while the block sits still, with breakpoints every 200 ps for 60 ns after `en` rises and every 25 ps for 3 ns after it falls, because the wake pulse is lost at a coarser step at ff_cold. It integrates with Gear's method, since the trapezoidal rule made the pin currents ring at a 1 ns step.
+The enable bench takes the armed instant as the later of the anode below 10 % of Vex and both nbias and vcas within 2 % of their armed levels, which is the plan's definition with vcas added. Its first run of each code stops 100 ns after `en` rises, twice the limit, so that a slow wake-up shows as a number. The dead-time bench's instants are the anode below 10 % of Vex and the reset gate falling through vq / 2, and its later runs take their avalanches' instants from the first. An avalanche in the reset pulse re-arms the block at the later of those two instants after the second reset pulse, the one that follows its own quench and hold-off. Each of those runs lasts at least 2 ns past the limit of deadtime_recharge_rearm from its avalanche, and a run that does not re-arm prints its end. An instant of the first avalanche that its last run did not reach prints as none. The current bench runs at a free step while the block sits still, with breakpoints every 200 ps for 60 ns after `en` rises and every 25 ps for 3 ns after it falls, because the wake pulse is lost at a coarser step at ff_cold. It integrates with Gear's method, since the trapezoidal rule made the pin currents ring at a 1 ns step.
 
 ## Own rows
 
@@ -36,6 +36,7 @@ Own rows of a bench take its name as a prefix, which the locked pending list all
 | quench_hold | at least 3 ns | the anode within 0.1 V of vq after the quench (second-review case 1) |
 | deadtime_rearm_latency, deadtime_rearm_hold, deadtime_rearm_rearmed | at most 500 ps, at least 0.95, at least 1 | a second avalanche at the re-armed instant meets the latency row, holds the quench as long as the first and re-arms (second-review case 2) |
 | deadtime_recharge_quench_25, _50, _75 and deadtime_recharge_rearmed_25, _50, _75 | at least 1 | an avalanche during the reset pulse starts a new quench and the block re-arms (review R4) |
+| deadtime_recharge_rearm | at most 20 ns | the longest time from an avalanche at 25, 50 or 75 % of the reset pulse to the block re-armed after the quench it starts, the dead-time row's limit |
 | enable_latency | at most 500 ps | an avalanche at the armed instant meets the latency row (review R3) |
 | enable_out_before_armed | at most 0.1 | `out` over vdd from `en` rising until armed (review R3) |
 | jitter_distinct_crossings | at least 64 | no two windows of the jitter bench give the same crossing (review R6) |
@@ -84,6 +85,8 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | enable_latency | at most 500 ps | 473.7 ps | ss_cold, Vex 2 V | 5.3 % |
 | enable_out_before_armed | at most 0.1 | 0.0060 | ff_hot, Vex 2 V | |
 | jitter_distinct_crossings | at least 64 | 64 | every condition | |
+
+The row deadtime_recharge_rearm came after that run. `signoff sim` of the dead-time bench at every corner on the working tree of rearm based on 2b0605b met it with 17.09 ns at ss_cold, Vex 2 V, a margin of 14.6 %. The avalanche at 25 % of the reset pulse gives the longest time at every condition, 2.07 ns above the dead time at ss_cold.
 
 The drain rows are met on this point because its shifter cascodes have fifteen fingers against ten before. The spike that finding F10 describes, the off pull-down's gate lifting its drain through the gate-drain capacitance as it rises, is still there and leaves 1.7 % at fs_cold in the supply bench, whose 5 ps step resolves it.
 
