@@ -17,22 +17,22 @@ xspad cathode anode trigger spad
 vquench quench_gate 0 pwl(0 0 {t_release} 0 {t_release + t_edge} {vq})
 vreset reset_gate 0 pwl(0 0 {t_reset} 0 {t_reset + t_edge} {vq} {t_reset_end} {vq} {t_reset_end + t_edge} 0)
 vkeeper keeper_gate 0 {vdd}
-xdut anode sense quench_gate reset_gate keeper_gate vcas vdd vq 0 anode_stage
+xdut anode sense quench_gate reset_gate keeper_gate 0 vcas vdd vq 0 anode_stage
 
-* armed copy for the capacitance, anode driven by a small signal
+* armed copy for the capacitance, anode driven by a small signal, the pull-up off as the armed flag holds it
 vprobe anode_probe 0 dc 0 ac 1
 vprobe_quench quench_probe 0 {vq}
 vprobe_vdd probe_vdd 0 {vdd}
-xprobe anode_probe sense_probe quench_probe 0 keeper_gate vcas probe_vdd vq 0 anode_stage
+xprobe anode_probe sense_probe quench_probe 0 keeper_gate probe_vdd vcas probe_vdd vq 0 anode_stage
 
-* armed copy with nothing on its anode, for the pull-up current and the anode's rest level
+* armed copy with nothing on its anode, for the pull-up's off current and the anode's rest level
 varmed_vdd armed_vdd 0 {vdd}
-xarmed armed_anode armed_sense quench_probe 0 keeper_gate vcas armed_vdd vq 0 anode_stage
+xarmed armed_anode armed_sense quench_probe 0 keeper_gate armed_vdd vcas armed_vdd vq 0 anode_stage
 
 * asleep: parked at vq, keeper off, cascode gate at vss
 vsleep_vq sleep_vq 0 {vq}
 vsleep_vdd sleep_vdd 0 {vdd}
-xsleep sleep_anode sleep_sense 0 0 0 0 sleep_vdd sleep_vq 0 anode_stage
+xsleep sleep_anode sleep_sense 0 0 0 0 0 sleep_vdd sleep_vq 0 anode_stage
 
 * levels the measures read, since .control cannot see .param values
 vgate_level gate_level 0 {vq / 2}

@@ -25,7 +25,7 @@ xtimer start dt dt dt nbias en expired vdd 0 holdoff_timer
 
 * anode stage parked at vq, both shifters at rest and the control's inverter on vcas
 vgate_low gate_low 0 0
-xanode anode sense gate_low gate_low en vcas vdd vq 0 anode_stage
+xanode anode sense gate_low gate_low en 0 vcas vdd vq 0 anode_stage
 vinput_low input_low 0 0
 vinput_high input_high 0 {vdd}
 xquench_shifter input_low input_high quench_gate quench_gate_b vcas vq 0 level_shifter

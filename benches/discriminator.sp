@@ -25,7 +25,7 @@ xsleep en en_b vdd 0 unit_inverter
 xbias ibias en en_b nbias vcas vdd 0 bias
 vquench quench_gate 0 {vq}
 vreset reset_gate 0 0
-xanode anode sense quench_gate reset_gate vdd vcas vdd vq 0 anode_stage
+xanode anode sense quench_gate reset_gate vdd armed vcas vdd vq 0 anode_stage
 
 * discriminator on the real sense node, armed
 varmed armed 0 {vdd}

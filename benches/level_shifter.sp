@@ -43,7 +43,7 @@ xbias ibias en en_b nbias vcas vdd 0 bias
 * both shifters on the switch gates of one anode stage, with the detector's capacitance
 xquench_shifter quench_off quench_off_b quench_gate quench_gate_b vcas vq 0 level_shifter
 xreset_shifter reset_on reset_on_b reset_gate reset_gate_b vcas vq 0 level_shifter
-xanode anode sense quench_gate reset_gate en vcas vdd vq 0 anode_stage
+xanode anode sense quench_gate reset_gate en 0 vcas vdd vq 0 anode_stage
 cdetector anode 0 0.2p
 
 * levels and instants the measures read, since .control cannot see .param values

@@ -104,6 +104,14 @@ def test_the_reset_pulse_against_its_delay_chain(runs, circuit, corner):
     assert LOW <= value <= HIGH, message
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_recharge_rearm_against_its_prediction(runs, circuit, corner):
+    predicted = equations.recharge_rearm(circuit, condition(corner, VEX)) * 1e9
+    value, message = ratio(runs(corner)["deadtime_recharge_rearm_ns"], predicted,
+                           "avalanche in the pulse to re-armed", corner)
+    assert LOW <= value <= HIGH, message
+
+
 def test_the_second_avalanche_sits_at_the_later_of_the_two_ends(bench):
     """The second avalanche's instant, which no row judges, from the bench's own instants: the later
     of the anode recharged and the reset pulse's end, each measured from the first onset."""

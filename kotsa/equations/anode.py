@@ -11,11 +11,12 @@ from kotsa.equations import discriminator, level_shifter
 
 @cached(vex=False)
 def sense_capacitance(circuit, c, v_sense=0.0, wiring=True, inputs=True):
-    """Sense node: cascode source, pull-up drain, the discriminator's gates, and the node's wire."""
+    """Sense node while armed: cascode source, the drain of the pull-up, which the armed flag turns off,
+    the discriminator's gates, and the node's wire."""
     bias = vcas(circuit, c)
     least = circuit.least_vds("anode_stage", "cascode")
     cascode = _schematic(circuit, "anode_stage", "cascode", c, bias - v_sense, least, v_sense)
-    pullup = _schematic(circuit, "anode_stage", "pullup", c, c.vdd, c.vdd - v_sense)
+    pullup = _schematic(circuit, "anode_stage", "pullup", c, 0.0, c.vdd - v_sense)
     gates = (circuit.capacitance("discriminator", "input_n", "cgg", c, v_sense, c.vdd / 2)
              + circuit.capacitance("discriminator", "input_p", "cgg", c, c.vdd - v_sense, c.vdd / 2))
     return cascode + pullup + (gates if inputs else 0.0) + (circuit.wire("sense") if wiring else 0.0)
@@ -60,10 +61,10 @@ def idle_conductance(circuit, c):
 
 @cached(vex=False)
 def idle_anode(circuit, c):
-    """The armed anode's level, where the pull-up's current through the cascode and the quench switch's
-    leakage from vq meet the keeper and the reset switch. It is a few millivolts above vss, and the
+    """The armed anode's level, where the off pull-up's current through the cascode and the quench
+    switch's leakage from vq meet the keeper and the reset switch. It is a little above vss, and the
     avalanche starts from it."""
-    inflow = circuit.current("anode_stage", "pullup", c, c.vdd, c.vdd) \
+    inflow = circuit.off_current("anode_stage", "pullup", c, c.vdd) \
         + circuit.off_current("anode_stage", "quench", c, c.vq)
     return inflow / idle_conductance(circuit, c)
 

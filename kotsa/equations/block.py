@@ -42,11 +42,11 @@ PRECHARGE = {("holdoff_timer", "precharge")}
 @cached(vex=False)
 def armed_current(circuit, c):
     """Into vdd, vq and ibias while armed and idle: the bias current and its vcas branch, the sense
-    pull-up through the cascode and keeper, and the leakage of every device. With the sense node low
+    pull-up, which the armed flag holds off, and the leakage of every device. With the sense node low
     and out low, the discriminator's off devices are its input NMOS and its output PMOS."""
     bias = reference_current(circuit, c) * (1 + circuit.device("bias", "vcas_leg").fingers
                                          / circuit.device("bias", "reference").fingers) + vcas_current(circuit, c)
-    pullup = circuit.current("anode_stage", "pullup", c, c.vdd, c.vdd)
+    pullup = circuit.off_current("anode_stage", "pullup", c, c.vdd)
     thick = (circuit.off_current("anode_stage", "quench", c, c.vq)
              + 2 * circuit.off_current("level_shifter", "latch_left", c, c.vq))
     discriminator = (circuit.off_current("discriminator", "input_n", c, c.vdd)

@@ -253,10 +253,12 @@ def _shifter_response(circuit, c, instance, rising, times, levels, junctions, di
         for index in range(int(emptied[0]), len(times)):
             position = min(drop / pitch, OPPOSING_LEVELS - 1.001)
             j = int(position)
+            before = drop
             drop += (pulls[index] - opposing[j] - (opposing[j + 1] - opposing[j]) * (position - j)) * step / output
             drop = max(drop, 0.0)
             if drop >= half:
-                return float(times[index])
+                # the crossing is placed inside the step, which a 10 ps grid would otherwise round away
+                return float(times[index]) - step * (drop - half) / (drop - before)
         raise EquationError(f"{where}: the load does not move within {times[-1] * 1e9:.1f} ns")
     latch_full = circuit.current("level_shifter", "latch_left", c, c.vq, half)
     pulled = np.maximum(pull - latch_full, 0.0)
