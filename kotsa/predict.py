@@ -15,6 +15,7 @@ OUTPUT = ROOT / "build" / "predict" / "quench_frontend.json"
 # figure of each row in the row's unit, from the equations at one condition
 FIGURES = {
     "latency": lambda circuit, c: eq.latency(circuit, c) * 1e12,
+    "latency_3sigma_slow": lambda circuit, c: (eq.latency(circuit, c) + 3 * eq.latency_spread(circuit, c)) * 1e12,
     "jitter": lambda circuit, c: eq.jitter(circuit, c) * 1e12,
     "dead_time": lambda circuit, c: eq.dead_time(circuit, c) * 1e9,
     "enable_to_armed": lambda circuit, c: eq.enable_to_armed(circuit, c) * 1e9,
@@ -42,7 +43,7 @@ FIGURES = {
 }
 # rows that no equation predicts, with the reason
 UNPREDICTED = {
-    "latency_sigma": "a mismatch figure, which only the Monte Carlo of signoff gives",
+    "latency_sigma": "the Monte Carlo at tt; latency_3sigma_slow holds the spread at ss_cold, where it is larger",
     "anode_sense_convergence": "a property of the simulator's gmin, not of the sizes",
     "sense_max_convergence": "a property of the simulator's gmin, not of the sizes",
     "current_drain_convergence": "a property of the simulator's gmin, not of the sizes",

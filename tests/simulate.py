@@ -13,6 +13,11 @@ RESULT_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<items>.+)$")
 MORE = re.compile(r" and \d+ more$")
 RANGE = re.compile(r"[-+0-9.eE]+\.\.[-+0-9.eE]+")
 LOG_FIGURE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+# a Monte Carlo prints a summary line under this suffix, and sample_figures reads each sample's log
+MISMATCH = " mismatch"
+SAMPLE_RUN = re.compile(r"_sample_(\d+)$")
+# signoff sim would otherwise take every core
+JOBS = 2
 
 
 def bench_figures(output, bench):
@@ -20,7 +25,7 @@ def bench_figures(output, bench):
     found = {}
     for line in output.splitlines():
         match = RESULT_LINE.match(line.strip())
-        if not match or match["bench"] != bench:
+        if not match or match["bench"] != bench or match["where"].strip().endswith(MISMATCH):
             continue
         figures = {}
         for item in MORE.sub("", match["items"]).split(", "):
@@ -50,6 +55,17 @@ def log_figures(path):
     if not figures:
         raise ValueError(f"{path} holds no figure")
     return figures
+
+
+def sample_figures(runs, bench, where):
+    """log_figures of each mismatch sample of one condition of a bench, in the order of the samples."""
+    folder = Path(runs) / "spec" / bench
+    prefix = where.replace(" vex=", "_vex_")
+    logs = {int(SAMPLE_RUN.search(path.parent.name)[1]): path
+            for path in folder.glob(f"{prefix}_sample_*/run.log") if SAMPLE_RUN.search(path.parent.name)}
+    if not logs:
+        raise ValueError(f"no mismatch samples of {bench} at {where} under {folder}")
+    return [log_figures(logs[index]) for index in sorted(logs)]
 
 
 # runs of the committed benches and cells, kept for the whole session so that no bench corner runs twice
@@ -83,8 +99,8 @@ def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False
     for name, text in (decks or {}).items():
         (folder / "benches" / name).write_text(text)
     runs = folder / "runs"
-    command = ["signoff", "sim", "signoff/quench_frontend.toml", bench, "--schematic", "--corner", corner,
-               "--out", str(runs)]
+    command = ["signoff", "sim", "-j", str(JOBS), "signoff/quench_frontend.toml", bench, "--schematic",
+               "--corner", corner, "--out", str(runs)]
     if at:
         command += ["--at", at]
     if samples is not None:

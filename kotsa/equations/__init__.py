@@ -16,3 +16,5 @@ from kotsa.equations.timeline import (
     SUPPLY_STEP_LEAD, break_before_make, dead_time, enable_to_armed, largest_change, latency, latency_shift,
     pulse_margin, quench_hold, release_margin, timeline)
 from kotsa.equations.block import area, armed_current, sleep_current
+from kotsa.equations.mismatch import (
+    MISMATCH, PATH, latency_spread, matching_constants, root_sum_square, threshold_sigma)

@@ -73,7 +73,7 @@ def nbias(circuit, c):
     return _diode_voltage(circuit, "bias", "reference", c, reference_current(circuit, c))
 
 
-@cached(vex=False)
+@cached(vex=False, reads=("bias",))
 def _vcas_point(circuit, c):
     """(vcas, its current, the mirror's source-gate voltage) where the mirror's output PMOS and the
     vcas diode carry the same current.

@@ -1,3 +1,4 @@
+import copy
 import functools
 import math
 import re
@@ -73,12 +74,19 @@ class Condition:
                    corner.vex if vex is None else vex)
 
 
-def cached(vex=True):
+def cached(vex=True, reads=None):
     """Keep a figure per circuit, condition and arguments; a figure that does not depend on Vex is
-    kept once for both excess biases."""
+    kept once for both excess biases. reads names the cells and (cell, device) pairs the figure reads,
+    or gives them from the circuit and the figure's arguments. A circuit with threshold offsets on
+    none of them takes the figure of the circuit it was derived from, so reads must name every device
+    whose lookups the figure makes, through the figures it calls as well."""
     def decorate(function):
         @functools.wraps(function)
         def wrapper(circuit, c, *arguments, **keywords):
+            if reads is not None and circuit.offsets:
+                named = reads(circuit, *arguments) if callable(reads) else reads
+                if not circuit.moves(named):
+                    return wrapper(circuit.parent, c, *arguments, **keywords)
             condition = c if vex else (c.corner, c.process, c.temperature, c.vdd, c.vq)
             key = (function.__name__, condition, arguments, tuple(sorted(keywords.items())) if keywords else ())
             if key not in circuit.cache:
@@ -104,7 +112,8 @@ def shared(*cells):
             key = (function.__name__, (c.corner, c.process, c.temperature, c.vdd, c.vq), arguments,
                    id(circuit.tables), circuit.wires, tuple(sorted(circuit.inputs.items())),
                    tuple(sorted(circuit.detector.items())),
-                   tuple(circuit.block.cells[cell].devices for cell in cells))
+                   tuple(circuit.block.cells[cell].devices for cell in cells),
+                   tuple(sorted(item for item in circuit.offsets.items() if item[0][0] in cells)))
             if key not in SHARED:
                 if len(SHARED) >= SHARED_LIMIT:
                     SHARED.clear()
@@ -207,6 +216,38 @@ class Circuit:
                 raise DesignError(f"the design point's wiring lacks {name}")
         self.wires = wiring if wiring is not None else Wiring.estimate(block)
         self.nets = self._terminals()
+        self.offsets = {}
+        self.parent = None
+
+    def offset(self, offsets):
+        """The same circuit with threshold offsets in V, {(cell, device): offset}, added to this one's. A
+        threshold that rises by the offset is a gate-source voltage that falls by it, so every lookup of
+        that device through the circuit takes its gate voltage less the offset. The new circuit keeps
+        its own figures, and this one's stay those of its own devices."""
+        for cell, name in offsets:
+            self.device(cell, name)
+        derived = copy.copy(self)
+        derived.offsets = dict(self.offsets)
+        for key, value in offsets.items():
+            derived.offsets[key] = derived.offsets.get(key, 0.0) + float(value)
+        derived.cache = {}
+        derived.parent = self
+        return derived
+
+    def moves(self, named):
+        """Whether any of named, cells and (cell, device) pairs, carries a threshold offset."""
+        return any(key in named or key[0] in named for key in self.offsets)
+
+    def gate(self, cell, name, vgs):
+        """The gate voltage, or magnitude for a PMOS, at which the tables give a device's figures: vgs
+        less the device's threshold offset, held on the tables' gate axis."""
+        offset = self.offsets.get((cell, name))
+        if not offset:
+            return vgs
+        axis = self.tables.family(self.device(cell, name).model).vgs
+        if np.ndim(vgs):
+            return np.clip(np.asarray(vgs, float) - offset, axis[0], axis[-1])
+        return min(max(float(vgs) - offset, axis[0]), axis[-1])
 
     def _terminals(self):
         """Every device terminal of the block under its block-level name: a cell port takes the net its
@@ -241,12 +282,13 @@ class Circuit:
 
     def current(self, cell, name, c, vgs, vds, vsb=0.0):
         device = self.device(cell, name)
-        return self.tables.drive_current(device.model, c.process, device.length_um, vgs, vds, c.temperature,
-                                         device.fingers, vsb)
+        return self.tables.drive_current(device.model, c.process, device.length_um, self.gate(cell, name, vgs), vds,
+                                         c.temperature, device.fingers, vsb)
 
     def capacitance(self, cell, name, quantity, c, vgs, vds, vsb=0.0):
         device = self.device(cell, name)
-        per_um = self.tables.value(device.model, quantity, c.process, device.length_um, vgs, vds, c.temperature, vsb)
+        per_um = self.tables.value(device.model, quantity, c.process, device.length_um, self.gate(cell, name, vgs), vds,
+                                   c.temperature, vsb)
         return per_um * device.fingers * device.width_um
 
     # gm and gds are stored per um like the capacitances
@@ -258,8 +300,8 @@ class Circuit:
     def currents(self, cell, name, c, vgs, vds, vsb=0.0):
         """Drain currents at many biases at once; vgs, vds and vsb may be arrays."""
         device = self.device(cell, name)
-        return self.tables.values(device.model, "id", c.process, device.length_um, vgs, vds, c.temperature, vsb) \
-            * device.width_um * device.fingers
+        return self.tables.values(device.model, "id", c.process, device.length_um, self.gate(cell, name, vgs), vds,
+                                  c.temperature, vsb) * device.width_um * device.fingers
 
 
 def _diode_voltage(circuit, cell, name, c, current):

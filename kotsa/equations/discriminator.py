@@ -12,7 +12,7 @@ from kotsa.equations.anode import anode_capacitance, anode_reset, anode_slope, i
 NOISE_GAMMA = 1.0
 
 
-@cached(vex=False)
+@cached(vex=False, reads=(("discriminator", "input_n"), ("discriminator", "input_p")))
 def discriminator_threshold(circuit, c):
     return inverter_threshold(circuit, "discriminator", "input_n", "input_p", c)
 
@@ -88,8 +88,8 @@ class _Profile:
 def _per_width(circuit, cell, name, quantity, c, vgs, vds, vsb=0.0):
     device = circuit.device(cell, name)
     least = circuit.least_vds(cell, name)
-    return circuit.tables.values(device.model, quantity, c.process, device.length_um, vgs, np.maximum(vds, least),
-                                 c.temperature, vsb) * device.width_um * device.fingers
+    return circuit.tables.values(device.model, quantity, c.process, device.length_um, circuit.gate(cell, name, vgs),
+                                 np.maximum(vds, least), c.temperature, vsb) * device.width_um * device.fingers
 
 
 def _surface(circuit, name, c, levels, drains, gate):
@@ -113,6 +113,22 @@ def _stack(circuit, c, levels, drains):
     return _Surface(levels, drains, current)
 
 
+def _drive_reads(circuit, low, name):
+    return (("discriminator", name), ("discriminator", "armed_n")) if name == "input_n" else (("discriminator", name),)
+
+
+@cached(vex=False, reads=_drive_reads)
+def _drive(circuit, c, low, name):
+    """A device's current over the model's node levels and drain voltages, its gate at the node's level
+    or, for a PMOS, at vdd less it; the input NMOS sits over the armed NMOS."""
+    levels = np.linspace(low, c.vdd + 0.3, 57)
+    drains = np.linspace(circuit.least_vds("discriminator", "input_n"), c.vdd + 0.3, 41)
+    if name == "input_n":
+        return _stack(circuit, c, levels, drains)
+    pmos = circuit.device("discriminator", name).model.startswith("pfet")
+    return _surface(circuit, name, c, levels, drains, lambda v: np.clip(c.vdd - v if pmos else v, 0.0, c.vdd))
+
+
 def _channel(circuit, name, c, levels, gate, drain, share):
     """Gate-to-drain coupling of a discriminator device: its overlap, and the drain's share of the
     channel charge that forms or leaves as its gate moves."""
@@ -129,7 +145,6 @@ def _discriminator_model(circuit, c, low):
     threshold = discriminator_threshold(circuit, c)
     least = circuit.least_vds("discriminator", "input_n")
     levels = np.linspace(low, vdd + 0.3, 57)
-    drains = np.linspace(least, vdd + 0.3, 41)
 
     def clip(v):
         return np.clip(v, 0.0, vdd)
@@ -157,10 +172,7 @@ def _discriminator_model(circuit, c, low):
         + _channel(circuit, "buffer_p", c, levels, against, vdd, SATURATED_SHARE)
     return {
         "levels": levels,
-        "input_n": _stack(circuit, c, levels, drains),
-        "input_p": _surface(circuit, "input_p", c, levels, drains, against),
-        "buffer_n": _surface(circuit, "buffer_n", c, levels, drains, clip),
-        "buffer_p": _surface(circuit, "buffer_p", c, levels, drains, against),
+        **{name: _drive(circuit, c, low, name) for name in ("input_n", "input_p", "buffer_n", "buffer_p")},
         "sense": _Profile(levels, sense),
         "detect_b": _Profile(levels, detect_b),
         "out": (circuit.inputs["out_load_ff"] * 1e-15 + circuit.wire("out")
@@ -175,7 +187,12 @@ def _discriminator_model(circuit, c, low):
     }
 
 
-@cached(vex=False)
+def _cascode_reads(circuit, low, bias):
+    return (("anode_stage", "cascode"), ("discriminator", "input_n"), ("discriminator", "input_p"),
+            *((cell, device.name) for cell, device, _ in circuit.nets["vcas"]))
+
+
+@cached(vex=False, reads=_cascode_reads)
 def _cascode_model(circuit, c, low, bias):
     """The cascode's current over sense levels, lifts of vcas and drain-source voltages, and the lift
     of vcas per volt of the sense node and of the anode."""
@@ -190,14 +207,15 @@ def _cascode_model(circuit, c, low, bias):
     lags = np.linspace(least, least + 1.2, 25)
     grid, lift, lag = np.meshgrid(levels, lifts, lags, indexing="ij")
     device = circuit.device("anode_stage", "cascode")
-    currents = circuit.tables.values(device.model, "id", c.process, device.length_um, bias + lift - grid, lag,
-                                     c.temperature, np.clip(grid, 0.0, None)) * device.width_um * device.fingers
+    currents = circuit.tables.values(device.model, "id", c.process, device.length_um,
+                                     circuit.gate("anode_stage", "cascode", bias + lift - grid), lag, c.temperature,
+                                     np.clip(grid, 0.0, None)) * device.width_um * device.fingers
     return {"surfaces": [_Surface(lifts, lags, currents[index]) for index in range(len(levels))],
             "from_sense": (gate_source - gate_drain) / on_vcas, "from_anode": gate_drain / on_vcas}
 
 
 @cached()
-def detection(circuit, c, start=None, bias=None, slope=None):
+def detection(circuit, c, start=None, bias=None, slope=None, step=STEP):
     """Instants in seconds from the avalanche onset at which the anode and the sense node reach the
     threshold, detect_b falls through vdd / 2 and out rises through it.
     The anode follows the avalanche from start, its idle level unless given, and the sense node follows
@@ -205,7 +223,8 @@ def detection(circuit, c, start=None, bias=None, slope=None):
     charge as the sense node and the anode rise, since nothing on vcas can move that charge within a
     nanosecond. detect_b and out are integrated on their devices' currents at the nodes' own voltages,
     with each gate's swing coupled into the drain it drives. With slope given, the sense node is
-    instead a ramp at that slope, as a bench with an ideal source drives it."""
+    instead a ramp at that slope, as a bench with an ideal source drives it. step is the integration's
+    time step."""
     vdd, half = c.vdd, c.vdd / 2
     threshold = discriminator_threshold(circuit, c)
     start = idle_anode(circuit, c) if start is None else start
@@ -229,7 +248,7 @@ def detection(circuit, c, start=None, bias=None, slope=None):
     detect_rate = out_rate = 0.0
     time = 0.0
     while "out" not in instants:
-        time += STEP
+        time += step
         if time > DETECTION_LIMIT:
             raise EquationError(f"out does not reach vdd / 2 within {DETECTION_LIMIT * 1e9:.0f} ns of the "
                                 f"avalanche at {c.corner}, vdd {vdd:.3f} V")
@@ -249,14 +268,14 @@ def detection(circuit, c, start=None, bias=None, slope=None):
         detect_rate = (pull + into_detect(level) * sense_rate + back_detect * out_rate) / detect_b(detect)
         push = buffer_p(detect, vdd - rising) - buffer_n(detect, rising)
         out_rate = (push + into_out(detect) * detect_rate) / out
-        level = max(anode, 0.0) if slope is not None else level + sense_rate * STEP
-        detect += detect_rate * STEP
-        rising += out_rate * STEP
+        level = max(anode, 0.0) if slope is not None else level + sense_rate * step
+        detect += detect_rate * step
+        rising += out_rate * step
         for name, index, target, sign in (("anode", 0, threshold, 1), ("sense", 1, threshold, 1),
                                           ("detect_b", 2, half, -1), ("out", 3, half, 1)):
             now = (anode, level, detect, rising)[index]
             if name not in instants and sign * (now - target) >= 0:
-                instants[name] = time - STEP * (now - target) / (now - previous[index])
+                instants[name] = time - step * (now - target) / (now - previous[index])
     return instants
 
 

@@ -33,6 +33,7 @@ Every figure is a plain function of table lookups through `kotsa.devices`, at on
 | detection | from the onset, the sense node, `detect_b` and `out` are integrated in 2 ps steps on their devices' currents at their own voltages; the sense node follows the anode through the cascode, whose gate vcas is lifted by the cascode's gate charge, since nothing on vcas moves charge within a nanosecond; the input NMOS sits over the armed NMOS's on-resistance; each gate's swing couples into its drain through the overlap and the drain's share of the channel charge, 0.4 in saturation and 0.5 in triode as the PDK's models partition it; every gate load is taken at the level of the node that drives it | first-order |
 | discriminator delay | the detection's sense node at the threshold to `detect_b` at vdd / 2, then to `out` at vdd / 2 | first-order |
 | latency | the detection's onset to `out` at vdd / 2 | plan, Figure definitions |
+| latency spread | the latency's sigma under threshold mismatch. The discriminator's input_n, armed_n, input_p, buffer_n and buffer_p and the anode stage's cascode each take in turn a threshold raised by its sigma, and the detection runs again in 4 ps steps on a circuit derived for that device; the changes from the nominal detection on the same step add as a root sum of squares. A sigma is the PDK's matching constant over the square root of one finger's W L, since the netlists' m copies one draw of the model (`kotsa/equations/mismatch.py` names the parameters). latency_3sigma_slow is the latency plus three times the spread, at ss_cold | sky130 models, `models_fet.spice` and `models_global.spice` |
 | latency shift | the largest latency change with vdd 100 mV up or down 2 ns before the avalanche; the step moves the idle anode at once through the keeper's gate-drain and the input PMOS's gate-source capacitance, and it then settles on the keeper's conductance; vcas moves at once through the PMOS whose sources sit on vdd and settles on the diode's gm and the mirror's gds; the detection starts from both as they are at the avalanche | plan, Figure definitions |
 | jitter | the square root of the sense node's kT/C and the first stage's channel noise 4 k T / gm over a bandwidth of 1 / (4 t), over the anode slope at the threshold | Electronics of a 3D photon-to-digital converter for a 10 ps FWHM timing resolution, sections 3.2 and 3.3 (jitter against threshold and excess bias) |
 | shifter flip | the pull-down path's current, with the native cascode's midpoint solved for, over the latch PMOS at full drive, with the latch node at vq / 2 | review R8 |
@@ -74,7 +75,7 @@ A net inside one cell is named `INSTANCE.NET`, and every other net joins cells. 
 | setting | value |
 |---|---|
 | sampler | optuna TPE, multivariate, seed 20261220, one process |
-| trials | 60 trials of the sampler, then at most 60 evaluations of a refinement that steps one size at a time to a neighbouring choice while the rank improves; the committed point's search took 354 s of CPU, since an evaluation now follows each gate's wave and costs 2 to 3 s |
+| trials | 60 trials of the sampler, then at most 60 evaluations of a refinement that steps one size at a time to a neighbouring choice while the rank improves; the committed point's search took 354 s of CPU, since an evaluation now follows each gate's wave and costs 2 to 3 s; the latency spread of latency_3sigma_slow, added after that search, costs about 0.25 s more |
 | first trial | each size's start in `design/topology.yaml`, the previous design point with the reset pulse cut to eight stages, the input PMOS at 0.35 um, seven timing capacitor fingers and five input fingers, which the equations put inside every binding row on the schematic |
 | objective | the area equation |
 | predictions | with the layout's wire estimate (section Wiring) |
@@ -84,7 +85,7 @@ A net inside one cell is named `INSTANCE.NET`, and every other net joins cells. 
 | not held | stretch rows, and the anode stage's rows, which its own bench measures with vcas from a bench source and which its landed sizes meet |
 | best point | the least area among points that hold every margin, or else the fewest rows held first short of their margin, then their shortfall to 1 % of the limit, then the fewest rows short, then the least total shortfall; rows that no trial of the sampler held with their margin are ranked after all of these, by their shortfall, so that a row out of reach does not pull the rows in reach down |
 
-Twenty-one sizes are searched, the anode stage's three among them with ranges of one value. Lengths are chosen from the lengths of the device tables, so that every lookup stays on their grid. Searches that let the anode stage's devices widen spent their trials trading its capacitance row, which kept 6 % margin after extraction, against latency, and never held every other row. The rows that no equation predicts are latency_sigma, a Monte Carlo figure, and anode_sense_convergence, a property of the simulator.
+Twenty-one sizes are searched, the anode stage's three among them with ranges of one value. Lengths are chosen from the lengths of the device tables, so that every lookup stays on their grid. Searches that let the anode stage's devices widen spent their trials trading its capacitance row, which kept 6 % margin after extraction, against latency, and never held every other row. The rows that no equation predicts are latency_sigma, the Monte Carlo at tt, whose spread latency_3sigma_slow holds at ss_cold, and anode_sense_convergence, a property of the simulator.
 
 A row that no trial holds is printed as a miss, with the best value any trial reached, the best point is still written and `make size` exits 0 (review R11). It exits non-zero only on missing or garbled tables, configuration, topology or design point, or a crash.
 
@@ -145,6 +146,21 @@ The wire estimate and the drains' junctions add 140 ps to the latency, 4.4 ns to
 The discriminator's deck drives the sense node from an ideal ramp at the anode slope, so its prediction is the detection on the same ramp, with the devices' junctions and no wire. On the working tree of eq-shift based on b83751e the deck gave 185.4 ps against 181.0 ps predicted, a ratio of 1.02, with the first stage at 114.6 against 112.8 ps and the output stage at 70.7 against 68.2 ps.
 
 A shifter of one pull-down finger against four latch fingers, which the flip check rejects with a ratio of 0.14, does not flip at ss_cold in the same deck. The deck steps the shifter's inputs in 20 ps, holds vcas and draws no wire, and is compared with the equation for those conditions. The two shifter rows and the recharge row are from the test's run on the working tree of eq-timing based on b83751e. The falling edge sat at 0.708 while the equation held the output's latch PMOS at full current from the start, although that PMOS carries nothing while the output still sits at vq. The cell benches' ratios at every corner are in `doc/cell_benches.md`.
+
+## Latency spread
+
+A derived circuit carries a threshold offset for one device, and every table lookup of that device through the circuit takes its gate voltage less the offset. It keeps its own figures. A figure whose `cached` declaration names the devices it reads, such as vcas, the threshold and each discriminator device's current surface, is taken from the nominal circuit when none of those devices carries an offset. `tests/test_spread.py` holds the spread equal with that turned off.
+
+The test compares the spread on the schematic with the sigma of 40 mismatch samples of the latency bench at ss_cold, within 0.7 to 1.4. The figures below are from `signoff sim -j 2 signoff/quench_frontend.toml latency --schematic --corner ss_cold --samples 40` on the working tree of spread based on 2b0605b.
+
+| Vex | samples' sigma | spread | ratio | samples' mean plus three sigma | latency plus three times the spread |
+|---|---|---|---|---|---|
+| 2 V | 18.18 ps | 16.87 ps | 1.078 | 521.0 ps | 499.0 ps |
+| 3 V | 16.05 ps | 15.29 ps | 1.050 | 417.9 ps | 398.2 ps |
+
+At Vex 2 V the prediction meets the row and the samples miss it, a listed miss of the test. The equations' latency lies 11.1 ps under the bench's nominal 459.5 ps, and the samples' mean lies 7.0 ps above that nominal. The equations, with each threshold raised and then lowered by its sigma, give a mean shift of only 1.8 ps. With the layout's wire estimate the equations give 673.4 ps.
+
+The input NMOS, the cascode and the output PMOS carry the spread. Raised by its sigma, each moves the latency at Vex 2 V by 10.5, 10.9 and 7.3 ps on the schematic, and the armed NMOS, the input PMOS and the output NMOS by under 0.5 ps each. An ngspice Monte Carlo in that test, of 150 input NMOS at their five fingers and 150 at one finger at ss and -20 C with seed 11, gave 14.5 and 13.1 mV of threshold sigma, against 14.1 mV from the model's constant.
 
 ## Functional bench
 
