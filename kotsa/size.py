@@ -20,6 +20,9 @@ REFINE = 60
 PROGRESS = 100
 # Every binding and own row must be predicted at least this far inside its limit, as a share of it.
 MARGIN = 0.10
+# Latency and dead time keep 12 % on the schematic, since extraction adds wire. At ss_cold the bench's
+# latency runs 2 to 3 % above its equation, so the latency is held at 14 %.
+SCHEMATIC_MARGINS = {"latency": 0.14, "dead_time": 0.12}
 BINDING_WEIGHT = 10.0
 # own rows that a fault of the plan is caught on; the clean design must meet them for the catch to count
 CAUGHT_ON = {"sense_lag"}
@@ -151,6 +154,7 @@ def search(tables, spec, shape, trials=TRIALS, seed=SEED, report=print, refineme
     names = required(spec)
     bound = schematic_rows(spec)
     needed = needed_margins(names + [f"{name}{SCHEMATIC}" for name in bound])
+    needed.update({f"{name}{SCHEMATIC}": margin for name, margin in SCHEMATIC_MARGINS.items() if name in bound})
     best_seen = {}
 
     def score(values):

@@ -121,7 +121,8 @@ def test_matching_constants_of_the_kit(circuit):
     constants = equations.matching_constants()
     device = circuit.device("discriminator", "input_n")
     assert equations.threshold_sigma(device, constants) == pytest.approx(
-        constants["sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt"] / math.sqrt(device.width_um * device.length_um))
+        constants["sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt"]
+        / math.sqrt(device.width_um * device.length_um * device.fingers))
 
 
 @pytest.mark.parametrize("value", ["5.4x6e-03", "0", "-5.456e-03", "{5.456e-03}", "nan"])
@@ -172,17 +173,18 @@ def threshold_run(circuit, c, name, folder):
     return sigmas
 
 
-def test_fingers_share_one_threshold_draw(circuit):
-    """The netlists' m copies one draw of the model's subcircuit, so the sigma does not fall with the
-    fingers and equals that of one finger."""
+def test_fingers_average_their_threshold_draws(circuit):
+    """The netlists' m copies one draw of the model's subcircuit and their mult divides its sigma by
+    the square root of the fingers, so the sigma of one finger is that many times larger."""
     device = ("discriminator", "input_n")
-    assert circuit.device(*device).fingers > 1
+    fingers = circuit.device(*device).fingers
+    assert fingers > 1
     many, one = threshold_run(circuit, condition("ss_cold"), device, RUNS / "threshold")
     expected = equations.threshold_sigma(circuit.device(*device), equations.matching_constants())
-    print(f"threshold sigma {many * 1e3:.2f} mV at {circuit.device(*device).fingers} fingers, "
+    print(f"threshold sigma {many * 1e3:.2f} mV at {fingers} fingers, "
           f"{one * 1e3:.2f} mV at one, {expected * 1e3:.2f} mV from the model's constant")
     assert SIGMA_LOW <= many / expected <= SIGMA_HIGH
-    assert SIGMA_LOW <= one / expected <= SIGMA_HIGH
+    assert SIGMA_LOW <= one / (expected * math.sqrt(fingers)) <= SIGMA_HIGH
 
 
 @pytest.fixture(scope="module")

@@ -61,15 +61,15 @@ def matching_constants(path=None):
 
 def threshold_sigma(device, constants):
     """A device's threshold sigma in V as the Monte Carlo draws it. The netlists give a device's fingers
-    as the instance's m, which ngspice applies to the copies of the model's subcircuit after that
-    subcircuit has drawn its threshold once, and leave the subcircuit's mult at 1. All fingers so share
-    one draw, and the sigma is that of one finger, which tests/test_spread.py checks with ngspice."""
+    as the instance's m, which copies one draw of the model's subcircuit, and as the subcircuit's mult,
+    which divides that draw's sigma by the square root of the fingers, as independent fingers average.
+    tests/test_spread.py checks this with ngspice."""
     if device.model not in MISMATCH:
         raise EquationError(f"{device.name}: no mismatch model for {device.model}")
     parameter, factor = MISMATCH[device.model]
     if parameter not in constants:
         raise EquationError(f"the PDK's mismatch model lacks {parameter}")
-    return constants[parameter] * factor(device.width_um) / math.sqrt(device.width_um * device.length_um)
+    return constants[parameter] * factor(device.width_um) / math.sqrt(device.width_um * device.length_um * device.fingers)
 
 
 def root_sum_square(changes):

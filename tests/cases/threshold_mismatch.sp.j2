@@ -12,7 +12,7 @@ vgate gate 0 {{ vgs }}
 vdrain drain 0 {{ vds }}
 {% for index in range(count) %}
 vfingers{{ index }} drain fingers{{ index }} 0
-xfingers{{ index }} fingers{{ index }} gate 0 0 sky130_fd_pr__{{ model }} W={{ width }} L={{ length }} nf=1 m={{ fingers }}
+xfingers{{ index }} fingers{{ index }} gate 0 0 sky130_fd_pr__{{ model }} W={{ width }} L={{ length }} nf=1 mult={{ fingers }} m={{ fingers }}
 vfinger{{ index }} drain finger{{ index }} 0
 xfinger{{ index }} finger{{ index }} gate 0 0 sky130_fd_pr__{{ model }} W={{ width }} L={{ length }} nf=1 m=1
 {% endfor %}
