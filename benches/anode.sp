@@ -17,9 +17,10 @@ xspad cathode anode trigger spad
 vquench quench_gate 0 pwl(0 0 {t_release} 0 {t_release + t_edge} {vq})
 vreset reset_gate 0 pwl(0 0 {t_reset} 0 {t_reset + t_edge} {vq} {t_reset_end} {vq} {t_reset_end + t_edge} 0)
 vkeeper keeper_gate 0 {vdd}
+* the pull-up on, as in sleep, the wake-up and the recharge, where the sense node sits highest
 xdut anode sense quench_gate reset_gate keeper_gate 0 vcas vdd vq 0 anode_stage
 
-* armed copy for the capacitance, anode driven by a small signal, the pull-up off as the armed flag holds it
+* armed copy for the capacitance, anode driven by a small signal, the pull-up off as the control holds it in the armed idle state
 vprobe anode_probe 0 dc 0 ac 1
 vprobe_quench quench_probe 0 {vq}
 vprobe_vdd probe_vdd 0 {vdd}

@@ -26,7 +26,9 @@ xperiphery_out ibias periphery_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L
 cout out 0 10f
 
 xdut anode out en dt0 dt1 dt2 ibias vdd vq 0 quench_frontend
-.nodeset v(xdut.start)=0 v(xdut.armed)={vdd}
+* The latches take their armed idle values at the operating point. Without a value the recharge
+* latch settled at half of vdd at ss_cold, and the first avalanche waited 6 ns for it to resolve.
+.nodeset v(xdut.start)=0 v(xdut.armed)={vdd} v(xdut.xcontrol.recharge)=0
 
 * breakpoints around the first avalanche, and once altered around a later one and its release
 vfirst_cap first_cap 0 pulse(0 1 {t_photon - t_lead} {t_spacing} {t_spacing} {t_spacing} {4 * t_spacing} {ceil(t_cap / (4 * t_spacing))})

@@ -7,6 +7,12 @@ xn output input vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1
 xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=2
 .ends unit_inverter
 
+* the control's detect inverter, whose PMOS has one finger
+.subckt detect_inverter input output vdd vss
+xn output input vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1
+xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=1
+.ends detect_inverter
+
 * supplies and detector
 vvdd vdd 0 {vdd}
 vvq vq 0 {vq}
@@ -30,16 +36,16 @@ xanode anode sense quench_gate reset_gate vdd armed vcas vdd vq 0 anode_stage
 * discriminator on the real sense node, armed
 varmed armed 0 {vdd}
 xdut sense armed detect_b out vdd 0 discriminator
-xdetect detect_b detect vdd 0 unit_inverter
+xdetect detect_b detect vdd 0 detect_inverter
 cout out 0 10f
 
 * copies on a swept sense node, armed and not armed
 vswept swept 0 0
 xswept swept armed swept_detect_b swept_out vdd 0 discriminator
-xswept_detect swept_detect_b swept_detect vdd 0 unit_inverter
+xswept_detect swept_detect_b swept_detect vdd 0 detect_inverter
 cswept_out swept_out 0 10f
 xunarmed swept 0 unarmed_detect_b unarmed_out vdd 0 discriminator
-xunarmed_detect unarmed_detect_b unarmed_detect vdd 0 unit_inverter
+xunarmed_detect unarmed_detect_b unarmed_detect vdd 0 detect_inverter
 cunarmed_out unarmed_out 0 10f
 
 vhalf half 0 {vdd / 2}

@@ -27,7 +27,9 @@ xdut anode out en dt0 dt1 dt2 ibias vdd vq 0 quench_frontend
 vwindow window 0 pulse(0 1 1 5p 5p 0 10p 200)
 rwindow window 0 1k
 
-.nodeset v(xdut.start)=0 v(xdut.armed)={vdd}
+* The latches take their armed idle values at the operating point. Without a value the recharge
+* latch settled at half of vdd at ss_cold, and the first avalanche waited 6 ns for it to resolve.
+.nodeset v(xdut.start)=0 v(xdut.armed)={vdd} v(xdut.xcontrol.recharge)=0
 
 vhalf half 0 {vdd / 2}
 vanode_level anode_level 0 {0.1 * vex}

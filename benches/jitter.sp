@@ -2,10 +2,11 @@ quench_frontend: electronic jitter over 64 avalanches, with trrandom sources siz
 .include $ROOT/benches/spad.sp
 .param noise_step=2p
 
-.subckt unit_inverter input output vdd vss
+* the control's detect inverter, whose PMOS has one finger
+.subckt detect_inverter input output vdd vss
 xn output input vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1
-xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=2
-.ends unit_inverter
+xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=1
+.ends detect_inverter
 
 * supplies and hold-off code 7; en high from the operating point, which is the armed idle state
 vvdd vdd 0 {vdd}
@@ -41,7 +42,9 @@ xperiphery_out ibias periphery_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L
 cout out 0 10f
 
 xdut anode out en dt0 dt1 dt2 ibias vdd vq 0 quench_frontend
-.nodeset v(xdut.start)=0 v(xdut.armed)={vdd}
+* The latches take their armed idle values at the operating point. Without a value the recharge
+* latch settled at half of vdd at ss_cold, and the first avalanche waited 6 ns for it to resolve.
+.nodeset v(xdut.start)=0 v(xdut.armed)={vdd} v(xdut.xcontrol.recharge)=0
 
 * discriminator copy at a static bias, armed, its sense node held by a source
 * The .noise run reads this copy and not the block, because the kit gives the block's fully-on keeper
@@ -49,7 +52,7 @@ xdut anode out en dt0 dt1 dt2 ibias vdd vq 0 quench_frontend
 varmed_static armed_static 0 {vdd}
 vstatic static_sense 0 dc 0 ac 1
 xstatic static_sense armed_static static_detect_b static_out vdd 0 discriminator
-xstatic_detect static_detect_b static_detect vdd 0 unit_inverter
+xstatic_detect static_detect_b static_detect vdd 0 detect_inverter
 cstatic_out static_out 0 10f
 
 vonset onset 0 26p

@@ -28,7 +28,9 @@ xprobe probe_sense vdd probe_detect_b probe_out vdd 0 discriminator
 
 * The operating point with en high is the armed idle state. The guard keeps the hold-off latch
 * released and the armed latch set in case a netlist change makes either state ambiguous.
-.nodeset v(xdut.start)=0 v(xdut.armed)={vdd}
+* The latches take their armed idle values at the operating point. Without a value the recharge
+* latch settled at half of vdd at ss_cold, and the first avalanche waited 6 ns for it to resolve.
+.nodeset v(xdut.start)=0 v(xdut.armed)={vdd} v(xdut.xcontrol.recharge)=0
 
 vhalf half 0 {vdd / 2}
 

@@ -17,7 +17,9 @@ cout out 0 10f
 
 xdut anode out vdd vdd vdd vdd ibias vdd vq 0 quench_frontend
 
-.nodeset v(xdut.start)=0 v(xdut.armed)={vdd}
+* The latches take their armed idle values at the operating point. Without a value the recharge
+* latch settled at half of vdd at ss_cold, and the first avalanche waited 6 ns for it to resolve.
+.nodeset v(xdut.start)=0 v(xdut.armed)={vdd} v(xdut.xcontrol.recharge)=0
 
 vlevels levels 0 {vdd}
 

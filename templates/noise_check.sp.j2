@@ -5,10 +5,11 @@ discriminator noise sources against its .noise integral, corner {{ corner }}
 .param noise_step=2p
 .include {{ cells }}
 
-.subckt unit_inverter input output vdd vss
+* the control's detect inverter, whose PMOS has one finger
+.subckt detect_inverter input output vdd vss
 xn output input vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1
-xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=2
-.ends unit_inverter
+xp output input vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 m=1
+.ends detect_inverter
 
 * the discriminator armed, its sense node at the threshold with the noise source in series
 vvdd vdd 0 {{ vdd }}
@@ -18,7 +19,7 @@ vsigma sigma 0 0
 vunit unit 0 dc 0 trrandom(2 {noise_step} 0 1 0)
 bnoise sense sense_bias v = v(sigma) * v(unit)
 xdiscriminator sense armed detect_b out vdd 0 discriminator
-xdetect detect_b detect vdd 0 unit_inverter
+xdetect detect_b detect vdd 0 detect_inverter
 cout out 0 10f
 
 .control

@@ -11,6 +11,7 @@
 | quench_gate | vq | quench switch gate, low to pull the anode to vq |
 | reset_gate | vq | reset switch gate, high to pull the anode to vss |
 | keeper_gate | vdd | keeper gate, tied to `en` in the block |
+| pullup_gate | vdd | sense pull-up gate, high from the control in the armed idle state only, so that the pull-up draws no current while armed |
 | vcas | vdd | cascode gate bias, made by the bias cell in the block |
 | vdd | supply | 1.2 V rail, the sense pull-up's source and n-well |
 | vq | supply | 3.3 V quench rail, also the quench switch's n-well |
@@ -24,7 +25,7 @@
 | reset | nfet_g5v0d10v5 | 2 x 1.5 / 0.5 | anode | reset_gate | vss | vss |
 | keeper | nfet_g5v0d10v5 | 1 x 1.5 / 4 | anode | keeper_gate | vss | vss |
 | cascode | nfet_03v3_nvt | 5 x 0.42 / 0.5 | anode | vcas | sense | vss |
-| pullup | pfet_g5v0d10v5 | 1 x 1.5 / 4 | sense | vss | vdd | vdd |
+| pullup | pfet_g5v0d10v5 | 1 x 1.5 / 4 | sense | pullup_gate | vdd | vdd |
 
 Each family uses one finger width, 1.5 um for the thick-oxide devices and 0.42 um for the native device, and sizes change by finger count. The 1.5 um width sits inside one model bin of both thick-oxide families, clear of the bin edges at 1 and 3 um.
 
@@ -59,7 +60,7 @@ The configuration sets gmin to 1e-15 for every bench. After its other figures th
 | reset_hold_v | anode voltage 1 ns after an avalanche that starts while the reset switch conducts | none |
 | parked_current_ua | current from vq with the anode parked and the keeper on, the hold-off state | none |
 | pullup_parked_na | current the pull-up returns into vdd in the hold-off state, drawn from vq through the cascode | none |
-| pullup_armed_ua | current the pull-up draws from vdd while armed | none |
+| pullup_armed_ua | current the pull-up draws from vdd while armed, its gate at vdd | none |
 | armed_anode_mv | the armed anode's rest level above vss | none |
 | pullup_sleep_na | current the pull-up returns into vdd in sleep | none |
 | sleep_vq_na | current from vq in sleep, mostly junction leakage of the anode to vss | none |
