@@ -390,3 +390,27 @@ These were found by probing cells after they landed.
        bias wake-up repair take these rows up.
      - ``make size`` prints the three misses; ``tests/test_wiring.py`` holds the probe within 0.85
        to 1.15 for latency and dead time.
+   * - F13
+     - The sense pull-up drew a seventh of the armed current, which the discriminator's output PMOS
+       needed.
+     - At ff_hot the always-on pull-up carried 1.36 uA through the cascode into the keeper, and the
+       output PMOS at 0.35 um leaked 2.14 uA of the equations' 8.95 uA. Eleven output fingers and an
+       armed NMOS of 24 fingers in place of ten brought the latency at ss_cold, Vex 2 V, from 459.5
+       to 436 ps in the latency bench, and needed about 1 uA more.
+     - major
+     - A NOR of the control, on the disarmed latch and ``detect``, turns the pull-up off in the armed
+       idle state only. It still holds the sense node in the hold-off, in the recharge and in sleep.
+       With the pull-up on the armed flag alone, off in the hold-off too, the sense node reached
+       1.76 V in the dead-time bench at ff_cold and moved by 35 mV with gmin.
+     - Rows armed_current, latency, sense_max_deadtime and deadtime_sense_convergence.
+   * - F14
+     - The netlists simulated each multi-finger device's mismatch as that of one finger.
+     - The netlists wrote a device's fingers as the instance's m, which copies one draw of the
+       model's subcircuit, and left the model's mult at 1, which the PDK's mismatch term divides by.
+       150 input NMOS of five fingers and 150 of one gave 14.5 and 13.1 mV of threshold sigma.
+     - major
+     - The netlists write the fingers as mult too, so the draw's sigma falls with the square root of
+       the fingers, as for independent fingers. netgen's sky130 set-up drops mult before it compares.
+       The latency's sigma at ss_cold, Vex 2 V, fell from 18.7 to 9.1 ps on the same point.
+     - ``tests/test_spread.py`` holds the sigma of a device's fingers and of one finger against the
+       model's constant; row latency_3sigma_slow.

@@ -26,6 +26,8 @@ SCHEMATIC_MARGINS = {"latency": 0.14, "dead_time": 0.12}
 BINDING_WEIGHT = 10.0
 # own rows that a fault of the plan is caught on; the clean design must meet them for the catch to count
 CAUGHT_ON = {"sense_lag"}
+# the quench's own safety row, held before the others on the schematic, where sign-off judges it
+FIRST_ON_SCHEMATIC = {"quench_hold/schematic"}
 LANDED_ROWS = "anode_"
 # suffix of a binding row held on the schematic, as sign-off names that item
 SCHEMATIC = "/schematic"
@@ -40,11 +42,19 @@ def required(spec):
     return rows + [check.name for check in predict.CHECKS]
 
 
+# Own rows that the search also holds on the schematic. The quench hold trades against the dead time
+# with the layout's wire, whose hold-off it shares, and a search that held it with wire only gave up
+# 2.69 ns at ff_cold in the dead-time bench. The other two are the rows of the discriminator repair
+# that sit nearest their limits.
+SCHEMATIC_OWN = ("quench_hold", "latency_3sigma_slow", "deadtime_recharge_rearm")
+
+
 def schematic_rows(spec):
-    """Binding rows with an equation, which the search also holds on the schematic. Until the block is
-    drawn, sign-off judges every row on the schematic, so a row out of reach with the layout's wire
-    must still hold there."""
-    return [row.name for row in spec.rows.values() if row.locked and not row.stretch and row.name in predict.FIGURES]
+    """Binding rows with an equation and the rows of SCHEMATIC_OWN, which the search also holds on the
+    schematic. Until the block is drawn, sign-off judges every row on the schematic, so a row out of
+    reach with the layout's wire must still hold there."""
+    return [row.name for row in spec.rows.values() if not row.stretch and row.name in predict.FIGURES
+            and (row.locked or row.name in SCHEMATIC_OWN)]
 
 
 def on_schematic(results):
@@ -54,7 +64,7 @@ def on_schematic(results):
 
 def first(result):
     """A row held before the others: a binding row, a check, or an own row a fault is caught on."""
-    return result.kind in ("binding", "check") or result.name in CAUGHT_ON
+    return result.kind in ("binding", "check") or result.name in CAUGHT_ON | FIRST_ON_SCHEMATIC
 
 
 def needed_margins(names):

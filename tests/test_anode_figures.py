@@ -42,9 +42,9 @@ def agrees(ratio):
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("anode_bench")
-    simulate_bench(folder, "anode", "tt", at=f"vex={VEX}")
+    printed = simulate_bench(folder, "anode", "tt", at=f"vex={VEX}")
     values = folder / "runs" / "spec" / "values.csv"
-    figures = {}
+    figures = {"reset_hold_v": printed[WHERE]["reset_hold_v"]}
     for row in ("anode_recharge", "anode_added_capacitance"):
         try:
             figures[row] = hand.read_value(values, row, WHERE)
@@ -98,3 +98,15 @@ def test_added_capacitance_matches_triangle_drive(bench):
         f"bench added capacitance {bench['anode_added_capacitance']:.2f} fF against "
         f"{transient_ff:.2f} fF from the triangle drive, ratio {ratio:.3f}"
     )
+
+
+def test_the_anode_held_by_the_reset_switch_against_its_equation(bench):
+    """The level at which the reset switch holds an avalanche, which the re-arm equation starts the
+    next detection from, against the bench's reset_hold_v at tt."""
+    from kotsa import equations
+    from tests.simulate import committed_circuit, condition
+
+    predicted = equations.held_anode(committed_circuit(), condition("tt", VEX))
+    ratio = bench["reset_hold_v"] / predicted
+    print(f"anode held by the reset switch: simulated {bench['reset_hold_v']:.3f} V, predicted {predicted:.3f} V")
+    assert agrees(ratio), ratio

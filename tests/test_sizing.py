@@ -388,6 +388,7 @@ def test_a_row_is_out_of_reach_only_below_its_margin():
 
 def test_the_binding_rows_with_an_equation_are_also_held_on_the_schematic(spec):
     rows = size.schematic_rows(spec)
-    assert sorted(rows) == ["armed_current", "dead_time", "enable_to_armed", "jitter", "latency"]
+    assert sorted(rows) == ["armed_current", "dead_time", "deadtime_recharge_rearm", "enable_to_armed", "jitter",
+                            "latency", "latency_3sigma_slow", "quench_hold"]
     renamed = size.on_schematic([predict.Result("latency", "binding", "ps", "", 450.0, "ss_cold", 0.1)])
     assert renamed[0].name == "latency/schematic" and renamed[0].worst == 450.0 and renamed[0].kind == "binding"

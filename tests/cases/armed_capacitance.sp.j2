@@ -12,7 +12,7 @@ vvcas vcas 0 {vcas_bias}
 vquench quench_gate 0 {vq}
 vreset reset_gate 0 0
 vkeeper keeper_gate 0 {vdd}
-xdut anode sense quench_gate reset_gate keeper_gate vcas vdd vq 0 anode_stage
+xdut anode sense quench_gate reset_gate keeper_gate vdd vcas vdd vq 0 anode_stage
 
 * triangle on the anode, turning at its peak
 vdrive anode 0 pwl(0 0 {settle} 0 {settle + ramp} {amplitude} {settle + 2 * ramp} 0)

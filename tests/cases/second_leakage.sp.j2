@@ -23,7 +23,7 @@ vanode_vdd anode_vdd vss {{ vdd }}
 vquench_gate quench_gate vss {{ vq }}
 vreset_gate reset_gate vss 0
 vkeeper_gate keeper_gate vss {{ vdd }}
-xanode anode sense quench_gate reset_gate keeper_gate vcas anode_vdd vq vss anode_stage
+xanode anode sense quench_gate reset_gate keeper_gate anode_vdd vcas anode_vdd vq vss anode_stage
 
 .control
 op
