@@ -414,3 +414,15 @@ These were found by probing cells after they landed.
        The latency's sigma at ss_cold, Vex 2 V, fell from 18.7 to 9.1 ps on the same point.
      - ``tests/test_spread.py`` holds the sigma of a device's fingers and of one finger against the
        model's constant; row latency_3sigma_slow.
+   * - F15
+     - The reset pulse outlasts the recharge by 3 ns at ss_cold.
+     - The pulse comes from a chain of unit inverters with 1 um PMOS, whose delay the device tables
+       put 3.5 times longer at ss_cold than at ff_hot, while the reset switch, driven from vq, carries
+       within 11 % of the same current at both. The search sizes the chain for its 0.5 ns margin at
+       ff_hot, so at ss_cold, Vex 2 V, the dead-time bench ended the pulse 3.2 ns after the anode
+       was recharged.
+     - minor
+     - Open. A delay that follows the reset switch rather than a PMOS, such as a stage that
+       discharges a capacitor through a mirror of nbias as the hold-off timer does, would take most
+       of it back at ss_cold. The dead time keeps 25 % there on the schematic.
+     - Row dead_time; the sizer's check reset_pulse.

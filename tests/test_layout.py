@@ -137,6 +137,7 @@ def test_a_gate_on_a_ring_that_is_not_on_its_left_fails(tmp_path):
     def far(data):
         devices = data["devices"]
         devices["pullup"]["gate"] = "vq"
+        data["ports"].remove("pullup_gate")
 
     with pytest.raises(design.DesignError, match="gate of pullup is on the ring net vq"):
         cells.write(_variant(tmp_path, far), tmp_path / "out.gds")

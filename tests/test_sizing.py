@@ -140,7 +140,7 @@ def test_time_to_threshold_against_hand(circuit, spec):
     assert capacitance > 0.2e-12 + equations.added_capacitance(circuit, c)
     start = equations.idle_anode(circuit, c)
     assert start * equations.idle_conductance(circuit, c) == pytest.approx(
-        circuit.current("anode_stage", "pullup", c, c.vdd, c.vdd)
+        circuit.off_current("anode_stage", "pullup", c, c.vdd)
         + circuit.off_current("anode_stage", "quench", c, c.vq), rel=1e-9)
     assert 0.0 < start < 0.1
     hand = 20e-12 + 2e3 * capacitance * math.log((2.0 - start) / (2.0 - threshold))
@@ -158,7 +158,7 @@ def test_a_shifter_that_cannot_flip_is_rejected(table_set, spec):
     # One pull-down finger against four latch fingers cannot flip at ss, 1.08 V and -20 C (R8).
     shape = topology.load()
     values = shape.initial()
-    values.update(shifter_pull_fingers=1, shifter_latch_fingers=4, shifter_cascode_fingers=5)
+    values.update(shifter_pull_fingers=1, shifter_latch_fingers=4, shifter_cascode_fingers=15)
     weak = equations.Circuit(table_set, design.parse_block(topology.design_point(shape, values, grid=table_set.grid)))
     results = {r.name: r for r in predict.predict(weak, spec, ["shifter_flip"])}
     assert not results["shifter_flip"].met

@@ -13,9 +13,9 @@
 | level_shifter | cross-coupled thick PMOS latch, LVT pull-downs under native cascodes at vcas | one cell for both switch gates, instanced twice |
 | holdoff_timer | precharge PMOS, MOS timing capacitor, legs of 1, 1, 2 and 4 mirror units, comparator | `dt` enables the last three legs, and `expired` is forced high in sleep |
 | bias | transmission gate, diode reference, PMOS mirror, thick diode for vcas, sleep pull-downs | no branch conducts in sleep, and vcas then sits at vss |
-| control | two set-dominant NAND latches, the quench release, recharge one-shot from inverter chains, armed latch, a buffer on vcas | the loop of the plan's control rules |
+| control | two set-dominant NAND latches, the quench release, recharge one-shot from inverter chains, armed latch, a buffer on vcas, a NOR on the sense pull-up's gate | the loop of the plan's control rules |
 
-The hold-off latch (`start`) is set by `detect` while no recharge phase runs. Its complement `hold_b` rises when the timer expires, which releases the quench switch at once through `quench_off_b` and `quench_off`. Expiry also sets the recharge latch, and the recharge phase's NAND3 waits for `quench_off` as well, so the reset pulse can only follow the quench release's logic edge. After `break_stages` inverters it fires a reset pulse `pulse_stages` plus two inverters long. The phase clears the armed flag as it starts, so the discriminator is disarmed while the reset switch recharges the anode, and its armed PMOS lifts `detect_b` at once. The pulse's last inverter but one sets the armed flag again, and the pulse's end clears the recharge phase. An avalanche that lands in the pulse is detected when the flag rises, and its `detect` sets the hold-off latch again, which is the plan's new quench after a late avalanche. The flag rises before the reset switch opens, because set from the pulse's end it rose 0.3 ns after the switch opened at ss_cold, and an avalanche at the re-armed instant waited for it. In sleep, `expired` is held high, so the recharge phase is pending and the first pulse after `en` rises is the wake recharge. That pulse also waits for vcas to pass a unit inverter's threshold. Until the cascode conducts, the pull-up holds the sense node at vdd, and without that wait the functional bench's armed flag rose before vcas did and `out` rose with no avalanche.
+The hold-off latch (`start`) is set by `detect` while no recharge phase runs. Its complement `hold_b` rises when the timer expires, which releases the quench switch at once through `quench_off_b` and `quench_off`. Expiry also sets the recharge latch, and the recharge phase's NAND3 waits for `quench_off` as well, so the reset pulse can only follow the quench release's logic edge. After `break_stages` inverters it fires a reset pulse `pulse_stages` plus two inverters long. The phase clears the armed flag as it starts, so the discriminator is disarmed while the reset switch recharges the anode, and its armed PMOS lifts `detect_b` at once. The pulse's last inverter but one sets the armed flag again, and the pulse's end clears the recharge phase. An avalanche that lands in the pulse is detected when the flag rises, and its `detect` sets the hold-off latch again, which is the plan's new quench after a late avalanche. The flag rises before the reset switch opens, because set from the pulse's end it rose 0.3 ns after the switch opened at ss_cold, and an avalanche at the re-armed instant waited for it. In sleep, `expired` is held high, so the recharge phase is pending and the first pulse after `en` rises is the wake recharge. That pulse also waits for vcas to pass a unit inverter's threshold. Until the cascode conducts, the pull-up holds the sense node at vdd, and without that wait the functional bench's armed flag rose before vcas did and `out` rose with no avalanche. A NOR of the disarmed latch and `detect` turns the sense pull-up off in the armed idle state alone, so that the pull-up's current leaves the armed current and it still holds the sense node in the hold-off, the recharge and sleep (finding F13).
 
 The unit gate has a 1 um NMOS of 0.15 um and two 0.42 um PMOS fingers of 0.5 um. The gates on the dead-time path drive the heavy nets, `start`, `hold_b` and the shifters' inputs, with two to four unit gates. The delay chains and the gates off that path, the sleep inverter, the vcas buffer and the armed latch's holding NAND, take PMOS of 1 um, since a 0.5 um PMOS leaks ten times more at ff and 85 C. The NAND that sets the armed flag drives the discriminator's armed NMOS with four unit gates of 0.5 um, because with two of 1 um the flag reached 90 % of vdd 0.6 ns after the reset switch opened at ss_cold, and an avalanche at that instant came 35 ps later than the first. Its PMOS conduct while armed and leak only in sleep, 0.5 nA at tt. The inverter that watches vcas has one 0.42/2 um PMOS finger and four NMOS fingers. Its PMOS gate sits at vcas while the block is armed, so the PMOS conducts at vdd - vcas (finding F8), and the strong NMOS starts the wake pulse at a low vcas, so that the armed flag is up before the bias settles (finding F9).
 
@@ -33,7 +33,7 @@ Every figure is a plain function of table lookups through `kotsa.devices`, at on
 | detection | from the onset, the sense node, `detect_b` and `out` are integrated in 2 ps steps on their devices' currents at their own voltages; the sense node follows the anode through the cascode, whose gate vcas is lifted by the cascode's gate charge, since nothing on vcas moves charge within a nanosecond; the input NMOS sits over the armed NMOS's on-resistance; each gate's swing couples into its drain through the overlap and the drain's share of the channel charge, 0.4 in saturation and 0.5 in triode as the PDK's models partition it; every gate load is taken at the level of the node that drives it | first-order |
 | discriminator delay | the detection's sense node at the threshold to `detect_b` at vdd / 2, then to `out` at vdd / 2 | first-order |
 | latency | the detection's onset to `out` at vdd / 2 | plan, Figure definitions |
-| latency spread | the latency's sigma under threshold mismatch. The discriminator's input_n, armed_n, input_p, buffer_n and buffer_p and the anode stage's cascode each take in turn a threshold raised by its sigma, and the detection runs again in 4 ps steps on a circuit derived for that device; the changes from the nominal detection on the same step add as a root sum of squares. A sigma is the PDK's matching constant over the square root of one finger's W L, since the netlists' m copies one draw of the model (`kotsa/equations/mismatch.py` names the parameters). latency_3sigma_slow is the latency plus three times the spread, at ss_cold | sky130 models, `models_fet.spice` and `models_global.spice` |
+| latency spread | the latency's sigma under threshold mismatch. The discriminator's input_n, armed_n, input_p, buffer_n and buffer_p and the anode stage's cascode each take in turn a threshold raised by its sigma, and the detection runs again in 4 ps steps on a circuit derived for that device; the changes from the nominal detection on the same step add as a root sum of squares. A sigma is the PDK's matching constant over the square root of W L and the fingers, since the netlists give the fingers as the model's mult as well as the instance's m (finding F14, `kotsa/equations/mismatch.py` names the parameters). latency_3sigma_slow is the latency plus three times the spread, at ss_cold | sky130 models, `models_fet.spice` and `models_global.spice` |
 | latency shift | the largest latency change with vdd 100 mV up or down 2 ns before the avalanche; the step moves the idle anode at once through the keeper's gate-drain and the input PMOS's gate-source capacitance, and it then settles on the keeper's conductance; vcas moves at once through the PMOS whose sources sit on vdd and settles on the diode's gm and the mirror's gds; the detection starts from both as they are at the avalanche | plan, Figure definitions |
 | jitter | the square root of the sense node's kT/C and the first stage's channel noise 4 k T / gm over a bandwidth of 1 / (4 t), over the anode slope at the threshold | Electronics of a 3D photon-to-digital converter for a 10 ps FWHM timing resolution, sections 3.2 and 3.3 (jitter against threshold and excess bias) |
 | shifter flip | the pull-down path's current, with the native cascode's midpoint solved for, over the latch PMOS at full drive, with the latch node at vq / 2 | review R8 |
@@ -76,56 +76,61 @@ A net inside one cell is named `INSTANCE.NET`, and every other net joins cells. 
 | setting | value |
 |---|---|
 | sampler | optuna TPE, multivariate, seed 20261220, one process |
-| trials | 60 trials of the sampler, then at most 60 evaluations of a refinement that steps one size at a time to a neighbouring choice while the rank improves; the committed point's search took 354 s of CPU, since an evaluation now follows each gate's wave and costs 2 to 3 s; the latency spread of latency_3sigma_slow, added after that search, costs about 0.25 s more |
-| first trial | each size's start in `design/topology.yaml`, the previous design point with the reset pulse cut to eight stages, the input PMOS at 0.35 um, seven timing capacitor fingers and five input fingers, which the equations put inside every binding row on the schematic |
+| trials | 60 trials of the sampler, then at most 60 evaluations of a refinement that steps one size at a time to a neighbouring choice while the rank improves; the committed point's search took 551 s of CPU, about 4.6 s an evaluation, of which the latency spread takes about 0.25 s |
+| first trial | each size's start in `design/topology.yaml`, a point of an earlier search on the disarmed discriminator with the timer's legs and reference at one finger |
 | objective | the area equation |
 | predictions | with the layout's wire estimate (section Wiring) |
-| held rows | every binding and own row with an equation, at every locked corner and both excess biases, each predicted at least 10 % inside its limit, and each binding row with an equation once more on the schematic as ROW/schematic with the same margin, since sign-off judges every row there until the block is drawn |
+| held rows | every binding and own row with an equation, at every locked corner and both excess biases, each predicted at least 10 % inside its limit, and once more on the schematic as ROW/schematic each binding row with an equation, quench_hold, latency_3sigma_slow and deadtime_recharge_rearm, since sign-off judges every row there until the block is drawn. On the schematic latency keeps 14 % and dead_time 12 %, so that both keep 12 % after extraction adds wire, and the latency's bench figure runs 2 to 3 % above its equation at ss_cold |
 | held checks | shifter flip ratio of at least 2, break-before-make and discriminator-release margins of at least 0, and a reset pulse that outlasts the recharge by at least 0.5 ns, about half the recharge at ss_cold, since the equations' dead time runs about a tenth short of the bench's |
-| held first | binding rows on both wirings, checks and sense_lag, the own row the cascode fault is caught on; the sampler weighs their shortfall ten times another own row's |
+| held first | binding rows on both wirings, checks, sense_lag, the own row the cascode fault is caught on, and quench_hold on the schematic, the quench's own safety row, which trades against the dead time with wire; the sampler weighs their shortfall ten times another own row's |
 | not held | stretch rows, and the anode stage's rows, which its own bench measures with vcas from a bench source and which its landed sizes meet |
 | best point | the least area among points that hold every margin, or else the fewest rows held first short of their margin, then their shortfall to 1 % of the limit, then the fewest rows short, then the least total shortfall; rows that no trial of the sampler held with their margin are ranked after all of these, by their shortfall, so that a row out of reach does not pull the rows in reach down |
 
-Twenty-one sizes are searched, the anode stage's three among them with ranges of one value. Lengths are chosen from the lengths of the device tables, so that every lookup stays on their grid. Searches that let the anode stage's devices widen spent their trials trading its capacitance row, which kept 6 % margin after extraction, against latency, and never held every other row. The rows that no equation predicts are latency_sigma, the Monte Carlo at tt, whose spread latency_3sigma_slow holds at ss_cold, and anode_sense_convergence, a property of the simulator.
+Twenty-three sizes are searched, the anode stage's three among them with ranges of one value. Lengths are chosen from the lengths of the device tables, so that every lookup stays on their grid. Searches that let the anode stage's devices widen spent their trials trading its capacitance row, which kept 6 % margin after extraction, against latency, and never held every other row. The rows that no equation predicts are latency_sigma, the Monte Carlo at tt, whose spread latency_3sigma_slow holds at ss_cold, and anode_sense_convergence, a property of the simulator.
 
 A row that no trial holds is printed as a miss, with the best value any trial reached, the best point is still written and `make size` exits 0 (review R11). It exits non-zero only on missing or garbled tables, configuration, topology or design point, or a crash.
 
 ## Predicted rows
 
-`make size` on commit 3271453 printed the table below for the committed design point, with the layout's wire estimate and, for the binding rows, once more on the schematic. The search took 353.7 s of CPU for 60 trials and 60 refinement steps. No point held every margin. Six rows were out of reach of every trial and were ranked after the others: latency, enable_to_armed and sense_lag with the wire estimate, bias_wakeup, discriminator_threshold and discriminator_delay. The bench figures beside these predictions are in `doc/block_benches.md`.
+`make size` on commit d284eb9 printed the table below for the committed design point, with the layout's wire estimate and, for the rows held on the schematic, once more there. The search took 550.9 s of CPU for 60 trials and 60 refinement steps. No point held every margin. Six rows were out of reach of every trial and were ranked after the others: latency, latency_3sigma_slow and sense_lag with the wire estimate, bias_wakeup, discriminator_threshold and discriminator_delay. The bench figures beside these predictions are in `doc/block_benches.md`.
 
 | row | kind | limit | predicted worst | where | margin |
 |---|---|---|---|---|---|
-| latency | binding | at most 500 ps | 588.9 ps | ss_cold, Vex 2 V | miss; the best trial reached 566.9 ps |
-| jitter | binding | at most 20 ps | 0.459 ps | ss_cold, Vex 2 V | 97.7 % |
-| dead_time | binding | at most 20 ns | 17.99 ns | ss_cold, Vex 2 V | 10.1 % |
-| enable_to_armed | binding | at most 50 ns | 60.43 ns | ss_cold, Vex 2 V | miss; the best trial reached 46.93 ns |
-| armed_current | binding | at most 10 uA | 8.95 uA | ff_hot | 10.5 % |
-| latency/schematic | binding | at most 500 ps | 448.4 ps | ss_cold, Vex 2 V | 10.3 % |
-| jitter/schematic | binding | at most 20 ps | 0.525 ps | ss_cold, Vex 2 V | 97.4 % |
-| dead_time/schematic | binding | at most 20 ns | 13.64 ns | ss_cold, Vex 2 V | 31.8 % |
-| enable_to_armed/schematic | binding | at most 50 ns | 43.66 ns | ss_cold, Vex 2 V | 12.7 % |
-| armed_current/schematic | binding | at most 10 uA | 8.95 uA | ff_hot | 10.5 % |
-| sleep_current | stretch | at most 10 nA | 22.5 nA | tt | miss |
-| latency_shift | stretch | at most 20 ps per 100 mV | 51.3 ps | ss_cold, Vex 2 V | miss |
-| area | stretch | at most 600 um2 | 1515 um2 | | miss |
-| sense_lag | own | at most 40 ps | 54.3 ps | ss_hot, Vex 2 V | miss; the best trial reached 44.5 ps |
+| latency | binding | at most 500 ps | 556.6 ps | ss_cold, Vex 2 V | miss; the best trial reached 543.8 ps |
+| jitter | binding | at most 20 ps | 0.465 ps | ss_cold, Vex 2 V | 97.7 % |
+| dead_time | binding | at most 20 ns | 19.23 ns | ss_cold, Vex 2 V | 3.8 %, short of 10 % |
+| enable_to_armed | binding | at most 50 ns | 60.49 ns | ss_cold, Vex 2 V | miss; the best trial reached 44.71 ns |
+| armed_current | binding | at most 10 uA | 8.38 uA | ff_hot | 16.2 % |
+| latency/schematic | binding | at most 500 ps | 428.6 ps | ss_cold, Vex 2 V | 14.3 % |
+| jitter/schematic | binding | at most 20 ps | 0.529 ps | ss_cold, Vex 2 V | 97.4 % |
+| dead_time/schematic | binding | at most 20 ns | 14.62 ns | ss_cold, Vex 2 V | 26.9 % |
+| enable_to_armed/schematic | binding | at most 50 ns | 43.75 ns | ss_cold, Vex 2 V | 12.5 % |
+| armed_current/schematic | binding | at most 10 uA | 8.38 uA | ff_hot | 16.2 % |
+| sleep_current | stretch | at most 10 nA | 30.7 nA | tt | miss |
+| latency_shift | stretch | at most 20 ps per 100 mV | 38.0 ps | ss_cold, Vex 2 V | miss |
+| area | stretch | at most 600 um2 | 1632 um2 | | miss |
+| sense_lag | own | at most 40 ps | 54.1 ps | ss_hot, Vex 2 V | miss; the best trial reached 36.4 ps |
+| latency_3sigma_slow | own | at most 500 ps | 591.1 ps | ss_cold, Vex 2 V | miss |
+| latency_3sigma_slow/schematic | own | at most 500 ps | 449.4 ps | ss_cold, Vex 2 V | 10.1 % |
 | sense_max | own | at most 1.8 V | 1.37 V | ff_hot | 23.9 % |
-| quench_hold | own | at least 3 ns | 3.40 ns | ff_cold, Vex 2 V | 13.2 % |
+| quench_hold | own | at least 3 ns | 3.45 ns | ff_cold, Vex 2 V | 15.1 % |
+| quench_hold/schematic | own | at least 3 ns | 3.33 ns | ff_hot, Vex 2 V | 11.1 % |
+| deadtime_recharge_rearm | own | at most 20 ns | 23.11 ns | ss_cold, Vex 2 V | miss |
+| deadtime_recharge_rearm/schematic | own | at most 20 ns | 17.29 ns | ss_cold, Vex 2 V | 13.5 % |
 | holdoff_step | own | at least 5 % | 15.8 % | ss_hot | 216 % |
 | holdoff_code7 | own | at most 8 ns | 6.13 ns | ss_cold | 23.4 % |
 | holdoff_precharge | own | at most 3.5 ns | 1.90 ns | ss_cold | 45.7 % |
-| thin_oxide_drain_max | own | at most 1.8 V | 1.54 V | fs_cold | 14.5 % |
-| bias_wakeup | own | at most 20 ns | 55.6 ns | ss_cold | miss; the best trial reached 36.1 ns |
-| discriminator_threshold | own | 0.2 to 0.5 V | 0.694 V | fs_cold | miss; the best trial reached 0.625 V |
-| discriminator_delay | own | at most 200 ps | 385 ps | ss_cold, Vex 2 V | miss; the best trial reached 363 ps |
-| level shifter edges | own | at most 1.5 and 2 ns | 0.80 ns | ss_cold | 46 % or more |
-| shifter_flip | check | at least 2 | 2.13 | ss_cold, Vex 2 V | |
-| break_before_make | check | at least 0 ns | 0.60 ns | ff_cold, Vex 2 V | |
-| reset_pulse | check | at least 0 ns | 0.69 ns | ff_hot, Vex 2 V | |
-| detect_release | check | at least 0 ns | 0.083 ns | ff_hot, Vex 2 V | |
+| thin_oxide_drain_max | own | at most 1.8 V | 1.53 V | fs_cold | 14.8 % |
+| bias_wakeup | own | at most 20 ns | 55.6 ns | ss_cold | miss; the best trial reached 44.0 ns |
+| discriminator_threshold | own | 0.2 to 0.5 V | 0.694 V | fs_cold | miss; the best trial reached 0.647 V |
+| discriminator_delay | own | at most 200 ps | 352 ps | ss_cold, Vex 2 V | miss; the best trial reached 337 ps |
+| level shifter edges | own | at most 1.5 and 2 ns | 0.76 ns | ss_hot | 49 % or more |
+| shifter_flip | check | at least 2 | 2.58 | ss_cold, Vex 2 V | |
+| break_before_make | check | at least 0 ns | 0.64 ns | ff_cold, Vex 2 V | |
+| reset_pulse | check | at least 0.5 ns | 0.72 ns | ff_hot, Vex 2 V | |
+| detect_release | check | at least 0 ns | 0.12 ns | ss_cold, Vex 2 V | |
 
-The wire estimate and the drains' junctions add 140 ps to the latency, 4.4 ns to the dead time and 17 ns to the enable time at ss_cold, Vex 2 V, over the same point on the schematic. With the present discriminator no trial holds the latency after extraction: a larger output PMOS, which the latency needs, leaks into the armed current at ff_hot, and the larger vcas mirror that the enable time needs with wire on vcas and nbias draws from the same 10 uA. The discriminator and bias repairs that follow take these rows up. The anode stage's rows are printed as before and not held. The stretch rows are printed and not held.
+The wire estimate and the drains' junctions add 128 ps to the latency, 4.6 ns to the dead time and 17 ns to the enable time at ss_cold, Vex 2 V, over the same point on the schematic. The latency on the schematic now keeps 14 %, because the discriminator's output PMOS has eleven fingers and its armed NMOS 32: the sense pull-up no longer draws from the armed current (finding F13), which pays for the output PMOS's leakage at ff_hot. The dead time with wire falls short of its 10 % because the search held the quench hold on the schematic first, and both rest on the same hold-off. The anode stage's rows are printed as before and not held. The stretch rows are printed and not held.
 
 ## Second simulations
 
