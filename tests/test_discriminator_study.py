@@ -227,3 +227,38 @@ def test_samples_run_only_when_asked_for(samples, expected, tmp_path, monkeypatc
     else:
         study.signoff_sim(tmp_path, "latency", "runs/latency", samples=samples)
     assert calls[0][calls[0].index("--samples") + 1] == expected
+
+
+NO_EDGE_LOG = """threshold_v = 0.550513
+Error: measure  latency_s  trig(TARG) : out of interval
+ meas tran latency_s trig v(trigger) val=0.5 rise=1 targ v(out) val=0.54 rise=1 failed!
+latency_ps = 
+sense_lag_ps = 13.3703
+latency_quenched = 0
+"""
+
+
+def test_a_block_that_never_fires_counts_as_an_infinite_latency():
+    assert study.read_latency(NO_EDGE_LOG, "sample 22")["latency_ps"] == float("inf")
+
+
+@pytest.mark.parametrize("change", [("latency_quenched = 0", "latency_quenched = 1"),
+                                    (" meas tran latency_s", " meas tran other_s"),
+                                    ("threshold_v = 0.550513\n", "")])
+def test_any_other_missing_latency_fails(change):
+    with pytest.raises(StudyError):
+        study.read_latency(NO_EDGE_LOG.replace(*change), "sample 22")
+
+
+def test_a_sample_without_an_edge_makes_the_spread_infinite():
+    assert study.spread([450.0, float("inf"), 460.0]) == (float("inf"),) * 3
+
+
+def test_an_infinite_spread_misses_the_sigma_row(rows):
+    place = dict(study.standing(summary(sigma=float("inf"), three=float("inf")), rows))
+    assert place["binding rows missed"] == 1
+
+
+def test_a_latency_run_with_an_edge_reads_as_printed():
+    log = "threshold_v = 0.55913\nlatency_ps = 461.126\nsense_lag_ps = 17.4025\nlatency_quenched = 1\n"
+    assert study.read_latency(log, "nominal")["latency_ps"] == 461.126
