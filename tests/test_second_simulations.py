@@ -278,8 +278,8 @@ def test_discriminator_armed_idle_current_at_ff_hot(circuit, leakage_run):
 def test_anode_stage_armed_idle_current_at_ff_hot(circuit, leakage_run):
     c, figures = leakage_run
     print(f"anode {figures['anode_v'] * 1e3:.1f} mV, sense {figures['sense_v'] * 1e3:.1f} mV")
-    compare("anode stage vdd current at ff_hot", figures["anode_vdd_a"],
-            circuit.current("anode_stage", "pullup", c, c.vdd, c.vdd), "uA", 1e6)
+    compare("anode stage vdd current at ff_hot, the pull-up off", figures["anode_vdd_a"],
+            circuit.off_current("anode_stage", "pullup", c, c.vdd), "pA", 1e12)
 
 
 def test_recharge_against_the_anode_bench(circuit, corners, tmp_path):

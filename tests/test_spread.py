@@ -208,12 +208,7 @@ def test_spread_against_the_probe(probe, circuit, vex):
     assert LOW <= value <= HIGH, message
 
 
-@pytest.mark.parametrize("vex", [
-    pytest.param(2.0, marks=pytest.mark.xfail(strict=True, reason=(
-        "the equations give 499.0 ps at Vex 2 V (latency 448.4 ps and three times 16.87 ps) and the 40 samples "
-        "521.0 ps (mean 466.5 ps and three times 18.18 ps): the equations' latency lies 11.1 ps under the bench's "
-        "nominal 459.5 ps, the samples' mean 7.0 ps over that nominal, and the spread 1.3 ps under their sigma"))),
-    3.0])
+@pytest.mark.parametrize("vex", [2.0, 3.0])
 def test_three_sigma_verdict_against_the_probe(probe, circuit, vex):
     latencies = probe_latencies(probe, vex)
     simulated = statistics.mean(latencies) + 3 * statistics.stdev(latencies)

@@ -57,90 +57,98 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 ## Results
 
-`signoff run` on commit 3271453 judged every row on the schematic. Its jitter bench stopped with a time step too small at three conditions, so the jitter rows are from `signoff sim` of the jitter bench at every corner on commit 7d1f07b, which moves each window's stop off the breakpoint grids and changes nothing else. The block has no layout, so every row below stands open in `signoff/pending` whatever its value.
+`signoff run` on the design point that `make size` gave on commit d284eb9, with the fault patches of the commit that follows it, judged every row on the schematic. The block has no layout, so every row below stands open in `signoff/pending` whatever its value.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| latency | at most 500 ps | 459.5 ps | ss_cold, Vex 2 V | 8.1 % |
-| jitter | at most 20 ps | 0.372 ps | sf_hot, Vex 2 V | 98.1 % |
-| latency_sigma | at most 25 ps | 8.77 ps | tt, Vex 2 V, 40 samples | 64.9 % |
-| dead_time | at most 20 ns | 15.02 ns | ss_cold, Vex 2 V | 24.9 % |
-| enable_to_armed | at most 50 ns | 45.9 ns | ss_cold, Vex 2 V | 8.1 % |
-| armed_current | at most 10 uA | 9.24 uA | ff_hot | 7.6 % |
-| sleep_current (stretch) | at most 10 nA | 23.0 nA | tt | missed |
-| latency_shift (stretch) | at most 20 ps per 100 mV | 36.7 ps | ss_cold, Vex 2 V | missed |
-| sense_lag | at most 40 ps | 23.6 ps | ss_hot, Vex 2 V | 41.1 % |
-| sense_max and sense_max_* | at most 1.8 V | 1.345 V | ff_hot, Vex 3 V, supply bench | 25.3 % |
-| sense_max_convergence, deadtime_sense_convergence | at most 10 mV | 0.0096 mV | ss_cold, dead-time bench | |
-| quench_hold | at least 3 ns | 3.81 ns | ff_hot, Vex 2 V | 27.1 % |
-| thin_oxide_drain_max_enable | at most 1.8 V | 1.702 V | fs_cold, Vex 2 V | 5.5 % |
-| thin_oxide_drain_max_supply | at most 1.8 V | 1.770 V | fs_cold, Vex 3 V | 1.7 % |
-| thin_oxide_drain_max_jitter | at most 1.8 V | 1.529 V | fs_cold, Vex 3 V | 15.0 % |
-| thin_oxide_drain_max_current | at most 1.8 V | 1.722 V | fs_cold | 4.3 % |
-| thin_oxide_drain_max_deadtime | at most 1.8 V | 1.753 V | fs_cold, Vex 3 V | 2.6 % |
-| current_drain_convergence, deadtime_drain_convergence | at most 10 mV | 3.15 mV | fs_cold, dead-time bench | |
-| deadtime_rearm_latency | at most 500 ps | 483.5 ps | ss_cold, Vex 2 V | 3.3 % |
-| deadtime_rearm_hold | at least 0.95 | 0.9998 | ss_cold, Vex 2 V | |
+| latency | at most 500 ps | 438.3 ps | ss_cold, Vex 2 V | 12.3 % |
+| latency_3sigma_slow | at most 500 ps | 468.6 ps | ss_cold, Vex 2 V, 40 samples | 6.3 % |
+| jitter | at most 20 ps | 0.358 ps | ss_cold, Vex 2 V | 98.2 % |
+| latency_sigma | at most 25 ps | 4.71 ps | tt, Vex 2 V, 40 samples | 81.2 % |
+| dead_time | at most 20 ns | 15.96 ns | ss_cold, Vex 2 V | 20.2 % |
+| enable_to_armed | at most 50 ns | 46.0 ns | ss_cold, Vex 2 V | 7.9 % |
+| armed_current | at most 10 uA | 8.66 uA | ff_hot | 13.4 % |
+| sleep_current (stretch) | at most 10 nA | 31.3 nA | tt | missed |
+| latency_shift (stretch) | at most 20 ps per 100 mV | 28.0 ps | ss_cold, Vex 2 V | missed |
+| sense_lag | at most 40 ps | 23.7 ps | ss_hot, Vex 2 V | 40.8 % |
+| sense_max and sense_max_* | at most 1.8 V | 1.684 V | ff_hot, Vex 3 V, dead-time bench | 6.4 % |
+| sense_max_convergence, deadtime_sense_convergence | at most 10 mV | 4.26 mV | fs_cold, dead-time bench | |
+| quench_hold | at least 3 ns | 3.85 ns | ff_hot, Vex 2 V | 28.3 % |
+| thin_oxide_drain_max_enable | at most 1.8 V | 1.724 V | fs_cold, Vex 2 V | 4.2 % |
+| thin_oxide_drain_max_supply | at most 1.8 V | 1.791 V | fs_cold, Vex 3 V | 0.5 % |
+| thin_oxide_drain_max_jitter | at most 1.8 V | 1.525 V | fs_cold, Vex 3 V | 15.3 % |
+| thin_oxide_drain_max_current | at most 1.8 V | 1.751 V | fs_cold | 2.7 % |
+| thin_oxide_drain_max_deadtime | at most 1.8 V | 1.775 V | fs_cold, Vex 3 V | 1.4 % |
+| current_drain_convergence, deadtime_drain_convergence | at most 10 mV | 3.01 mV | fs_cold, dead-time bench | |
+| deadtime_rearm_latency | at most 500 ps | 462.3 ps | ss_cold, Vex 2 V | 7.5 % |
+| deadtime_rearm_hold | at least 0.95 | 0.9999 | ss_cold, Vex 2 V | |
+| deadtime_recharge_rearm | at most 20 ns | 18.71 ns | ss_cold, Vex 2 V | 6.4 % |
 | deadtime_rearm_rearmed, deadtime_recharge_quench_*, deadtime_recharge_rearmed_* | at least 1 | 1 | every condition | |
-| enable_latency | at most 500 ps | 473.7 ps | ss_cold, Vex 2 V | 5.3 % |
-| enable_out_before_armed | at most 0.1 | 0.0060 | ff_hot, Vex 2 V | |
+| enable_latency | at most 500 ps | 451.4 ps | ss_cold, Vex 2 V | 9.7 % |
+| enable_out_before_armed | at most 0.1 | 0.0055 | ff_hot, Vex 2 V | |
 | jitter_distinct_crossings | at least 64 | 64 | every condition | |
 
-The row deadtime_recharge_rearm came after that run. `signoff sim` of the dead-time bench at every corner on the working tree of rearm based on 2b0605b met it with 17.09 ns at ss_cold, Vex 2 V, a margin of 14.6 %. The avalanche at 25 % of the reset pulse gives the longest time at every condition, 2.07 ns above the dead time at ss_cold.
+The avalanche at 25 % of the reset pulse gives the longest time to re-armed at every condition, 2.75 ns above the dead time at ss_cold, Vex 2 V, because the second quench waits for the rest of the pulse and the pulse outlasts the recharge there by about 3 ns (finding F15).
 
-The drain rows are met on this point because its shifter cascodes have fifteen fingers against ten before. The spike that finding F10 describes, the off pull-down's gate lifting its drain through the gate-drain capacitance as it rises, is still there and leaves 1.7 % at fs_cold in the supply bench, whose 5 ps step resolves it.
+The drain rows are met with the shifter cascodes at fifteen fingers. The spike that finding F10 describes, the off pull-down's gate lifting its drain through the gate-drain capacitance as it rises, is still there and leaves 0.5 % at fs_cold in the supply bench, whose 5 ps step resolves it.
+
+The highest sense node rose from 1.345 to 1.684 V with the sense pull-up off in the armed idle state (finding F13). With the pull-up on the armed flag alone, off in the hold-off as well, the dead-time bench at ff_cold gave 1.76 V and a change of 35 mV at gmin 1e-18, which the NOR on `detect` removes.
 
 The faults were all caught in the same run.
 
 | fault | caught by | figure |
 |---|---|---|
-| holdoff_reference_wide | spec:dead_time | 40.3 to 88.2 ns, outside at all 14 conditions |
-| cascode_fifth | spec:sense_lag | 51.8 to 99.1 ps, outside at all 14 conditions |
+| holdoff_reference_wide | spec:dead_time | 40.8 to 88.5 ns, outside at all 14 conditions |
+| cascode_fifth | spec:sense_lag | 53.6 to 100.7 ps, outside at all 14 conditions |
 | powerdown_stuck_on | make check-sleep | exit 2 with "the bias branch conducts in sleep" |
 
 ## Prediction
 
-The bench figures at tt and ss_cold from the same runs, set beside the sizer's equations on the schematic's wiring for the committed design point, which is the wiring these benches simulate. The table was written by a script from that run's `spec/values.csv` and `kotsa.equations`. The bench tests hold dead time, quench hold, hold-off, the control's edges, latency and the latency shift within 0.85 to 1.15 at tt and ss_cold, and the other figures within 0.7 to 1.4, or 0.6 to 1.6 for jitter, and keep each ratio outside as a listed miss.
+The bench figures at tt and ss_cold from the same run, set beside the sizer's equations on the schematic's wiring for the committed design point, which is the wiring these benches simulate. The table was written by a script from that run's `spec/values.csv` and `kotsa.equations`. The bench tests hold dead time, quench hold, hold-off, the control's edges, latency and the latency shift within 0.85 to 1.15 at tt and ss_cold, and the other figures within 0.7 to 1.4, or 0.6 to 1.6 for jitter, and keep each ratio outside as a listed miss.
 
 | figure | condition | simulated | predicted | ratio |
 |---|---|---|---|---|
-| latency, ps | tt, Vex 2 V | 361.4 | 356.5 | 1.01 |
-| latency, ps | tt, Vex 3 V | 278.7 | 274.2 | 1.02 |
-| sense lag, ps | tt, Vex 2 V | 17.01 | 19.99 | 0.85 |
-| sense lag, ps | tt, Vex 3 V | 16.56 | 19.99 | 0.83 |
-| jitter, ps | tt, Vex 2 V | 0.2775 | 0.2924 | 0.95 |
-| jitter, ps | tt, Vex 3 V | 0.1695 | 0.1832 | 0.93 |
-| dead time, ns | tt, Vex 2 V | 8.886 | 8.148 | 1.09 |
-| dead time, ns | tt, Vex 3 V | 8.821 | 8.064 | 1.09 |
-| quench hold, ns | tt, Vex 2 V | 4.551 | 3.904 | 1.17 |
-| quench hold, ns | tt, Vex 3 V | 4.917 | 4.276 | 1.15 |
-| en to armed, ns | tt, Vex 2 V | 36.28 | 39 | 0.93 |
-| en to armed, ns | tt, Vex 3 V | 36.28 | 38.93 | 0.93 |
-| latency shift, ps | tt, Vex 2 V | 8.634 | 6.677 | 1.29 |
-| latency shift, ps | tt, Vex 3 V | 9.069 | 6.786 | 1.34 |
-| armed current, uA | tt | 4.03 | 4.067 | 0.99 |
-| sleep current, nA | tt | 22.98 | 22.5 | 1.02 |
-| latency, ps | ss_cold, Vex 2 V | 459.5 | 448.4 | 1.02 |
-| latency, ps | ss_cold, Vex 3 V | 363.9 | 352.3 | 1.03 |
-| sense lag, ps | ss_cold, Vex 2 V | 15.75 | 18.73 | 0.84 |
-| sense lag, ps | ss_cold, Vex 3 V | 15.56 | 18.73 | 0.83 |
-| jitter, ps | ss_cold, Vex 2 V | 0.3212 | 0.525 | 0.61 |
-| jitter, ps | ss_cold, Vex 3 V | 0.1716 | 0.3486 | 0.49 |
-| dead time, ns | ss_cold, Vex 2 V | 15.02 | 13.64 | 1.10 |
-| dead time, ns | ss_cold, Vex 3 V | 14.92 | 13.54 | 1.10 |
-| quench hold, ns | ss_cold, Vex 2 V | 7.84 | 7 | 1.12 |
-| quench hold, ns | ss_cold, Vex 3 V | 8.193 | 7.365 | 1.11 |
-| en to armed, ns | ss_cold, Vex 2 V | 45.94 | 43.66 | 1.05 |
-| en to armed, ns | ss_cold, Vex 3 V | 45.94 | 43.59 | 1.05 |
-| latency shift, ps | ss_cold, Vex 2 V | 36.65 | 32.19 | 1.14 |
-| latency shift, ps | ss_cold, Vex 3 V | 36.31 | 32.35 | 1.12 |
-| armed current, uA | ss_cold | 2.528 | 2.813 | 0.90 |
+| latency, ps | tt, Vex 2 V | 356.5 | 351.7 | 1.01 |
+| latency, ps | tt, Vex 3 V | 271.4 | 267.2 | 1.02 |
+| sense lag, ps | tt, Vex 2 V | 17.24 | 19.91 | 0.87 |
+| sense lag, ps | tt, Vex 3 V | 16.71 | 19.91 | 0.84 |
+| jitter, ps | tt, Vex 2 V | 0.2792 | 0.2929 | 0.95 |
+| jitter, ps | tt, Vex 3 V | 0.1792 | 0.1838 | 0.97 |
+| dead time, ns | tt, Vex 2 V | 9.412 | 8.709 | 1.08 |
+| dead time, ns | tt, Vex 3 V | 9.329 | 8.622 | 1.08 |
+| quench hold, ns | tt, Vex 2 V | 4.62 | 3.98 | 1.16 |
+| quench hold, ns | tt, Vex 3 V | 4.975 | 4.358 | 1.14 |
+| avalanche in the pulse to re-armed, ns | tt, Vex 2 V | 10.79 | 10.14 | 1.06 |
+| avalanche in the pulse to re-armed, ns | tt, Vex 3 V | 10.25 | 10.05 | 1.02 |
+| en to armed, ns | tt, Vex 2 V | 36.33 | 39.07 | 0.93 |
+| en to armed, ns | tt, Vex 3 V | 36.33 | 38.99 | 0.93 |
+| latency shift, ps | tt, Vex 2 V | 5.935 | 4.367 | 1.36 |
+| latency shift, ps | tt, Vex 3 V | 6.372 | 4.364 | 1.46 |
+| armed current, uA | tt | 3.648 | 3.684 | 0.99 |
+| sleep current, nA | tt | 31.32 | 30.74 | 1.02 |
+| latency, ps | ss_cold, Vex 2 V | 438.3 | 428.6 | 1.02 |
+| latency, ps | ss_cold, Vex 3 V | 342.1 | 331.8 | 1.03 |
+| sense lag, ps | ss_cold, Vex 2 V | 15.77 | 18.7 | 0.84 |
+| sense lag, ps | ss_cold, Vex 3 V | 15.58 | 18.7 | 0.83 |
+| jitter, ps | ss_cold, Vex 2 V | 0.3582 | 0.5285 | 0.68 |
+| jitter, ps | ss_cold, Vex 3 V | 0.195 | 0.3522 | 0.55 |
+| dead time, ns | ss_cold, Vex 2 V | 15.96 | 14.62 | 1.09 |
+| dead time, ns | ss_cold, Vex 3 V | 15.87 | 14.52 | 1.09 |
+| quench hold, ns | ss_cold, Vex 2 V | 7.971 | 7.121 | 1.12 |
+| quench hold, ns | ss_cold, Vex 3 V | 8.317 | 7.492 | 1.11 |
+| avalanche in the pulse to re-armed, ns | ss_cold, Vex 2 V | 18.71 | 17.29 | 1.08 |
+| avalanche in the pulse to re-armed, ns | ss_cold, Vex 3 V | 17.62 | 17.14 | 1.03 |
+| en to armed, ns | ss_cold, Vex 2 V | 46.03 | 43.75 | 1.05 |
+| en to armed, ns | ss_cold, Vex 3 V | 46.03 | 43.68 | 1.05 |
+| latency shift, ps | ss_cold, Vex 2 V | 28.04 | 23.89 | 1.17 |
+| latency shift, ps | ss_cold, Vex 3 V | 27.67 | 23.96 | 1.16 |
+| armed current, uA | ss_cold | 2.512 | 2.797 | 0.90 |
 
-Three kinds of ratio lie outside 0.85 to 1.15.
+Four kinds of ratio lie outside 0.85 to 1.15.
 
-- Quench hold at tt, 1.15 and 1.17. The hold-off at code 7 on this point is 1.18 times its equation in the timer's bench at tt, and the quench hold takes the whole of that error, since it is the hold-off less the quench and plus the release's edges. The tables hold the leg switches without their body effect, and the equations leave out the gate-edge junction that the schematic keeps on every drain.
-- Latency shift at tt, 1.29 and 1.34. On an ideal sense ramp the equation's output stage is 7 to 9 % fast and moves 16 % less with vdd, and its sense lag grows by 1.2 ps per 100 mV where the bench's grows by 0.6 ps (section Latency shift).
-- Jitter at ss_cold, 0.49 and 0.61, and sense lag at 0.83 to 0.85. The sizer's jitter takes the first stage's noise over a bandwidth of 1 / (4 t), while the bench's sources hold one value for a step that at ss_cold outlasts the window (`doc/jitter_bench.md`). The sense lag's equation takes the cascode's conductance at the threshold for the whole ramp.
+- Quench hold at tt, 1.16. The hold-off at code 7 is about 1.18 times its equation in the timer's bench at tt, and the quench hold takes the whole of that error, since it is the hold-off less the quench and plus the release's edges. The tables hold the leg switches without their body effect, and the equations leave out the gate-edge junction that the schematic keeps on every drain.
+- Latency shift at tt, 1.36 and 1.46, and at ss_cold, 1.17 and 1.16. On an ideal sense ramp the equation's output stage moves less with vdd than the bench's, and its sense lag grows faster with vdd (section Latency shift). The output PMOS of eleven fingers carries more of the latency than the eight of the point that section measured.
+- Jitter at ss_cold, 0.55 and 0.68, and sense lag at 0.83 to 0.87. The sizer's jitter takes the first stage's noise over a bandwidth of 1 / (4 t), while the bench's sources hold one value for a step that at ss_cold outlasts the window (`doc/jitter_bench.md`). The sense lag's equation takes the cascode's conductance at the threshold for the whole ramp.
 
 ## Latency shift
 

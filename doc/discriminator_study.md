@@ -122,6 +122,24 @@ current_load costs the following against disarmed_nand, and each needs weighing 
 - It needs a new net, pbias, from the bias cell to the discriminator. The load's gate couples detect_b's swing into pbias, which also sets vcas through the mirror. That coupling was not measured.
 - Its sizes are not a search result, and the sizer's equations do not model a bias-driven load. The threshold, delay, release and jitter equations would need that model before the sizer could hold this candidate.
 
+### Decision
+
+The committed design keeps disarmed_nand's topology and not the rule's pick. The two candidates hold the same rows and miss the same rows, and current_load's lead lies in a threshold row that it misses too. Adopting it would add the pbias net and its unmeasured kickback onto vcas, raise the input noise by a third and the threshold sigma by half, and leave its sizes outside the search, while sign-off's rebuilt check holds the committed point equal to the search's output. The bias-driven load needs its own equations before the sizer can hold it, and the threshold window it cannot fit makes that work unlikely to close the row.
+
+After the study, on disarmed_nand's topology, the control turns the sense pull-up off in the armed idle state (finding F13), the armed NMOS became a size of its own, the control's detect inverter lost a PMOS finger, and the netlists give each device's fingers as the model's mult (finding F14). The search then chose eleven output PMOS fingers at 0.35 um and an armed NMOS of 32 fingers. The signoff run of the design point from `make size` on commit d284eb9 gave, on the schematic:
+
+| figure | worst | where |
+|---|---|---|
+| discriminator_threshold | 0.694 V | fs_cold |
+| discriminator_delay | 242.6 ps | ss_cold, Vex 2 V |
+| latency | 438.3 ps, 12.3 % inside the limit | ss_cold, Vex 2 V |
+| latency_3sigma_slow | 468.6 ps | ss_cold, Vex 2 V |
+| latency_sigma | 4.71 ps | tt, Vex 2 V |
+| armed_current | 8.66 uA | ff_hot |
+| sleep_current | 31.3 nA | tt |
+
+The study's own figures come from commit bf05197, before those changes. Its mismatch figures take one draw for all of a device's fingers, and its armed current includes the pull-up's 1.36 uA at ff_hot, so they are not comparable with the table above.
+
 ### What the sweep shows
 
 The delay row is read from the sense node's crossing of the threshold. A lower threshold starts the measurement earlier on the same edge, so the delay grows while the block's latency does not. With eight input fingers, the load's length took the threshold at fs_cold from 0.612 to 0.522 V and the delay from 260.7 to 311.3 ps, while the latency at ss_cold, Vex 2 V, moved only from 463.3 to 466.2 ps. In this bench the two discriminator rows pull against each other.

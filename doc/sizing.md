@@ -157,16 +157,16 @@ A shifter of one pull-down finger against four latch fingers, which the flip che
 
 A derived circuit carries a threshold offset for one device, and every table lookup of that device through the circuit takes its gate voltage less the offset. It keeps its own figures. A figure whose `cached` declaration names the devices it reads, such as vcas, the threshold and each discriminator device's current surface, is taken from the nominal circuit when none of those devices carries an offset. `tests/test_spread.py` holds the spread equal with that turned off.
 
-The test compares the spread on the schematic with the sigma of 40 mismatch samples of the latency bench at ss_cold, within 0.7 to 1.4. The figures below are from `signoff sim -j 2 signoff/quench_frontend.toml latency --schematic --corner ss_cold --samples 40` on the working tree of spread based on 2b0605b.
+The test compares the spread on the schematic with the sigma of 40 mismatch samples of the latency bench at ss_cold, within 0.7 to 1.4, and the row's verdict with the samples'. The figures below are from the samples of the signoff run of the design point from `make size` on commit d284eb9.
 
 | Vex | samples' sigma | spread | ratio | samples' mean plus three sigma | latency plus three times the spread |
 |---|---|---|---|---|---|
-| 2 V | 18.18 ps | 16.87 ps | 1.078 | 521.0 ps | 499.0 ps |
-| 3 V | 16.05 ps | 15.29 ps | 1.050 | 417.9 ps | 398.2 ps |
+| 2 V | 9.00 ps | 6.93 ps | 1.30 | 468.6 ps | 449.4 ps |
+| 3 V | 8.14 ps | 6.14 ps | 1.33 | 369.4 ps | 350.2 ps |
 
-At Vex 2 V the prediction meets the row and the samples miss it, a listed miss of the test. The equations' latency lies 11.1 ps under the bench's nominal 459.5 ps, and the samples' mean lies 7.0 ps above that nominal. The equations, with each threshold raised and then lowered by its sigma, give a mean shift of only 1.8 ps. With the layout's wire estimate the equations give 673.4 ps.
+Both verdicts meet the row at both excess biases. The equations' latency lies 9.7 ps under the bench's nominal 438.3 ps at Vex 2 V, and the samples' mean lies 3.3 ps over that nominal. The spread fell to half with the netlists' mult (finding F14), and the equation now reads 0.77 of the samples' sigma where it read 0.93 with one draw for all of a device's fingers. Other sources, such as the bias cell and the mean's shift, were not split out. With the layout's wire estimate the equations give 591.1 ps.
 
-The input NMOS, the cascode and the output PMOS carry the spread. Raised by its sigma, each moves the latency at Vex 2 V by 10.5, 10.9 and 7.3 ps on the schematic, and the armed NMOS, the input PMOS and the output NMOS by under 0.5 ps each. An ngspice Monte Carlo in that test, of 150 input NMOS at their five fingers and 150 at one finger at ss and -20 C with seed 11, gave 14.5 and 13.1 mV of threshold sigma, against 14.1 mV from the model's constant.
+On commit 2b0605b's point, with one draw for all fingers, the input NMOS, the cascode and the output PMOS carried the spread. Raised by its sigma, each moved the latency at Vex 2 V by 10.5, 10.9 and 7.3 ps on the schematic, and the armed NMOS, the input PMOS and the output NMOS by under 0.5 ps each. An ngspice Monte Carlo in that test, of 150 input NMOS at their fingers and 150 at one finger at ss and -20 C with seed 11, holds each sigma against the model's constant, over the square root of the fingers for the first.
 
 ## Functional bench
 
