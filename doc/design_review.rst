@@ -387,16 +387,19 @@ These were found by probing cells after they landed.
        until the block is drawn, and ranks rows that no trial held after the others. The
        discriminator's output PMOS, which the latency needs, and the vcas mirror, which the enable
        time needs, both draw from the armed current at ff_hot; the discriminator repair and the
-       bias wake-up repair take these rows up.
+       bias wake-up repair take these rows up. After the discriminator repair (findings F13 and
+       F14) the search keeps the latency 14 % inside its limit on the schematic, and with the wire
+       estimate it still predicts 556.6 ps.
      - ``make size`` prints the three misses; ``tests/test_wiring.py`` holds the probe within 0.85
        to 1.15 for latency and dead time.
    * - F13
      - The sense pull-up drew a seventh of the armed current, which the discriminator's output PMOS
        needed.
      - At ff_hot the always-on pull-up carried 1.36 uA through the cascode into the keeper, and the
-       output PMOS at 0.35 um leaked 2.14 uA of the equations' 8.95 uA. Eleven output fingers and an
-       armed NMOS of 24 fingers in place of ten brought the latency at ss_cold, Vex 2 V, from 459.5
-       to 436 ps in the latency bench, and needed about 1 uA more.
+       output PMOS at 0.35 um leaked 2.14 uA of the equations' 8.95 uA. On the committed point eleven
+       output fingers and an armed NMOS of 32 fingers, in place of eight and ten, give 438.3 ps of
+       latency at ss_cold, Vex 2 V, against 459.5 ps before, and 8.66 uA at ff_hot, in the signoff run
+       of the design point from make size on commit d284eb9.
      - major
      - A NOR of the control, on the disarmed latch and ``detect``, turns the pull-up off in the armed
        idle state only. It still holds the sense node in the hold-off, in the recharge and in sleep.

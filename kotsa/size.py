@@ -63,7 +63,8 @@ def on_schematic(results):
 
 
 def first(result):
-    """A row held before the others: a binding row, a check, or an own row a fault is caught on."""
+    """A row held before the others: a binding row, a check, an own row a fault is caught on, or the
+    quench hold on the schematic."""
     return result.kind in ("binding", "check") or result.name in CAUGHT_ON | FIRST_ON_SCHEMATIC
 
 

@@ -5,7 +5,7 @@ from kotsa.equations.bias import (
     bias_wakeup, nbias, reference_current, vcas, vcas_after_step, vcas_capacitance, vcas_current)
 from kotsa.equations.control import driver, edge, logic_leakage, logic_levels, net_capacitance
 from kotsa.equations.discriminator import (
-    NOISE_GAMMA, detection, discriminator_delay, discriminator_delays, discriminator_release, discriminator_threshold,
+    NOISE_GAMMA, detection, discriminator_delay, discriminator_delays, discriminator_threshold,
     jitter)
 from kotsa.equations.anode import (
     added_capacitance, anode_after_step, anode_capacitance, anode_slope, idle_anode, idle_conductance, quench, recharge,

@@ -2,10 +2,9 @@ import math
 
 import numpy as np
 
-from kotsa.equations.common import BOLTZMANN, KELVIN, RECHARGE_END, EquationError, cached, inverter_threshold, _schematic
-from kotsa.equations.control import Wave, respond
+from kotsa.equations.common import BOLTZMANN, KELVIN, EquationError, cached, inverter_threshold, _schematic
 from kotsa.equations.bias import vcas, vcas_capacitance
-from kotsa.equations.anode import anode_capacitance, anode_reset, anode_slope, idle_anode, sense_capacitance
+from kotsa.equations.anode import anode_capacitance, anode_slope, idle_anode, sense_capacitance
 
 
 # Excess noise factor of the discriminator's input pair; short channels sit near 1.
@@ -15,24 +14,6 @@ NOISE_GAMMA = 1.0
 @cached(vex=False, reads=(("discriminator", "input_n"), ("discriminator", "input_p")))
 def discriminator_threshold(circuit, c):
     return inverter_threshold(circuit, "discriminator", "input_n", "input_p", c)
-
-
-@cached(vex=False)
-def _release(circuit, c):
-    """The reset gate crossing vq / 2 to detect falling. The reset switch takes the anode to vss, and
-    the sense node follows it down from vdd once the cascode conducts. As it falls the input PMOS
-    alone lifts detect_b, whose NMOS had held it low, and the detect inverter answers detect_b's
-    slow rise."""
-    anode = anode_reset(circuit, c)
-    sense = Wave(anode.start, np.minimum(anode.levels, c.vdd))
-    detect_b = respond(circuit, c, "detect_b", "sense", sense)
-    return respond(circuit, c, "control.detect", "detect_b", detect_b).crossing(c.vdd / 2, False)
-
-
-@cached()
-def discriminator_release(circuit, c):
-    """Anode recharged to 10 % of Vex to detect falling."""
-    return _release(circuit, c) - anode_reset(circuit, c).crossing(RECHARGE_END * c.vex, False)
 
 
 # Integration step of the detection; halving it moves the latency by under 1 ps and its shift with vdd

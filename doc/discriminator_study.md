@@ -1,6 +1,6 @@
 # Discriminator study
 
-The discriminator turns the rise of the sense node into the rising edge of `out`. On the design of commit 438ed5e it is a skewed NAND of the sense node and the armed flag (input_n over armed_n, a weak input_p on the sense node, and armed_p) followed by an output inverter (buffer_n and buffer_p). The recharge phase disarms it, so armed_p releases detect_b while the reset switch recharges the anode. Both of its own rows miss on that design point: the threshold reaches 0.694 V at fs_cold against 0.2 to 0.5 V, and the delay 264.9 ps at ss_cold, Vex 2 V, against 200 ps (`signoff/pending`). A lower threshold needs a weaker pull-up on detect_b, and a shorter delay a stronger output PMOS. The output PMOS leaks with vdd across it while the block is armed, which costs armed current at ff_hot.
+The discriminator turns the rise of the sense node into the rising edge of `out`. On the design of commit 438ed5e it is a skewed NAND of the sense node and the armed flag (input_n over armed_n, a weak input_p on the sense node, and armed_p) followed by an output inverter (buffer_n and buffer_p). The recharge phase disarms it, so armed_p releases detect_b while the reset switch recharges the anode. Both of its own rows miss on that design point: the threshold reaches 0.694 V at fs_cold against 0.2 to 0.5 V, and the delay 264.9 ps at ss_cold, Vex 2 V, against 200 ps, in the signoff run of commit 3271453's point that `signoff/pending` cited at that commit. A lower threshold needs a weaker pull-up on detect_b, and a shorter delay a stronger output PMOS. The output PMOS leaks with vdd across it while the block is armed, which costs armed current at ff_hot.
 
 This study asks which of three discriminators meets both rows while armed_current holds, and what each costs in latency and its spread under mismatch, release, armed and sleep current, input noise and area. It is item 1 of issue 16. The script that ran it and wrote its tables is `kotsa/discriminator_study.py`, and its tests are in `tests/test_discriminator_study.py`.
 
