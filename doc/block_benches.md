@@ -20,6 +20,9 @@ Each bench prints the highest sense-node voltage it sees, and each bench that mo
 | `current.sp` | wakes the block with no avalanche, holds it armed for 1 ms and lets `en` fall | currents into vdd, vq and `ibias` 1 us after arming and 1 us after `en` falls, sense and drain maxima and their change at gmin 1e-18 |
 | `supply.sp` | from the armed idle state, vdd, `en` and `dt` step by 100 mV up or down 2 ns before the avalanche, against a run with no step, each run at the latency bench's step of 5 ps | latency shift, sense and drain maxima |
 | `jitter.sp` | 64 avalanches in windows of under 1 ns with `trrandom` sources sized from the discriminator's `.noise` density | jitter and its window count, sense and drain maxima |
+| `sleep_entry.sp` | from the armed idle state, one avalanche at 1 ns and `en` falling at the start, the middle and the end of its reset pulse, in three runs of 100 ns of sleep after the fall; then three runs with `en` low throughout, from the quench latch, the reset latch or both set wrong by `.ic` | the current from vq, the anode and both switch gates over the last 20 ns of each sleep, the reset switch opening to the quench switch closing after each fall of `en`, sense and drain maxima |
+
+The sleep-entry bench places the falls of `en` from a first run with the same avalanche and no fall. Its shifter latches start from `.ic`, in the armed state in the runs with an avalanche and in each wrong state in the runs asleep from the start, so that no run rests on the state that the operating point happens to find. The limit of 1 uA on the current from vq is a tenth of the armed current's limit: a parked block draws only leakage, nanoamperes, and one conducting switch draws tens of microamperes.
 
 The enable bench takes the armed instant as the later of the anode below 10 % of Vex and both nbias and vcas within 2 % of their armed levels, which is the plan's definition with vcas added. Its first run of each code stops 100 ns after `en` rises, twice the limit, so that a slow wake-up shows as a number. The dead-time bench's instants are the anode below 10 % of Vex and the reset gate falling through vq / 2, and its later runs take their avalanches' instants from the first. An avalanche in the reset pulse re-arms the block at the later of those two instants after the second reset pulse, the one that follows its own quench and hold-off. Each of those runs lasts at least 2 ns past the limit of deadtime_recharge_rearm from its avalanche, and a run that does not re-arm prints its end. An instant of the first avalanche that its last run did not reach prints as none. The current bench runs at a free step while the block sits still, with breakpoints every 200 ps for 60 ns after `en` rises and every 25 ps for 3 ns after it falls, because the wake pulse is lost at a coarser step at ff_cold. It integrates with Gear's method, since the trapezoidal rule made the pin currents ring at a 1 ns step.
 
@@ -40,6 +43,9 @@ Own rows of a bench take its name as a prefix, which the locked pending list all
 | enable_latency | at most 500 ps | an avalanche at the armed instant meets the latency row (review R3) |
 | enable_out_before_armed | at most 0.1 | `out` over vdd from `en` rising until armed (review R3) |
 | jitter_distinct_crossings | at least 64 | no two windows of the jitter bench give the same crossing (review R6) |
+| function_sleep_entry_vq, function_sleep_entry_parked | at most 1 uA, at least 3.2 V | every sleep of the sleep-entry bench parks the anode within 0.1 V of vq and draws no more from vq than leakage (finding F7) |
+| function_sleep_entry_quench_gate, function_sleep_entry_reset_gate | at most 0.33 V each | in those sleeps both switch gates follow their logic inputs, the quench switch on and the reset switch off |
+| function_sleep_entry_break | at least 0 ns | after `en` falls in the reset pulse, the reset gate is below 0.5 V before the quench gate is 0.5 V below vq |
 
 ## Checks
 
