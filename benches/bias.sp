@@ -28,8 +28,8 @@ vgate_low gate_low 0 0
 xanode anode sense gate_low gate_low en 0 vcas vdd vq 0 anode_stage
 vinput_low input_low 0 0
 vinput_high input_high 0 {vdd}
-xquench_shifter input_low input_high quench_gate quench_gate_b vcas vq 0 level_shifter
-xreset_shifter input_low input_high reset_gate reset_gate_b vcas vq 0 level_shifter
+xquench_shifter input_low input_high quench_gate quench_gate_b 0 vcas vq 0 level_shifter
+xreset_shifter input_low input_high reset_gate reset_gate_b 0 vcas vq 0 level_shifter
 xbias_low_n vcas_low vcas 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1
 xbias_low_p vcas_low vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 m=2
 

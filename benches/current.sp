@@ -61,7 +61,7 @@ repeat 2
   let sleep_at = disable_time + settle_time
   meas tran sense_asleep find v(xdut.sense) at=$&sleep_at
   let drain_max = 0
-  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xreset_shifter.pull_left xreset_shifter.pull_right
+  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xquench_shifter.park_pull xreset_shifter.pull_left xreset_shifter.pull_right xreset_shifter.park_pull
     let drain_level = vecmax(v(xdut.$drain))
     let drain_max = (drain_max + drain_level + abs(drain_max - drain_level)) / 2
   end

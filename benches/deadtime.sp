@@ -145,7 +145,7 @@ else
   echo "recharged_ns = none"
 end
 let sense_max = vecmax(v(xdut.sense))
-let drains = larger(larger(v(xdut.xquench_shifter.pull_left), v(xdut.xquench_shifter.pull_right)), larger(v(xdut.xreset_shifter.pull_left), v(xdut.xreset_shifter.pull_right)))
+let drains = larger(larger(larger(v(xdut.xquench_shifter.pull_left), v(xdut.xquench_shifter.pull_right)), larger(v(xdut.xreset_shifter.pull_left), v(xdut.xreset_shifter.pull_right))), larger(v(xdut.xquench_shifter.park_pull), v(xdut.xreset_shifter.park_pull)))
 let drain_max = vecmax(drains)
 * the span that the gmin pass repeats: the first avalanche until 5 ns after it re-armed, and no
 * longer than the first run, so that a block too slow for the later cases does not pay a whole window
@@ -207,7 +207,7 @@ if $in_window
   let second_onset_ns = ($second_onset - $onset) * 1e9
   echo "second_onset_ns = $&second_onset_ns"
   let sense_max = larger($sense_max, vecmax(v(xdut.sense)))
-  let drains = larger(larger(v(xdut.xquench_shifter.pull_left), v(xdut.xquench_shifter.pull_right)), larger(v(xdut.xreset_shifter.pull_left), v(xdut.xreset_shifter.pull_right)))
+  let drains = larger(larger(larger(v(xdut.xquench_shifter.pull_left), v(xdut.xquench_shifter.pull_right)), larger(v(xdut.xreset_shifter.pull_left), v(xdut.xreset_shifter.pull_right))), larger(v(xdut.xquench_shifter.park_pull), v(xdut.xreset_shifter.park_pull)))
   let drain_max = larger($drain_max, vecmax(drains))
   set sense_max = $&sense_max
   set drain_max = $&drain_max
@@ -247,7 +247,7 @@ if $in_window
     let deadtime_recharge_rearmed = (v(out)[last] lt $half) * (v(anode)[last] lt $anode_level) * (v(xdut.armed)[last] gt $half)
     echo "deadtime_recharge_rearmed_$percent = $&deadtime_recharge_rearmed"
     let sense_max = larger($sense_max, vecmax(v(xdut.sense)))
-    let drains = larger(larger(v(xdut.xquench_shifter.pull_left), v(xdut.xquench_shifter.pull_right)), larger(v(xdut.xreset_shifter.pull_left), v(xdut.xreset_shifter.pull_right)))
+    let drains = larger(larger(larger(v(xdut.xquench_shifter.pull_left), v(xdut.xquench_shifter.pull_right)), larger(v(xdut.xreset_shifter.pull_left), v(xdut.xreset_shifter.pull_right))), larger(v(xdut.xquench_shifter.park_pull), v(xdut.xreset_shifter.park_pull)))
     let drain_max = larger($drain_max, vecmax(drains))
     set sense_max = $&sense_max
     set drain_max = $&drain_max
@@ -277,7 +277,7 @@ alter @vlater_cap[pulse] = [ 0 1 1 $spacing_time $spacing_time $spacing_time $pe
 alter @vrelease_cap[pulse] = [ 0 1 1 $spacing_time $spacing_time $spacing_time $period 1 ]
 option gmin=1e-18
 tran 10p $fine_end 0 $quiet_time
-let drains = larger(larger(v(xdut.xquench_shifter.pull_left), v(xdut.xquench_shifter.pull_right)), larger(v(xdut.xreset_shifter.pull_left), v(xdut.xreset_shifter.pull_right)))
+let drains = larger(larger(larger(v(xdut.xquench_shifter.pull_left), v(xdut.xquench_shifter.pull_right)), larger(v(xdut.xreset_shifter.pull_left), v(xdut.xreset_shifter.pull_right))), larger(v(xdut.xquench_shifter.park_pull), v(xdut.xreset_shifter.park_pull)))
 let sense_max_shift_mv = abs(vecmax(v(xdut.sense)) - $sense_coarse) * 1e3
 echo "sense_max_shift_mv = $&sense_max_shift_mv"
 let drain_shift_mv = abs(vecmax(drains) - $drain_coarse) * 1e3

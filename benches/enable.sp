@@ -104,9 +104,13 @@ foreach code 7 0
   let worst = worst * (worst ge highest) + highest * (highest gt worst)
   let highest = vecmax(v(xdut.xquench_shifter.pull_right))
   let worst = worst * (worst ge highest) + highest * (highest gt worst)
+  let highest = vecmax(v(xdut.xquench_shifter.park_pull))
+  let worst = worst * (worst ge highest) + highest * (highest gt worst)
   let highest = vecmax(v(xdut.xreset_shifter.pull_left))
   let worst = worst * (worst ge highest) + highest * (highest gt worst)
   let highest = vecmax(v(xdut.xreset_shifter.pull_right))
+  let worst = worst * (worst ge highest) + highest * (highest gt worst)
+  let highest = vecmax(v(xdut.xreset_shifter.park_pull))
   let worst = worst * (worst ge highest) + highest * (highest gt worst)
   set drain_worst = $&worst
   * the next pass at code 0, without the photon

@@ -159,7 +159,7 @@ alter vsigma dc = $cathode_sigma
 * The stop sits a quarter picosecond off the whole and half picoseconds. Steps at the cap from a
 * breakpoint on those grids can otherwise end a rounding error short of the stop, and ngspice then
 * stops the window with a time step too small.
-save out xdut.detect_b xdut.sense xdut.xquench_shifter.pull_left xdut.xquench_shifter.pull_right xdut.xreset_shifter.pull_left xdut.xreset_shifter.pull_right
+save out xdut.detect_b xdut.sense xdut.xquench_shifter.pull_left xdut.xquench_shifter.pull_right xdut.xquench_shifter.park_pull xdut.xreset_shifter.pull_left xdut.xreset_shifter.pull_right xdut.xreset_shifter.park_pull
 setplot new
 set keep = $curplot
 let crossings = vector(64) * 0
@@ -193,9 +193,13 @@ repeat 65
     let drain = vecmax(v(xdut.xquench_shifter.pull_left))
     let other = vecmax(v(xdut.xquench_shifter.pull_right))
     let drain = drain + (other gt drain) * (other - drain)
+    let other = vecmax(v(xdut.xquench_shifter.park_pull))
+    let drain = drain + (other gt drain) * (other - drain)
     let other = vecmax(v(xdut.xreset_shifter.pull_left))
     let drain = drain + (other gt drain) * (other - drain)
     let other = vecmax(v(xdut.xreset_shifter.pull_right))
+    let drain = drain + (other gt drain) * (other - drain)
+    let other = vecmax(v(xdut.xreset_shifter.park_pull))
     let drain = drain + (other gt drain) * (other - drain)
     let {$keep}.drain_peaks[$index] = drain
     let fall = vecmin(order + samples * (v(xdut.detect_b) gt $half))

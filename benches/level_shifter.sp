@@ -27,6 +27,7 @@ vreset_drive reset_drive 0 dc {vdd} pwl(0 {vdd} {t_reset_on} {vdd} {t_reset_on +
 + {t_reset_off} 0 {t_reset_off + t_edge} {vdd})
 xenable en_drive en vdd 0 unit_inverter
 xsleep en en_b vdd 0 unit_inverter
+xpark en park vdd 0 unit_inverter
 xquench_invert quench_drive quench_release vdd 0 unit_inverter
 xquench_request_b quench_release quench_off_b vdd 0 driver
 xquench_request quench_off_b quench_off vdd 0 driver
@@ -41,8 +42,8 @@ xperiphery_out ibias periphery_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L
 xbias ibias en en_b nbias vcas vdd 0 bias
 
 * both shifters on the switch gates of one anode stage, with the detector's capacitance
-xquench_shifter quench_off quench_off_b quench_gate quench_gate_b vcas vq 0 level_shifter
-xreset_shifter reset_on reset_on_b reset_gate reset_gate_b vcas vq 0 level_shifter
+xquench_shifter quench_off quench_off_b quench_gate quench_gate_b park vcas vq 0 level_shifter
+xreset_shifter reset_on reset_on_b reset_gate reset_gate_b park vcas vq 0 level_shifter
 xanode anode sense quench_gate reset_gate en 0 vcas vdd vq 0 anode_stage
 cdetector anode 0 0.2p
 
@@ -119,7 +120,7 @@ repeat 2
   let steady = steady + (time ge v(armed_instant)[0] + 1n) * (time lt v(quench_instant)[0])
   let steady = steady + (time ge v(quench_instant)[0] + 1n) * (time lt v(release_instant)[0])
   let drain_max = 0
-  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xreset_shifter.pull_left xreset_shifter.pull_right
+  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xquench_shifter.park_pull xreset_shifter.pull_left xreset_shifter.pull_right xreset_shifter.park_pull
     let drain_level = vecmax(steady * v($drain))
     let drain_max = (drain_max + drain_level + abs(drain_max - drain_level)) / 2
   end
@@ -129,7 +130,7 @@ repeat 2
   alter vquench_drive dc = 0
   op
   let drain_max = $drain_judged
-  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xreset_shifter.pull_left xreset_shifter.pull_right
+  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xquench_shifter.park_pull xreset_shifter.pull_left xreset_shifter.pull_right xreset_shifter.park_pull
     let drain_level = v($drain)
     let drain_max = (drain_max + drain_level + abs(drain_max - drain_level)) / 2
   end
@@ -137,7 +138,7 @@ repeat 2
   alter vquench_drive dc = $vdd_level
   op
   let drain_max = $drain_judged
-  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xreset_shifter.pull_left xreset_shifter.pull_right
+  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xquench_shifter.park_pull xreset_shifter.pull_left xreset_shifter.pull_right xreset_shifter.park_pull
     let drain_level = v($drain)
     let drain_max = (drain_max + drain_level + abs(drain_max - drain_level)) / 2
   end
@@ -145,7 +146,7 @@ repeat 2
   alter ven dc = $vdd_level
   op
   let drain_max = $drain_judged
-  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xreset_shifter.pull_left xreset_shifter.pull_right
+  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xquench_shifter.park_pull xreset_shifter.pull_left xreset_shifter.pull_right xreset_shifter.park_pull
     let drain_level = v($drain)
     let drain_max = (drain_max + drain_level + abs(drain_max - drain_level)) / 2
   end

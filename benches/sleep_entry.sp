@@ -135,7 +135,7 @@ foreach case pulse_start pulse_middle pulse_end quench_latch reset_latch both_la
   let sense_max = larger($sense_max, vecmax(v(xdut.sense)))
   set sense_max = $&sense_max
   let drain_max = $drain_max
-  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xreset_shifter.pull_left xreset_shifter.pull_right
+  foreach drain xquench_shifter.pull_left xquench_shifter.pull_right xquench_shifter.park_pull xreset_shifter.pull_left xreset_shifter.pull_right xreset_shifter.park_pull
     let drain_max = larger(drain_max, vecmax(v(xdut.$drain)))
   end
   set drain_max = $&drain_max

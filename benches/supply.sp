@@ -52,9 +52,13 @@ let highest = vecmax(v(xdut.xquench_shifter.pull_left))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
 let highest = vecmax(v(xdut.xquench_shifter.pull_right))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
+let highest = vecmax(v(xdut.xquench_shifter.park_pull))
+let worst = worst * (worst ge highest) + highest * (highest gt worst)
 let highest = vecmax(v(xdut.xreset_shifter.pull_left))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
 let highest = vecmax(v(xdut.xreset_shifter.pull_right))
+let worst = worst * (worst ge highest) + highest * (highest gt worst)
+let highest = vecmax(v(xdut.xreset_shifter.park_pull))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
 set drain_worst = $&worst
 * vdd up 100 mV
@@ -74,9 +78,13 @@ let highest = vecmax(v(xdut.xquench_shifter.pull_left))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
 let highest = vecmax(v(xdut.xquench_shifter.pull_right))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
+let highest = vecmax(v(xdut.xquench_shifter.park_pull))
+let worst = worst * (worst ge highest) + highest * (highest gt worst)
 let highest = vecmax(v(xdut.xreset_shifter.pull_left))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
 let highest = vecmax(v(xdut.xreset_shifter.pull_right))
+let worst = worst * (worst ge highest) + highest * (highest gt worst)
+let highest = vecmax(v(xdut.xreset_shifter.park_pull))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
 set drain_worst = $&worst
 * vdd down 100 mV
@@ -96,9 +104,13 @@ let highest = vecmax(v(xdut.xquench_shifter.pull_left))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
 let highest = vecmax(v(xdut.xquench_shifter.pull_right))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
+let highest = vecmax(v(xdut.xquench_shifter.park_pull))
+let worst = worst * (worst ge highest) + highest * (highest gt worst)
 let highest = vecmax(v(xdut.xreset_shifter.pull_left))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
 let highest = vecmax(v(xdut.xreset_shifter.pull_right))
+let worst = worst * (worst ge highest) + highest * (highest gt worst)
+let highest = vecmax(v(xdut.xreset_shifter.park_pull))
 let worst = worst * (worst ge highest) + highest * (highest gt worst)
 set drain_worst = $&worst
 let up_shift = abs($latency_up - $latency_nominal)

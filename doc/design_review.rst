@@ -295,22 +295,11 @@ These were found by probing cells after they landed.
        14.4 ns on the earlier point. It is not yet in the design point or the sizer's equations.
      - Pending ``quench_frontend:spec:bias_*``.
    * - F7
-     - Nothing sets the quench shifter's latch in sleep, so its power-up state is open.
-     - At ss_cold the operating point with ``en`` low leaves the quench gate at vq and the anode at
-       1.85 V, above breakdown less Vex, before the wake-up. With vcas at vss the native cascodes
-       under the pull-downs carry 3 to 6 uA per finger at ss and fs and -20 C, against about 200 uA
-       in a latch PMOS, so a pull-down cannot flip the latch.
+     - Nothing set the shifter latches in sleep.
+     - ``en`` falling in the reset pulse left both switches on at ss_cold, 864 uA from vq.
      - major
-     - Open. Entering sleep from the armed state or a hold-off sets the latch while vcas is still
-       high, which the functional bench shows at every corner. One attempt was sized and not taken:
-       a clamp on each shifter output, three 1/0.15 um LVT fingers under fifteen native fingers,
-       both gated by ``en_b``, pulls 1.7 to 3 times a latch PMOS's current by the tables, and keeps
-       its thin-oxide drain low while the output sits at vq. The sizer's point with it held every
-       binding row but predicted quench_hold at 2.92 ns at ff_cold, so it is not in this design
-       point.
-     - Row function_parked_before_wake, met at every corner on the present point, whose operating
-       point with ``en`` low happens to park the anode. An earlier point of this issue showed both
-       switches on at ss_cold in that state, drawing 0.88 mA from vq, so the finding stays open.
+     - A park branch in each shifter, and the quench waits for ``en_stretched``.
+     - Rows ``function_sleep_entry_*``.
    * - F8
      - The vcas detector's PMOS conducts while armed.
      - The current bench gave 11.57 uA armed at ff_hot against a predicted 9.34 uA. The

@@ -70,8 +70,12 @@ CHECKS = (
     Check("shifter_flip", "", eq.FLIP_RATIO, lambda circuit, c: min(
         eq.shifter(circuit, c, name)["flip_ratio"] for name in ("quench_shifter", "reset_shifter")),
         "pull-down over latch PMOS current at the shifter's trip point (R8)"),
+    Check("shifter_park_flip", "", eq.FLIP_RATIO, lambda circuit, c: eq.park_flip(circuit, c),
+          "park branch over latch PMOS current at the shifter's trip point, which sets the latch in sleep"),
     Check("break_before_make", "ns", 0.0, lambda circuit, c: eq.break_before_make(circuit, c) * 1e9,
           "quench switch off to reset switch on"),
+    Check("sleep_break", "ns", 0.0, lambda circuit, c: eq.sleep_break(circuit, c) * 1e9,
+          "en falling in the reset pulse: reset switch off to quench switch on"),
     Check("reset_pulse", "ns", eq.PULSE_MARGIN * 1e9, lambda circuit, c: eq.pulse_margin(circuit, c) * 1e9,
           "reset pulse end less the recharge end"),
     Check("detect_release", "ns", 0.0, lambda circuit, c: eq.release_margin(circuit, c) * 1e9,

@@ -122,10 +122,6 @@ def jitter_over_the_noise_run(figures, corner):
     return value, message
 
 
-@pytest.mark.xfail(strict=True, reason="at tt, Vex 2 V the bench gave 0.2775 ps against 0.1879 ps from the .noise "
-                                       "run (1.896 mV over 10.09 V/ns), ratio 1.48; where the step outlasts the window "
-                                       "each window sees one held value with the source's whole variance, and the "
-                                       ".noise figure takes the static gain's output noise over the dynamic slope")
 def test_the_jitter_against_the_noise_run(bench):
     value, message = jitter_over_the_noise_run(bench, CORNER)
     assert 0.7 <= value <= 1.4, message

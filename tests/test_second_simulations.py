@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from kotsa import design, devices, equations, spice, specification, tables
+from kotsa.equations import control, level_shifter
 from tests.simulate import simulate_bench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -174,11 +175,12 @@ def shifter_run(circuit, corners, junctions, block):
     fall = rise + 2e-9
     figures = simulate(
         "second_shifter.sp.j2", "shifter", c, junctions,
-        ("output_peak_v", "weak_output_peak_v", "rise_s", "complement_fall_s", "fall_s"),
+        ("output_peak_v", "weak_output_peak_v", "rise_s", "complement_fall_s", "fall_s", "park_fall_s",
+         "parked_end_v", "weak_parked_low_v"),
         shifter=block.cells["level_shifter"],
         weak_shifter=weak_shifter(block),
-        loads=[moved(quench, name="quench_switch", drain="vq", gate="output", source="vq"),
-               moved(quench, name="weak_quench_switch", drain="vq", gate="weak_output", source="vq")],
+        loads=[moved(quench, name=f"{output}_quench_switch", drain="vq", gate=output, source="vq")
+               for output in ("output", "weak_output", "parked", "weak_parked")],
         vcas=equations.vcas(circuit, c),
         rise=rise,
         fall=fall,
@@ -217,6 +219,27 @@ def test_weak_shifter_stays_low_as_the_flip_check_predicts(table_set, block, shi
           f"output peak {peak:.3f} V simulated")
     assert ratio < equations.FLIP_RATIO, f"the flip check passes the weak shifter at ratio {ratio:.3f}"
     assert peak <= c.vq - FLIP_MARGIN, f"the weak shifter flips at ss_cold, its output reaching {peak:.3f} V"
+
+
+def test_park_fall_at_ss_cold(unwired, shifter_run):
+    c, figures = shifter_run
+    assert figures["parked_end_v"] < FLIP_MARGIN, (
+        f"the park branch left the output of a wrong latch at {figures['parked_end_v']:.3f} V with vcas at vss")
+    park = control.step_wave(0.0, 0.0, c.vdd)
+    compare("quench shifter's park branch at ss_cold, vcas at vss", figures["park_fall_s"],
+            level_shifter.switch_gate_drop(unwired, c, "quench_shifter", park, c.vq / 2, park=True), "ps", 1e12)
+
+
+def test_weak_shifter_stays_wrong_as_the_park_check_predicts(table_set, block, shifter_run):
+    c, figures = shifter_run
+    weak = equations.Circuit(table_set, dataclasses.replace(block, cells={**block.cells,
+                                                                          "level_shifter": weak_shifter(block)}))
+    ratio = equations.park_flip(weak, c)
+    low = figures["weak_parked_low_v"]
+    print(f"weak shifter asleep: park flip ratio {ratio:.3f} predicted against a least of {equations.FLIP_RATIO}, "
+          f"output low {low:.3f} V simulated")
+    assert ratio < equations.FLIP_RATIO, f"the park check passes the weak shifter at ratio {ratio:.3f}"
+    assert low >= FLIP_MARGIN, f"the weak shifter's park branch flips it at ss_cold, to {low:.3f} V"
 
 
 @pytest.fixture(scope="module")

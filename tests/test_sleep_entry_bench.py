@@ -1,9 +1,18 @@
+import importlib
+import shutil
+import subprocess
+
 import pytest
 
-from kotsa import spice
-from tests.simulate import ROOT
+from kotsa import equations, spice
+from tests.simulate import ROOT, committed_circuit, compare, condition, simulate_bench
 
 DECK = ROOT / "benches" / "sleep_entry.sp"
+CORNER = "ss_cold"
+FAULT = ROOT / "tests" / "faults" / "park_gate_grounded.patch"
+# the module, which the package's function of the same name hides
+timeline = importlib.import_module("kotsa.equations.timeline")
+LOW, HIGH = 0.7, 1.4
 # sleeps of the planted second run start at these instants and last 30 ns, read over their last 5 ns
 SLEEPS = (10e-9, 40e-9, 70e-9)
 ASLEEP = 30e-9
@@ -199,3 +208,48 @@ def test_the_lowest_anode_is_kept_in_any_order(tmp_path, anodes):
     found = run_cases(tmp_path, reset=(1e-9,) * 3, quench=(3e-9,) * 3, anodes=anodes)
     assert found["anode_min"] == pytest.approx(1.8, abs=1e-3)
 
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return simulate_bench(tmp_path_factory.mktemp("sleep_entry"), "sleep_entry", CORNER)[CORNER]
+
+
+def test_every_sleep_parks_the_anode_with_the_reset_switch_open_first(bench):
+    assert bench["function_sleep_entry_anode_v"] > 3.2
+    assert bench["function_sleep_entry_vq_ua"] < 1
+    assert bench["function_sleep_entry_break_ns"] > 0
+
+
+def test_the_break_against_the_park_branch_equation(bench):
+    """By the time en_stretched falls, the sleep pull-down on vcas has emptied it, so the quench closes on
+    its park branch. The sizer's check also counts the input pull-down at a full vcas, which closes it
+    sooner, so the check's figure must lie under the park branch's."""
+    circuit, c = committed_circuit(), condition(CORNER)
+    instants = timeline.sleep_instants(circuit, c)
+    parked = (instants["quench_on_park"] - instants["reset_off"]) * 1e9
+    value, message = compare(bench["function_sleep_entry_break_ns"], parked,
+                             f"break at sleep entry on the park branch at {CORNER}")
+    assert LOW <= value <= HIGH, message
+    assert equations.sleep_break(circuit, c) * 1e9 <= parked
+
+
+@pytest.fixture(scope="module")
+def grounded(tmp_path_factory):
+    """The bench on the level shifter of the planted fault park_gate_grounded."""
+    assert FAULT.read_text().lower().startswith("deliberate test bug")
+    folder = tmp_path_factory.mktemp("park_gate_grounded")
+    for part in ("design", "cells"):
+        shutil.copytree(ROOT / part, folder / part)
+    applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(FAULT)], cwd=folder, capture_output=True,
+                             text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    netlist = (folder / "cells" / "level_shifter.spice").read_text()
+    return simulate_bench(folder / "runs", "sleep_entry", CORNER, netlists={"level_shifter": netlist},
+                          may_miss=True)[CORNER]
+
+
+def test_the_grounded_park_gate_is_caught(grounded):
+    """With no park branch the latches keep the state the .ic gives them, so the runs that start with a
+    wrong latch leave the anode off vq or a switch gate high."""
+    assert (grounded["function_sleep_entry_anode_v"] < 3.2 or grounded["function_sleep_entry_quench_gate_v"] > 0.33
+            or grounded["function_sleep_entry_reset_gate_v"] > 0.33)

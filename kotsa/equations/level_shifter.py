@@ -50,29 +50,45 @@ SHIFTER_WINDOW = 5e-9
 SWITCH_LEVELS = 9
 
 
-@cached(vex=False)
-def _shifter_path(circuit, c, v_output, dipped=False):
-    """(gate voltages from 0 to vdd, currents) of a pull-down under its cascode with the latch node at
-    v_output, and vcas lowered by its dip while the shifter flips where dipped. At each gate voltage
-    the middle node sits where the two devices carry equal current, found between neighbours on a
-    grid of middle voltages."""
-    bias = vcas(circuit, c) - (vcas_dip(circuit, c) if dipped else 0.0)
-    least = circuit.least_vds("level_shifter", "pull_left")
+def _path_currents(circuit, c, v_output, cascode, pull, cascode_gate):
+    """(gate voltages from 0 to vdd, currents) of pull under cascode with the latch node at v_output,
+    the cascode's gate at cascode_gate(gates). At each gate voltage the middle node sits where the two
+    devices carry equal current, found between neighbours on a grid of middle voltages."""
+    least = circuit.least_vds("level_shifter", pull)
     gates = np.linspace(0.0, c.vdd, SHIFTER_GATES)
     middles = np.linspace(least, min(v_output - least, 1.8), SHIFTER_MIDDLES)
-    pull = circuit.currents("level_shifter", "pull_left", c, gates[:, None], middles[None, :])
-    cascode = circuit.currents("level_shifter", "cascode_left", c, bias - middles, v_output - middles, middles)
-    balance = pull - cascode
+    pulled = circuit.currents("level_shifter", pull, c, gates[:, None], middles[None, :])
+    # a cascode whose gate sits below the table's lowest drive carries what it carries there, nothing
+    lowest = circuit.tables.family(circuit.device("level_shifter", cascode).model).vgs[0]
+    held = circuit.currents("level_shifter", cascode, c,
+                            np.maximum(cascode_gate(gates)[:, None] - middles[None, :], lowest),
+                            v_output - middles[None, :], middles[None, :])
+    balance = pulled - held
     # the balance grows with the middle voltage; a row without a root stays on its weaker device
     above = np.argmax(balance >= 0, axis=1)
     below = np.maximum(above - 1, 0)
     rows = np.arange(SHIFTER_GATES)
     low, high = balance[rows, below], balance[rows, above]
     fraction = np.where(high > low, -low / np.where(high > low, high - low, 1.0), 0.0)
-    current = pull[rows, below] + fraction * (pull[rows, above] - pull[rows, below])
-    current = np.where(balance[:, 0] >= 0, cascode[0], current)
-    current = np.where(balance[:, -1] < 0, pull[:, -1], current)
+    current = pulled[rows, below] + fraction * (pulled[rows, above] - pulled[rows, below])
+    current = np.where(balance[:, 0] >= 0, held[:, 0], current)
+    current = np.where(balance[:, -1] < 0, pulled[:, -1], current)
     return gates, current
+
+
+@cached(vex=False)
+def _shifter_path(circuit, c, v_output, dipped=False):
+    """(gate voltages from 0 to vdd, currents) of a pull-down under its cascode with the latch node at
+    v_output, and vcas lowered by its dip while the shifter flips where dipped."""
+    bias = vcas(circuit, c) - (vcas_dip(circuit, c) if dipped else 0.0)
+    return _path_currents(circuit, c, v_output, "cascode_left", "pull_left", lambda gates: np.full_like(gates, bias))
+
+
+@cached(vex=False)
+def _park_path(circuit, c, v_output):
+    """(gate voltages from 0 to vdd, currents) of the park branch, whose cascode and pull-down share
+    their gate, with the latch node at v_output."""
+    return _path_currents(circuit, c, v_output, "park_cascode", "park_pull", lambda gates: gates)
 
 
 # levels of a cascode's gate over its source at which the charge it draws from vcas is summed
@@ -153,11 +169,12 @@ def _shifter_net(circuit, instance, port):
 
 @cached(vex=False)
 def _shifter_output_capacitance(circuit, c, instance, rising, junctions=True):
-    """The output node: its own latch drain, cascode drain and the other latch PMOS's gate, the
-    switch gate over the half swing, and the output's wire."""
+    """The output node: its own latch drain, cascode drain and park cascode's drain, the other latch
+    PMOS's gate, the switch gate over the half swing, and the output's wire."""
     half = c.vq / 2
     return (_shifter_drain(circuit, "latch_right", c, half, half, junctions=junctions)
             + _shifter_drain(circuit, "cascode_right", c, 0.0, half, junctions=junctions)
+            + _shifter_drain(circuit, "park_cascode", c, 0.0, half, junctions=junctions)
             + circuit.capacitance("level_shifter", "latch_left", "cgg", c, half, half)
             + _switch_gate_capacitance(circuit, c, instance, rising)
             + circuit.wire(_shifter_net(circuit, instance, "output")))
@@ -217,6 +234,32 @@ def _shifter_input(times, vdd, edge_time):
 OPPOSING_LEVELS = 34
 
 
+def _falling(circuit, c, times, pull, output, middle_charge, target, where):
+    """The instant of times at which a falling output has dropped by target from vq, pulled by pull on
+    a uniform grid of times once the node under its cascode holds middle_charge no more. Its own latch
+    PMOS opposes it at full drive, with the complement still held low, and carries only what the
+    output's drop leaves across it, so the output is followed step by step."""
+    step = times[1] - times[0]
+    emptied = np.nonzero(np.cumsum(pull) * step >= middle_charge)[0]
+    if not len(emptied):
+        raise EquationError(f"{where}: the pull-down does not empty its node within {times[-1] * 1e9:.1f} ns")
+    least = circuit.least_vds("level_shifter", "latch_right")
+    drops = np.linspace(0.0, max(target, c.vq / 2), OPPOSING_LEVELS)
+    opposing = (circuit.currents("level_shifter", "latch_right", c, c.vq, np.maximum(drops, least))
+                * np.minimum(drops / least, 1.0)).tolist()
+    pitch, drop, pulls = drops[1], 0.0, pull.tolist()
+    for index in range(int(emptied[0]), len(times)):
+        position = min(drop / pitch, OPPOSING_LEVELS - 1.001)
+        j = int(position)
+        before = drop
+        drop += (pulls[index] - opposing[j] - (opposing[j + 1] - opposing[j]) * (position - j)) * step / output
+        drop = max(drop, 0.0)
+        if drop >= target:
+            # the crossing is placed inside the step, which a 10 ps grid would otherwise round away
+            return float(times[index]) - step * (drop - target) / (drop - before)
+    raise EquationError(f"{where}: the load does not move within {times[-1] * 1e9:.1f} ns")
+
+
 def _shifter_response(circuit, c, instance, rising, times, levels, junctions, dipped=True):
     """The instant of times at which the switch gate crosses vq / 2, while the pull-down that moves
     it sees levels on its gate, on a uniform grid of times. The pull-down's current follows its gate,
@@ -242,24 +285,7 @@ def _shifter_response(circuit, c, instance, rising, times, levels, junctions, di
     where = f"{instance} {'rising' if rising else 'falling'} at {c.corner}"
     pull = np.interp(levels, gates, path)
     if not rising:
-        emptied = np.nonzero(np.cumsum(pull) * step >= middle_charge)[0]
-        if not len(emptied):
-            raise EquationError(f"{where}: the pull-down does not empty its node within {times[-1] * 1e9:.1f} ns")
-        least = circuit.least_vds("level_shifter", "latch_right")
-        drops = np.linspace(0.0, half, OPPOSING_LEVELS)
-        opposing = (circuit.currents("level_shifter", "latch_right", c, c.vq, np.maximum(drops, least))
-                    * np.minimum(drops / least, 1.0)).tolist()
-        pitch, drop, pulls = drops[1], 0.0, pull.tolist()
-        for index in range(int(emptied[0]), len(times)):
-            position = min(drop / pitch, OPPOSING_LEVELS - 1.001)
-            j = int(position)
-            before = drop
-            drop += (pulls[index] - opposing[j] - (opposing[j + 1] - opposing[j]) * (position - j)) * step / output
-            drop = max(drop, 0.0)
-            if drop >= half:
-                # the crossing is placed inside the step, which a 10 ps grid would otherwise round away
-                return float(times[index]) - step * (drop - half) / (drop - before)
-        raise EquationError(f"{where}: the load does not move within {times[-1] * 1e9:.1f} ns")
+        return _falling(circuit, c, times, pull, output, middle_charge, half, where)
     latch_full = circuit.current("level_shifter", "latch_left", c, c.vq, half)
     pulled = np.maximum(pull - latch_full, 0.0)
     complement = _shifter_complement_capacitance(circuit, c, instance, junctions)
@@ -283,9 +309,8 @@ def _shifter_crossing(circuit, c, instance, rising, input_edge, junctions, dippe
 def switch_gate(circuit, c, instance, rising, wave):
     """Instant at which a switch gate crosses vq / 2 as its shifter's pull-down follows wave, the
     block's own input on that pull-down, with the drains as the circuit's wiring has them."""
-    times = wave.start + WAVE_STEP * np.arange(len(wave.levels) + int(SHIFTER_WINDOW / WAVE_STEP))
-    levels = np.concatenate((wave.levels, np.full(len(times) - len(wave.levels), wave.levels[-1])))
-    return _shifter_response(circuit, c, instance, rising, times, levels, False)
+    times = _times(wave)
+    return _shifter_response(circuit, c, instance, rising, times, _held(wave, times), False)
 
 
 @cached(vex=False)
@@ -297,6 +322,44 @@ def shifter(circuit, c, instance):
     return {"flip_ratio": pull_half / latch_full,
             "rise": _shifter_crossing(circuit, c, instance, True, 0.0, True, False),
             "fall": _shifter_crossing(circuit, c, instance, False, 0.0, True, False)}
+
+
+@cached(vex=False)
+def park_flip(circuit, c):
+    """The park branch's current at the shifter's trip point, its gate at vdd, over the latch PMOS's at
+    full drive: the flip ratio of review R8 for the branch that sets the latch in sleep."""
+    gates, path = _park_path(circuit, c, c.vq / 2)
+    return float(path[-1]) / circuit.current("level_shifter", "latch_left", c, c.vq, c.vq / 2)
+
+
+def _times(wave):
+    return wave.start + WAVE_STEP * np.arange(len(wave.levels) + int(SHIFTER_WINDOW / WAVE_STEP))
+
+
+def _held(wave, times):
+    return np.concatenate((wave.levels, np.full(len(times) - len(wave.levels), wave.levels[-1])))
+
+
+def switch_gate_drop(circuit, c, instance, wave, target, park=False):
+    """Instant at which a switch gate has fallen by target from vq, pulled by its shifter's input
+    pull-down under vcas as that pull-down's gate follows wave, or by the park branch where park. The
+    park branch's node sits low while it is off, so it holds no charge to empty."""
+    if not (park_flip(circuit, c) > 1.0 if park else _shifter_flips(circuit, c)):
+        return math.inf
+    times = _times(wave)
+    levels = _held(wave, times)
+    half = c.vq / 2
+    where = f"{instance} falling{' on its park branch' if park else ''} at {c.corner}"
+    output = _shifter_output_capacitance(circuit, c, instance, False, False)
+    if park:
+        gates, path = _park_path(circuit, c, half)
+        return _falling(circuit, c, times, np.interp(levels, gates, path), output, 0.0, target, where)
+    gates, path = _shifter_path(circuit, c, half, True)
+    off_level = thin_oxide_drain_max(circuit, c)
+    middle_half, _ = _shifter_middle(circuit, c, "left", half)
+    middle = _shifter_middle_capacitance(circuit, c, instance, "right", middle_half, False)
+    return _falling(circuit, c, times, np.interp(levels, gates, path), output,
+                    middle * max(off_level - middle_half, 0.0), target, where)
 
 
 # each shifter's input whose pull-down lifts the output and the one whose pull-down lowers it, each

@@ -9,7 +9,7 @@ from kotsa.equations.control import WAVE_STEP, Wave, respond, step_wave, _stages
 from kotsa.equations.discriminator import detection, discriminator_threshold
 from kotsa.equations.anode import (
     _switch_current, anode_after_step, anode_capacitance, anode_reset, time_to_threshold, recharge, quench)
-from kotsa.equations.level_shifter import switch_gate
+from kotsa.equations.level_shifter import switch_gate, switch_gate_drop
 from kotsa.equations.holdoff import holdoff
 
 
@@ -175,6 +175,40 @@ def release_margin(circuit, c):
     quench after every avalanche, and the block never re-arms."""
     events = timeline(circuit, c)
     return events["armed"] - max(events["released"], events["sense_low"])
+
+
+# A switch counts as off or on this far from its gate's rail, below its thick-oxide threshold, as the
+# functional and sleep-entry benches count it.
+SWITCH_LEVEL = 0.5
+
+
+# stages of the chain that holds en_stretched up after en falls
+STRETCH_STAGES = 5
+
+
+@cached(vex=False)
+def sleep_instants(circuit, c):
+    """From en falling in the reset pulse: the reset gate below SWITCH_LEVEL, opened by the reset
+    shifter's park branch, and the quench gate SWITCH_LEVEL below vq, closed either by the quench
+    shifter's input pull-down with vcas still at its armed level or by its park branch, each once
+    en_stretched has fallen."""
+    fall = step_wave(0.0, c.vdd, 0.0)
+    reset_park = respond(circuit, c, "reset_park", "en", fall)
+    chain = [f"control.stretch_chain_stage{index}" for index in range(1, STRETCH_STAGES)] + ["control.en_late_b"]
+    stretched = _through(circuit, c, fall, "en", chain + ["en_stretched"])
+    released = respond(circuit, c, "quench_off_b", "en_stretched", stretched)
+    parked = respond(circuit, c, "quench_park", "en_stretched", stretched)
+    return {"reset_off": switch_gate_drop(circuit, c, "reset_shifter", reset_park, c.vq - SWITCH_LEVEL, park=True),
+            "quench_on_input": switch_gate_drop(circuit, c, "quench_shifter", released, SWITCH_LEVEL),
+            "quench_on_park": switch_gate_drop(circuit, c, "quench_shifter", parked, SWITCH_LEVEL, park=True)}
+
+
+def sleep_break(circuit, c):
+    """en falling in the reset pulse: the quench switch closing less the reset switch opening. The
+    quench shifter's input pull-down counts with vcas at its armed level, although the sleep pull-down
+    on vcas has mostly emptied it by then, so the figure errs short."""
+    instants = sleep_instants(circuit, c)
+    return min(instants["quench_on_input"], instants["quench_on_park"]) - instants["reset_off"]
 
 
 # The reset pulse outlasts the recharge by at least this at every corner. The equations' dead time

@@ -8,7 +8,7 @@ Every bench instances the whole block with the detector model of `benches/spad.s
 
 With `en` held at vdd, the operating point is the armed idle state at every corner. The benches that need no wake-up start there, and a nodeset on `start` and `armed` keeps the hold-off latch released and the armed latch set where the netlist alone would leave them open. The detector needs a step near 10 ps while the avalanche runs, so a PULSE source on a spare node puts breakpoints every 5 to 25 ps around each avalanche, and the rest of a run takes a coarser step. Each bench states its step where it sets one.
 
-Each bench prints the highest sense-node voltage it sees, and each bench that moves the shifters prints the highest drain of the four thin-oxide pull-downs under their cascodes, both over the whole run with the edges included. These figures are judged at the configuration's gmin of 1e-15. The current and dead-time benches repeat their longest parked state at 1e-18 and print the change.
+Each bench prints the highest sense-node voltage it sees, and each bench that moves the shifters prints the highest drain of the six thin-oxide pull-downs under their cascodes, the input pull-downs and the park branches, both over the whole run with the edges included. These figures are judged at the configuration's gmin of 1e-15. The current and dead-time benches repeat their longest parked state at 1e-18 and print the change.
 
 ## Benches
 
@@ -60,6 +60,8 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | holdoff_reference_wide | the hold-off reference Xreference of the bias cell with ten fingers in place of one | spec:dead_time |
 | cascode_fifth | the anode stage's native cascode with one finger in place of five, with the design-point reader's multiple-of-five rule lifted | spec:sense_lag |
 | powerdown_stuck_on | the power-down transmission gate's NMOS gate on vdd and PMOS gate on vss, in the bias cell's template and netlist | make check-sleep |
+
+`tests/test_sleep_entry_bench.py` applies one more patch, park_gate_grounded, which puts the gate of the park branch's pull-down on vss in the level shifter's design point and netlist, and runs the sleep-entry bench on it at ss_cold, where the latches set wrong by `.ic` must then stay wrong.
 
 ## Results
 

@@ -9,7 +9,7 @@ Every bench that needs `ibias` takes it from a pfet_01v8_lvt mirror from vdd fed
 | bench | cell | what drives and loads the cell | figures with rows |
 |---|---|---|---|
 | `discriminator.sp` | discriminator | the detector model on an anode stage, vcas from the bias cell, the control's detect inverter on `detect_b` and 10 fF on `out`; a DC sweep of the sense node | threshold, delay at Vex 2 V and 3 V, `out` with the armed flag low |
-| `level_shifter.sp` | level_shifter | both shifters on the switch gates of one anode stage with 0.2 pF on the anode, vcas from the bias cell, inputs from gates of three unit gates' drive | the delay of each switch-gate edge, the flip of both latches in every state, the highest thin-oxide drain under a cascode and its change at gmin 1e-18 |
+| `level_shifter.sp` | level_shifter | both shifters on the switch gates of one anode stage with 0.2 pF on the anode, vcas from the bias cell, inputs from gates of three unit gates' drive, `park` from a unit inverter on `en` | the delay of each switch-gate edge, the flip of both latches in every state, the highest drain of the six thin-oxide pull-downs under a cascode and its change at gmin 1e-18 |
 | `holdoff.sp` | holdoff_timer | nbias from the bias cell, `start` from a NAND2 of four unit gates' drive in a latch with the timer's `expired`, the control's loads on `expired` | hold-off at every code from 7 to 0, the least step between codes, the precharge, `expired` held high in sleep |
 | `bias.sp` | bias | the timer's mirror legs on nbias, the anode stage's cascode and four shifter cascodes on vcas, `en_b` from a unit inverter | wake-up, nbias and vcas in sleep, the pin current armed and asleep |
 | `function.sp` | quench_frontend | the whole block with the detector model at Vex 3 V and `dt` at 7, in three runs | see below |
@@ -59,7 +59,7 @@ The worst value of each row from `signoff run` on the schematic at commit c66229
 | function_wake_break | at least 0 ns | 7.89 ns | fs_cold | met |
 | every other function_* row | | | every corner | met |
 
-The threshold and the delay of the discriminator miss because a lower threshold or a faster output stage costs armed current at ff_hot through the output PMOS, which the binding armed_current row holds first. The bias misses its wake-up because 1 uA charges the mirror gates on nbias before vcas follows, and the mirror into the vcas diode now carries two reference currents rather than three (finding F8). `doc/bias_wakeup_study.md` records the attempts on it. With vcas at vss in sleep, the native cascodes under the shifters' pull-downs carry 3 to 6 uA per finger at ss and fs and -20 C against about 200 uA in a latch PMOS, so nothing in sleep sets the latch. Entering sleep from the armed state, from a hold-off or at the wake-up, the latch is set while vcas is still high. On this design point the operating point before the wake-up also parks the anode at every corner, so function_parked_before_wake is met, but the power-up state stays open (finding F7 in `doc/design_review.rst`).
+The threshold and the delay of the discriminator miss because a lower threshold or a faster output stage costs armed current at ff_hot through the output PMOS, which the binding armed_current row holds first. The bias misses its wake-up because 1 uA charges the mirror gates on nbias before vcas follows, and the mirror into the vcas diode now carries two reference currents rather than three (finding F8). `doc/bias_wakeup_study.md` records the attempts on it. With vcas at vss in sleep, the native cascodes under the shifters' input pull-downs carry 3 to 6 uA per finger at ss and fs and -20 C against about 200 uA in a latch PMOS, so they cannot set a latch. Each shifter's park branch sets its output low instead, the reset shifter's as soon as `en` falls and the quench shifter's once `en_stretched` has fallen, so that the reset switch opens before the quench switch closes (finding F7 in `doc/design_review.rst`). The sleep-entry bench holds both from the reset pulse and from every wrong latch state (`doc/block_benches.md`).
 
 The block's rows and their benches are in `doc/block_benches.md`.
 

@@ -10,12 +10,14 @@
 |---|---|---|
 | anode_stage | quench and reset switches, keeper, native cascode, sense pull-up | as `doc/anode_stage.md` gives it, held at its landed sizes |
 | discriminator | skewed NAND of the sense node and the armed flag, output inverter | `detect_b` falls at the sense-node threshold only while armed, and `out` rises from it |
-| level_shifter | cross-coupled thick PMOS latch, LVT pull-downs under native cascodes at vcas | one cell for both switch gates, instanced twice |
-| holdoff_timer | precharge PMOS, MOS timing capacitor, legs of 1, 1, 2 and 4 mirror units, comparator | `dt` enables the last three legs, and `expired` is forced high in sleep |
+| level_shifter | cross-coupled thick PMOS latch, LVT pull-downs under native cascodes at vcas, a park branch of an LVT pull-down under a native cascode, both gated by `park` | one cell for both switch gates, instanced twice; the park branch sets the output low in sleep, when vcas sits at vss |
+| holdoff_timer | precharge PMOS, MOS timing capacitor, legs of 1, 1, 2 and 4 mirror units, comparator | `dt` enables the last three legs, and `expired` is forced high in sleep, which its `en` input, `en_stretched` in the block, marks |
 | bias | transmission gate, diode reference, PMOS mirror, thick diode for vcas, sleep pull-downs | no branch conducts in sleep, and vcas then sits at vss |
-| control | two set-dominant NAND latches, the quench release, recharge one-shot from inverter chains, armed latch, a buffer on vcas, a NOR on the sense pull-up's gate | the loop of the plan's control rules |
+| control | two set-dominant NAND latches, the quench release, recharge one-shot from inverter chains, armed latch, a buffer on vcas, a NOR on the sense pull-up's gate, a chain and NAND that make `en_stretched`, two park drivers | the loop of the plan's control rules and the order of the switches when `en` falls |
 
 The hold-off latch (`start`) is set by `detect` while no recharge phase runs. Its complement `hold_b` rises when the timer expires, which releases the quench switch at once through `quench_off_b` and `quench_off`. Expiry also sets the recharge latch, and the recharge phase's NAND3 waits for `quench_off` as well, so the reset pulse can only follow the quench release's logic edge. After `break_stages` inverters it fires a reset pulse `pulse_stages` plus two inverters long. The phase clears the armed flag as it starts, so the discriminator is disarmed while the reset switch recharges the anode, and its armed PMOS lifts `detect_b` at once. The pulse's last inverter but one sets the armed flag again, and the pulse's end clears the recharge phase. An avalanche that lands in the pulse is detected when the flag rises, and its `detect` sets the hold-off latch again, which is the plan's new quench after a late avalanche. The flag rises before the reset switch opens, because set from the pulse's end it rose 0.3 ns after the switch opened at ss_cold, and an avalanche at the re-armed instant waited for it. In sleep, `expired` is held high, so the recharge phase is pending and the first pulse after `en` rises is the wake recharge. That pulse also waits for vcas to pass a unit inverter's threshold. Until the cascode conducts, the pull-up holds the sense node at vdd, and without that wait the functional bench's armed flag rose before vcas did and `out` rose with no avalanche. A NOR of the disarmed latch and `detect` turns the sense pull-up off in the armed idle state alone, so that the pull-up's current leaves the armed current and it still holds the sense node in the hold-off, the recharge and sleep (finding F13).
+
+When `en` falls, the reset switch opens before the quench switch closes, because the quench PMOS conducts long before the reset NMOS stops and `en` may fall during a reset pulse. `en` ends the reset pulse through the pulse's NAND3, keeps the pulse's end from arming the discriminator through the NAND that makes `arm_b`, and drives the reset shifter's park branch through an inverter of two unit gates. `en_stretched` follows `en` up at once and falls only after a chain of five inverters, 3.5 ns after `en` at ss_cold and 1.4 ns at ff_hot by the equations on the schematic. It takes the place of `en` in the quench release and in the timer's forced expiry, and its inverter drives the quench shifter's park branch. A hold-off that `en` cuts short therefore keeps the quench switch on until the park branch holds it (finding F7).
 
 The unit gate has a 1 um NMOS of 0.15 um and two 0.42 um PMOS fingers of 0.5 um. The gates on the dead-time path drive the heavy nets, `start`, `hold_b` and the shifters' inputs, with two to four unit gates. The delay chains and the gates off that path, the sleep inverter, the vcas buffer and the armed latch's holding NAND, take PMOS of 1 um, since a 0.5 um PMOS leaks ten times more at ff and 85 C. The NAND that sets the armed flag drives the discriminator's armed NMOS with four unit gates of 0.5 um, because with two of 1 um the flag reached 90 % of vdd 0.6 ns after the reset switch opened at ss_cold, and an avalanche at that instant came 35 ps later than the first. Its PMOS conduct while armed and leak only in sleep, 0.5 nA at tt. The inverter that watches vcas has one 0.42/2 um PMOS finger and four NMOS fingers. Its PMOS gate sits at vcas while the block is armed, so the PMOS conducts at vdd - vcas (finding F8), and the strong NMOS starts the wake pulse at a low vcas, so that the armed flag is up before the bias settles (finding F9).
 
@@ -55,6 +57,8 @@ Every figure is a plain function of table lookups through `kotsa.devices`, at on
 | logic levels | a switch-level evaluation of the control and the timer from their inputs and the latch states of the armed idle state and of sleep, repeated until no net changes | first-order |
 | sense maximum | the parked sense node where the cascode's current from vq equals the pull-up's current back into vdd | second-review case 3, finding F1 |
 | thin-oxide drain maximum | the drain of an off shifter pull-down, where the cascode's current equals the pull-down's off current | second-review case 3 |
+| shifter park flip | the park branch's current with its gate at vdd, the native cascode's midpoint solved for with its gate on the same net, over the latch PMOS at full drive, with the latch node at vq / 2 | review R8 |
+| sleep break | from a step of `en` down, the reset gate below 0.5 V as the reset shifter's park branch follows `reset_park`, against the quench gate 0.5 V below vq as either the quench shifter's input pull-down follows `quench_off_b` under a vcas still at its armed level or its park branch follows `quench_park`, both after the chain that makes `en_stretched`; each falling gate is followed step by step against its latch PMOS | finding F7 |
 | area | the footprints of the project's laygo2 templates for the thick and native devices, a pitch estimate for the thin devices, times 1.5 for wells, spacing and routing | first-order |
 
 The logic's leakage counts only the devices that the switch-level evaluation finds off with one rail on each side, so a device inside a series stack is left out. The bias and the shifters' thin-oxide devices are still counted off with vdd across them, an upper bound. The discriminator's devices are counted in their known states. The thin-oxide devices have no layout template yet, so their footprint is an estimate, stated in `kotsa/equations/block.py`.
@@ -81,7 +85,7 @@ A net inside one cell is named `INSTANCE.NET`, and every other net joins cells. 
 | objective | the area equation |
 | predictions | with the layout's wire estimate (section Wiring) |
 | held rows | every binding and own row with an equation, at every locked corner and both excess biases, each predicted at least 10 % inside its limit, and once more on the schematic as ROW/schematic each binding row with an equation, quench_hold, latency_3sigma_slow and deadtime_recharge_rearm, since sign-off judges every row there until the block is drawn. On the schematic latency keeps 14 % and dead_time 12 %, so that both keep 12 % after extraction adds wire, and the latency's bench figure runs 2 to 3 % above its equation at ss_cold |
-| held checks | shifter flip ratio of at least 2, break-before-make and discriminator-release margins of at least 0, and a reset pulse that outlasts the recharge by at least 0.5 ns, about half the recharge at ss_cold, since the equations' dead time runs about a tenth short of the bench's |
+| held checks | shifter flip ratio of at least 2 for the input pull-downs and for the park branch, break-before-make, sleep-break and discriminator-release margins of at least 0, and a reset pulse that outlasts the recharge by at least 0.5 ns, about half the recharge at ss_cold, since the equations' dead time runs about a tenth short of the bench's |
 | held first | binding rows on both wirings, checks, sense_lag, the own row the cascode fault is caught on, and quench_hold on the schematic, the quench's own safety row, which trades against the dead time with wire; the sampler weighs their shortfall ten times another own row's |
 | not held | stretch rows, and the anode stage's rows, which its own bench measures with vcas from a bench source and which its landed sizes meet |
 | best point | the least area among points that hold every margin, or else the fewest rows held first short of their margin, then their shortfall to 1 % of the limit, then the fewest rows short, then the least total shortfall; rows that no trial of the sampler held with their margin are ranked after all of these, by their shortfall, so that a row out of reach does not pull the rows in reach down |
