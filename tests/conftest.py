@@ -3,6 +3,8 @@ from pathlib import Path
 import pytest
 import yaml
 
+from kotsa import noise
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -24,3 +26,10 @@ def cell_data(cell="anode_stage"):
 @pytest.fixture
 def anode_data():
     return cell_data()
+
+
+@pytest.fixture(scope="session")
+def noise_run_at_tt(tmp_path_factory):
+    """The noise check's run at tt, [(figures, comparison)]. Its .noise figures come before the transient,
+    so the jitter bench's tests read them from this run as well."""
+    return noise.run(corners=("tt",), runs=tmp_path_factory.mktemp("noise_check"))

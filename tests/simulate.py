@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kotsa import design, devices, equations, specification
+from kotsa import design, devices, equations, spice, specification
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULT_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<items>.+)$")
@@ -70,6 +70,32 @@ def sample_figures(runs, bench, where):
 
 # runs of the committed benches and cells, kept for the whole session so that no bench corner runs twice
 RUNS = {}
+# The latency bench's threshold sweep in 10 mV steps takes four fifths of each run. A test that reads
+# only the latency runs a copy that sweeps in 100 mV steps, which leaves the latency the same to the
+# last printed digit.
+FINE_SWEEP = "dc vprobe_sense 0 1.2 10m"
+COARSE_SWEEP = "dc vprobe_sense 0 1.2 100m"
+
+
+def latency_only_decks():
+    """decks for simulate_bench: the latency bench with its threshold swept in 100 mV steps."""
+    text = (ROOT / "benches" / "latency.sp").read_text()
+    if text.count(FINE_SWEEP) != 1:
+        pytest.fail(f"benches/latency.sp no longer holds the line {FINE_SWEEP!r} once")
+    return {"latency.sp": text.replace(FINE_SWEEP, COARSE_SWEEP)}
+
+
+# The dead-time bench prints its dead time from the first run, before the later cases, which take
+# three quarters of a run. A test that reads only the dead time runs a copy that skips them.
+LATER_CASES = "set in_window = $&in_window"
+
+
+def dead_time_only_decks():
+    """decks for simulate_bench: the dead-time bench without its later cases, which print failing."""
+    text = (ROOT / "benches" / "deadtime.sp").read_text()
+    if text.count(LATER_CASES) != 1:
+        pytest.fail(f"benches/deadtime.sp no longer holds the line {LATER_CASES!r} once")
+    return {"deadtime.sp": text.replace(LATER_CASES, "set in_window = 0")}
 
 
 def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False, timeout=300, decks=None,
@@ -121,6 +147,27 @@ def simulate_bench(folder, bench, corner, netlists=None, at=None, may_miss=False
     if key:
         RUNS[key] = (found, output[-2000:] if missed else "", runs)
     return found
+
+
+def model_section(process):
+    """The model library's section for a process as deck lines, each include by its whole path. A .lib
+    line makes ngspice read the files of every section of the library, about 3 s a run, so the tests'
+    own decks take these lines instead."""
+    library = spice.model_library()
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+        elif words[:2] == [".endl", process]:
+            break
+        elif inside and words[:1] == [".include"]:
+            lines.append(f".include {library.parent / words[1]}")
+        elif inside and line.strip() and not line.startswith("*"):
+            lines.append(line)
+    if not lines:
+        raise ValueError(f"{library} has no section {process}")
+    return "\n".join(lines)
 
 
 def committed_circuit(wiring=None):

@@ -5,7 +5,7 @@ import jinja2
 import pytest
 
 from kotsa import design, hand, spice
-from tests.simulate import simulate_bench
+from tests.simulate import model_section, simulate_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -27,7 +27,7 @@ def render(name, **values):
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    return environment.get_template(name).render(model_library=spice.model_library(), **values)
+    return environment.get_template(name).render(model_section=model_section("tt"), **values)
 
 
 def simulate(name, folder, **values):

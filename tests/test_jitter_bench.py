@@ -2,8 +2,7 @@ import math
 
 import pytest
 
-from kotsa import equations, noise, spice
-from kotsa.table_check import locked_corners
+from kotsa import equations, spice
 from tests.simulate import ROOT, committed_circuit, compare, condition, simulate_bench
 
 CORNER = "tt"
@@ -37,13 +36,10 @@ def prediction():
 
 
 @pytest.fixture(scope="module")
-def static_copy(tmp_path_factory):
-    """The check's deck at tt with a short transient: the .noise figures of a discriminator that has no
-    block beside it."""
-    process, temperature, vdd, _ = locked_corners()[CORNER]
-    folder = tmp_path_factory.mktemp("static")
-    output = spice.run(noise.render(CORNER, process, temperature, vdd, spice.model_library(), periods=1e-3), folder)
-    return noise.read_figures(output, CORNER)
+def static_copy(noise_run_at_tt):
+    """The noise check's figures at tt: the .noise figures of a discriminator that has no block beside it."""
+    [(figures, _)] = noise_run_at_tt
+    return figures
 
 
 def test_every_window_gives_its_own_crossing(bench):

@@ -183,8 +183,8 @@ def test_the_check_sizes_its_sources_as_the_jitter_bench_does():
         assert re.search(r"^alter @vunit\[trrandom\] = \[ 2 \$step \S+ 1 0 \]$", text, re.MULTILINE)
 
 
-def test_a_real_run_at_tt(tmp_path):
-    [(values, comparison)] = noise.run(corners=("tt",), runs=tmp_path)
+def test_a_real_run_at_tt(noise_run_at_tt):
+    [(values, comparison)] = noise_run_at_tt
     print(noise.report([(values, comparison)])[0])
     low, high, step = values["noise_band_low_hz"], values["noise_band_high_hz"], values["noise_step_ps"] * 1e-12
     assert 1e6 <= low < high <= 1e11

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kotsa import design, devices, equations, spice, specification, tables
-from tests.simulate import simulate_bench
+from tests.simulate import model_section, simulate_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -61,9 +61,8 @@ def render(name, c, junctions, **values):
         keep_trailing_newline=True,
         trim_blocks=True,
     )
-    return environment.get_template(name).render(model_library=spice.model_library(), process=c.process,
-                                                 temperature=c.temperature, vdd=c.vdd, vq=c.vq,
-                                                 junctions=junctions, **values)
+    return environment.get_template(name).render(model_section=model_section(c.process), temperature=c.temperature,
+                                                 vdd=c.vdd, vq=c.vq, junctions=junctions, **values)
 
 
 def simulate(name, folder, c, junctions, wanted, **values):

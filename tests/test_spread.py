@@ -8,7 +8,8 @@ import pytest
 from kotsa import equations, predict, spice, specification
 from kotsa.design import DesignError
 from kotsa.equations import mismatch
-from tests.simulate import committed_circuit, compare, condition, sample_figures, simulate_bench
+from tests.simulate import (committed_circuit, compare, condition, latency_only_decks, sample_figures,
+                            simulate_bench)
 
 CASES = Path(__file__).resolve().parent / "cases"
 RUNS = Path(__file__).resolve().parent.parent / "build" / "tests" / "spread"
@@ -190,7 +191,8 @@ def test_fingers_average_their_threshold_draws(circuit):
 @pytest.fixture(scope="module")
 def probe(tmp_path_factory):
     folder = tmp_path_factory.mktemp("spread_probe")
-    simulate_bench(folder, "latency", "ss_cold", may_miss=True, samples=SAMPLES, timeout=PROBE_TIMEOUT)
+    simulate_bench(folder, "latency", "ss_cold", may_miss=True, samples=SAMPLES, timeout=PROBE_TIMEOUT,
+                   decks=latency_only_decks())
     return folder / "runs"
 
 

@@ -5,7 +5,8 @@ import pytest
 import yaml
 
 from kotsa import design, devices, equations
-from tests.simulate import ROOT, committed_circuit, compare, condition, simulate_bench
+from tests.simulate import (ROOT, committed_circuit, compare, condition, dead_time_only_decks, latency_only_decks,
+                            simulate_bench)
 
 DESIGN = ROOT / "design" / "quench_frontend.yaml"
 ESTIMATE = {"inside_ff": 0.5, "inside_per_gate_ff": 0.5, "between_ff": 3.0, "between_per_gate_ff": 1.0}
@@ -149,9 +150,9 @@ def probe_runs(tmp_path_factory):
         text = (ROOT / "cells" / f"{cell}.spice").read_text()
         netlists[cell] = with_wire(text, lambda name: BETWEEN_FF if name == "quench_frontend" else INSIDE_FF)
     found = {}
-    for bench in ("latency", "deadtime"):
+    for bench, decks in (("latency", latency_only_decks()), ("deadtime", dead_time_only_decks())):
         figures = simulate_bench(tmp_path_factory.mktemp(f"probe_{bench}"), bench, PROBE_CORNER,
-                                 at=f"vex={PROBE_VEX}", netlists=netlists, may_miss=True, samples=0)
+                                 at=f"vex={PROBE_VEX}", netlists=netlists, may_miss=True, samples=0, decks=decks)
         found[bench] = figures[f"{PROBE_CORNER} vex={PROBE_VEX}"]
     return found
 

@@ -1,5 +1,5 @@
 armed anode stage capacitance from a triangular anode drive
-.lib {{ model_library }} tt
+{{ model_section }}
 .temp 27
 .include {{ cell_netlist }}
 .param vdd={{ vdd }} vq={{ vq }} vcas_bias={{ vcas }}

@@ -1,5 +1,5 @@
 thin pull-down under a native cascode whose gate is at vdd, latch node at vq
-.lib {library} {process}
+{model_section}
 .temp {temperature}
 vlatch latch 0 3.3
 vsupply supply 0 {vdd}

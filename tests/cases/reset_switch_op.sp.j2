@@ -1,5 +1,5 @@
 reset switch operating points for the recharge estimate
-.lib {{ model_library }} tt
+{{ model_section }}
 .temp 27
 vgate gate 0 {{ vgs }}
 vsaturation drain_saturation 0 {{ vds_saturation }}

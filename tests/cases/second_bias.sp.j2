@@ -1,6 +1,6 @@
 bias wake-up from en rising
 {% from "second_devices.sp.j2" import device, subcircuit %}
-.lib {{ model_library }} {{ process }}
+{{ model_section }}
 .temp {{ temperature }}
 {{ subcircuit(bias, junctions) }}
 

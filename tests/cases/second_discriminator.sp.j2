@@ -1,6 +1,6 @@
 discriminator threshold and delay on a sense ramp
 {% from "second_devices.sp.j2" import device, subcircuit %}
-.lib {{ model_library }} {{ process }}
+{{ model_section }}
 .temp {{ temperature }}
 {{ subcircuit(discriminator, junctions) }}
 

@@ -1,6 +1,6 @@
 hold-off timer at codes 7 and 0
 {% from "second_devices.sp.j2" import device, subcircuit %}
-.lib {{ model_library }} {{ process }}
+{{ model_section }}
 .temp {{ temperature }}
 {{ subcircuit(timer, junctions) }}
 

@@ -1,6 +1,6 @@
 armed idle supply currents of the discriminator and the anode stage
 {% from "second_devices.sp.j2" import device, subcircuit %}
-.lib {{ model_library }} {{ process }}
+{{ model_section }}
 .temp {{ temperature }}
 {{ subcircuit(discriminator, junctions) }}
 {{ subcircuit(anode_stage, junctions) }}

@@ -1,6 +1,6 @@
 level shifter edges, and whether a shifter with a weak pull-down still flips
 {% from "second_devices.sp.j2" import device, subcircuit %}
-.lib {{ model_library }} {{ process }}
+{{ model_section }}
 .temp {{ temperature }}
 {{ subcircuit(shifter, junctions) }}
 {{ subcircuit(weak_shifter, junctions, "weak_level_shifter") }}
