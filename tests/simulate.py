@@ -170,6 +170,25 @@ def model_section(process):
     return "\n".join(lines)
 
 
+def deck_defines(deck, names):
+    """The define lines of a bench deck, so that a test runs the measures the bench runs; names must be
+    among the functions they define."""
+    lines = [line.strip() for line in Path(deck).read_text().splitlines() if line.strip().startswith("define ")]
+    missing = set(names) - {line.split()[1].split("(")[0] for line in lines}
+    assert not missing, f"{deck} defines no {', '.join(sorted(missing))}"
+    return "\n".join(lines)
+
+
+def deck_lines(deck, first, last):
+    """A bench deck's own lines from the one that starts with first to the next one that starts with last."""
+    lines = [line.strip() for line in Path(deck).read_text().splitlines()]
+    begin = next((index for index, line in enumerate(lines) if line.startswith(first)), None)
+    end = next((index for index, line in enumerate(lines) if begin is not None and index > begin
+                and line.startswith(last)), None)
+    assert begin is not None and end is not None, f"{deck} has no lines {first!r} to {last!r}"
+    return "\n".join(lines[begin:end + 1])
+
+
 def committed_circuit(wiring=None):
     """The equations' circuit of the committed design point, on the schematic that the benches
     simulate unless another wiring is given."""

@@ -7,7 +7,8 @@ import sys
 import pytest
 
 from kotsa import equations, spice
-from tests.simulate import ROOT, committed_circuit, compare, condition, simulate_bench
+from tests.simulate import (ROOT, committed_circuit, compare, condition, deck_defines, deck_lines,
+                            simulate_bench)
 
 CORNER = "tt"
 CORNERS = ("tt", "ss_cold")
@@ -160,10 +161,7 @@ def test_a_block_rearmed_after_the_first_run_gets_its_dead_time_and_no_later_cas
 
 
 def measures():
-    """The bench's own define lines, so that the tests below run the measures the bench runs."""
-    lines = [line for line in DECK.read_text().splitlines() if line.startswith("define ")]
-    assert {line.split()[1].split("(")[0] for line in lines} >= {"crossing", "larger", "smaller", "whole_ns"}
-    return "\n".join(lines)
+    return deck_defines(DECK, {"crossing", "larger", "smaller", "whole_ns"})
 
 
 def run_measures(tmp_path, body):
@@ -241,12 +239,7 @@ def test_a_missing_wave_fails(tmp_path):
 
 
 def bench_lines(first, last):
-    """The bench's own lines from the one that starts with first to the one that starts with last."""
-    lines = [line.strip() for line in DECK.read_text().splitlines()]
-    begin = next((index for index, line in enumerate(lines) if line.startswith(first)), None)
-    end = next((index for index, line in enumerate(lines) if line.startswith(last)), None)
-    assert begin is not None and end is not None and begin < end, f"{DECK} has no lines {first!r} to {last!r}"
-    return "\n".join(lines[begin:end + 1])
+    return deck_lines(DECK, first, last)
 
 
 def run_rearm(tmp_path, gate, anode):

@@ -5,7 +5,8 @@ import subprocess
 import pytest
 
 from kotsa import equations, spice
-from tests.simulate import ROOT, committed_circuit, compare, condition, simulate_bench
+from tests.simulate import (ROOT, committed_circuit, compare, condition, deck_defines, deck_lines,
+                            simulate_bench)
 
 DECK = ROOT / "benches" / "sleep_entry.sp"
 CORNER = "ss_cold"
@@ -20,19 +21,11 @@ CHECK = 5e-9
 
 
 def measures():
-    """The bench's own define lines, so that the tests below run the measures the bench runs."""
-    lines = [line.strip() for line in DECK.read_text().splitlines() if line.strip().startswith("define ")]
-    assert {line.split()[1].split("(")[0] for line in lines} >= {"first_below", "larger", "smaller"}
-    return "\n".join(lines)
+    return deck_defines(DECK, {"first_below", "larger", "smaller"})
 
 
 def bench_lines(first, last):
-    """The bench's own lines from the one that starts with first to the one that starts with last."""
-    lines = [line.strip() for line in DECK.read_text().splitlines()]
-    begin = next((index for index, line in enumerate(lines) if line.startswith(first)), None)
-    end = next((index for index, line in enumerate(lines) if index > (begin or 0) and line.startswith(last)), None)
-    assert begin is not None and end is not None, f"{DECK} has no lines {first!r} to {last!r}"
-    return "\n".join(lines[begin:end + 1])
+    return deck_lines(DECK, first, last)
 
 
 def run_measures(tmp_path, body):
