@@ -10,11 +10,11 @@ VEX = 2.0
 HELD_LOW, HELD_HIGH = 0.85, 1.15
 
 LATENCY_SHIFT_TT = pytest.mark.xfail(strict=True, reason=(
-    "latency shift at tt, Vex 2 V: 8.63 ps simulated against 6.68 ps predicted, ratio 1.29; on an ideal sense "
+    "latency shift at tt, Vex 2 V: 5.94 ps simulated against 4.37 ps predicted, ratio 1.36; on an ideal sense "
     "ramp the equation's output stage is 7 to 9 % fast and moves 16 % less with vdd, and its sense lag grows "
     "by 1.2 ps per 100 mV where the bench's grows by 0.6 ps"))
 LATENCY_SHIFT_COLD = pytest.mark.xfail(strict=True, reason=(
-    "latency shift at ss_cold, Vex 2 V: 28.04 ps simulated against 23.89 ps predicted, ratio 1.17, on the point "
+    "latency shift at ss_cold, Vex 2 V: 28.02 ps simulated against 23.89 ps predicted, ratio 1.17, on the point "
     "with eleven output PMOS fingers; the equation's output stage moves less with vdd than the bench's"))
 
 

@@ -10,7 +10,7 @@ REFERENCE_UA = 1.0
 OTHER_LEAKAGE = 1.4
 
 SLEEP_SS_COLD = pytest.mark.xfail(strict=True, reason=(
-    "sleep current at ss_cold: 0.174 nA simulated against 0.0085 nA predicted; 1 us after en falls the vdd "
+    "sleep current at ss_cold: 0.132 nA simulated against 0.0131 nA predicted; 1 us after en falls the vdd "
     "current is still decaying at -20 C (65 pA at 2 us and 12 pA at 100 us in a longer run), while "
     "equations.sleep_current gives the settled leakage"))
 

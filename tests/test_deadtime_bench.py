@@ -76,7 +76,7 @@ def test_the_dead_time_against_its_prediction(runs, circuit, corner):
 
 
 QUENCH_HOLD_TT = pytest.mark.xfail(strict=True, reason=(
-    "quench hold at tt, Vex 2 V: 4.551 ns simulated against 3.904 ns predicted, ratio 1.165; the hold-off at code 7 "
+    "quench hold at tt, Vex 2 V: 4.621 ns simulated against 3.976 ns predicted, ratio 1.162; the hold-off at code 7 "
     "is 1.180 times its equation at tt on this design point (3.983 ns in the timer's bench against 3.375 ns), and the "
     "quench hold takes that whole error"))
 

@@ -123,9 +123,9 @@ def test_the_jitter_against_the_noise_run(bench):
     assert 0.7 <= value <= 1.4, message
 
 
-@pytest.mark.xfail(strict=True, reason="at ss_cold, Vex 2 V the bench gave 0.3582 ps against 0.2147 ps from the "
-                                       ".noise run, ratio 1.67, on the point with eleven output PMOS fingers and the "
-                                       "sense pull-up off while armed; the previous point met it; not investigated")
+@pytest.mark.xfail(strict=True, reason="at ss_cold, Vex 2 V the bench gave 0.4086 ps against 0.2139 ps from the "
+                                       ".noise run, ratio 1.91, on the point with eleven output PMOS fingers and the "
+                                       "sense pull-up off while armed; an earlier point met it; not investigated")
 def test_the_jitter_against_the_noise_run_at_ss_cold(cold_bench):
     value, message = jitter_over_the_noise_run(cold_bench, COLD)
     assert 0.7 <= value <= 1.4, message

@@ -65,40 +65,47 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 ## Results
 
-`signoff run` on the design point that `make size` gave on commit d284eb9, with the fault patches of the commit that follows it, judged every row on the schematic. The block has no layout, so every row below stands open in `signoff/pending` whatever its value.
+`signoff run` on the design point that `make size` gave on commit 355056c judged every row on the schematic. The block has no layout, so every row below stands open in `signoff/pending` whatever its value.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| latency | at most 500 ps | 438.3 ps | ss_cold, Vex 2 V | 12.3 % |
-| latency_3sigma_slow | at most 500 ps | 468.6 ps | ss_cold, Vex 2 V, 40 samples | 6.3 % |
-| jitter | at most 20 ps | 0.358 ps | ss_cold, Vex 2 V | 98.2 % |
-| latency_sigma | at most 25 ps | 4.71 ps | tt, Vex 2 V, 40 samples | 81.2 % |
-| dead_time | at most 20 ns | 15.96 ns | ss_cold, Vex 2 V | 20.2 % |
-| enable_to_armed | at most 50 ns | 46.0 ns | ss_cold, Vex 2 V | 7.9 % |
-| armed_current | at most 10 uA | 8.66 uA | ff_hot | 13.4 % |
-| sleep_current (stretch) | at most 10 nA | 31.3 nA | tt | missed |
+| latency | at most 500 ps | 438.2 ps | ss_cold, Vex 2 V | 12.4 % |
+| latency_3sigma_slow | at most 500 ps | 470.4 ps | ss_cold, Vex 2 V, 40 samples | 5.9 % |
+| jitter | at most 20 ps | 0.410 ps | sf_hot, Vex 2 V | 97.9 % |
+| latency_sigma | at most 25 ps | 4.80 ps | tt, Vex 2 V, 40 samples | 80.8 % |
+| dead_time | at most 20 ns | 16.08 ns | ss_cold, Vex 2 V | 19.6 % |
+| enable_to_armed | at most 50 ns | 45.9 ns | ss_cold, Vex 2 V | 8.1 % |
+| armed_current | at most 10 uA | 8.69 uA | ff_hot | 13.1 % |
+| sleep_current (stretch) | at most 10 nA | 31.5 nA | tt | missed |
 | latency_shift (stretch) | at most 20 ps per 100 mV | 28.0 ps | ss_cold, Vex 2 V | missed |
 | sense_lag | at most 40 ps | 23.7 ps | ss_hot, Vex 2 V | 40.8 % |
-| sense_max and sense_max_* | at most 1.8 V | 1.684 V | ff_hot, Vex 3 V, dead-time bench | 6.4 % |
-| sense_max_convergence, deadtime_sense_convergence | at most 10 mV | 4.26 mV | fs_cold, dead-time bench | |
-| quench_hold | at least 3 ns | 3.85 ns | ff_hot, Vex 2 V | 28.3 % |
-| thin_oxide_drain_max_enable | at most 1.8 V | 1.724 V | fs_cold, Vex 2 V | 4.2 % |
-| thin_oxide_drain_max_supply | at most 1.8 V | 1.791 V | fs_cold, Vex 3 V | 0.5 % |
-| thin_oxide_drain_max_jitter | at most 1.8 V | 1.525 V | fs_cold, Vex 3 V | 15.3 % |
-| thin_oxide_drain_max_current | at most 1.8 V | 1.751 V | fs_cold | 2.7 % |
-| thin_oxide_drain_max_deadtime | at most 1.8 V | 1.775 V | fs_cold, Vex 3 V | 1.4 % |
-| current_drain_convergence, deadtime_drain_convergence | at most 10 mV | 3.01 mV | fs_cold, dead-time bench | |
-| deadtime_rearm_latency | at most 500 ps | 462.3 ps | ss_cold, Vex 2 V | 7.5 % |
-| deadtime_rearm_hold | at least 0.95 | 0.9999 | ss_cold, Vex 2 V | |
-| deadtime_recharge_rearm | at most 20 ns | 18.71 ns | ss_cold, Vex 2 V | 6.4 % |
+| sense_max and sense_max_* | at most 1.8 V | 1.686 V | ff_hot, Vex 3 V, dead-time bench | 6.3 % |
+| sense_max_convergence, deadtime_sense_convergence | at most 10 mV | 0.065 mV | fs_cold, dead-time bench | |
+| quench_hold | at least 3 ns | 3.86 ns | ff_hot, Vex 2 V | 28.7 % |
+| thin_oxide_drain_max_enable | at most 1.8 V | 1.522 V | ss_cold, Vex 2 V | 15.4 % |
+| thin_oxide_drain_max_supply | at most 1.8 V | 1.764 V | fs_cold, Vex 3 V | 2.0 % |
+| thin_oxide_drain_max_jitter | at most 1.8 V | 1.531 V | fs_cold, Vex 3 V | 14.9 % |
+| thin_oxide_drain_max_current | at most 1.8 V | 1.492 V | fs_cold | 17.1 % |
+| thin_oxide_drain_max_deadtime | at most 1.8 V | 1.748 V | fs_cold, Vex 3 V | 2.9 % |
+| thin_oxide_drain_max_sleep_entry | at most 1.8 V | 1.738 V | fs_cold | 3.4 % |
+| current_drain_convergence, deadtime_drain_convergence | at most 10 mV | 3.12 mV | fs_cold, dead-time bench | |
+| deadtime_rearm_latency | at most 500 ps | 460.9 ps | ss_cold, Vex 2 V | 7.8 % |
+| deadtime_rearm_hold | at least 0.95 | 1.0006 | ss_cold, Vex 3 V | |
+| deadtime_recharge_rearm | at most 20 ns | 18.91 ns | ss_cold, Vex 2 V | 5.4 % |
 | deadtime_rearm_rearmed, deadtime_recharge_quench_*, deadtime_recharge_rearmed_* | at least 1 | 1 | every condition | |
-| enable_latency | at most 500 ps | 451.4 ps | ss_cold, Vex 2 V | 9.7 % |
+| enable_latency | at most 500 ps | 451.1 ps | ss_cold, Vex 2 V | 9.8 % |
 | enable_out_before_armed | at most 0.1 | 0.0055 | ff_hot, Vex 2 V | |
 | jitter_distinct_crossings | at least 64 | 64 | every condition | |
+| function_sleep_entry_vq | at most 1 uA | 4.6 nA | sf_hot | |
+| function_sleep_entry_parked | at least 3.2 V | 3.300 V | every corner | |
+| function_sleep_entry_quench_gate, function_sleep_entry_reset_gate | at most 0.33 V | 3.4 uV | ff_hot and fs_cold | |
+| function_sleep_entry_break | at least 0 ns | 1.30 ns | ff_cold | |
 
-The avalanche at 25 % of the reset pulse gives the longest time to re-armed at every condition, 2.75 ns above the dead time at ss_cold, Vex 2 V, because the second quench waits for the rest of the pulse and the pulse outlasts the recharge there by about 3 ns (finding F15).
+The avalanche at 25 % of the reset pulse gives the longest time to re-armed at every condition, 2.83 ns above the dead time at ss_cold, Vex 2 V, because the second quench waits for the rest of the pulse and the pulse outlasts the recharge there by 3.3 ns (finding F15).
 
-The drain rows are met with the shifter cascodes at fifteen fingers. The spike that finding F10 describes, the off pull-down's gate lifting its drain through the gate-drain capacitance as it rises, is still there and leaves 0.5 % at fs_cold in the supply bench, whose 5 ps step resolves it.
+In the sleep-entry bench the reset switch opens first after every fall of `en`, by 3.65 to 4.45 ns at ss_cold and 1.30 ns at ff_cold, the shortest. Every sleep ends with the anode at vq and both switch gates within a few microvolts of vss, whether `en` fell at the start, the middle or the end of the reset pulse or the block started asleep with a latch set wrong. On the design point before the park branches, the same bench drew 863.6 uA from vq at ss_cold and 924.7 uA at fs_cold with `en` falling at the start of the pulse, and a latch set wrong stayed wrong at both corners (commit 7814e94).
+
+The drain rows are met with the shifter cascodes at fifteen fingers. The spike that finding F10 describes, the off pull-down's gate lifting its drain through the gate-drain capacitance as it rises, is still there and leaves 2.0 % at fs_cold in the supply bench, whose 5 ps step resolves it.
 
 The highest sense node rose from 1.345 to 1.684 V with the sense pull-up off in the armed idle state (finding F13). With the pull-up on the armed flag alone, off in the hold-off as well, the dead-time bench at ff_cold gave 1.76 V and a change of 35 mV at gmin 1e-18, which the NOR on `detect` removes.
 
@@ -107,7 +114,7 @@ The faults were all caught in the same run.
 | fault | caught by | figure |
 |---|---|---|
 | holdoff_reference_wide | spec:dead_time | 40.8 to 88.5 ns, outside at all 14 conditions |
-| cascode_fifth | spec:sense_lag | 53.6 to 100.7 ps, outside at all 14 conditions |
+| cascode_fifth | spec:sense_lag | 53.6 to 100.6 ps, outside at all 14 conditions |
 | powerdown_stuck_on | make check-sleep | exit 2 with "the bias branch conducts in sleep" |
 
 ## Prediction
@@ -116,47 +123,47 @@ The bench figures at tt and ss_cold from the same run, set beside the sizer's eq
 
 | figure | condition | simulated | predicted | ratio |
 |---|---|---|---|---|
-| latency, ps | tt, Vex 2 V | 356.5 | 351.7 | 1.01 |
-| latency, ps | tt, Vex 3 V | 271.4 | 267.2 | 1.02 |
-| sense lag, ps | tt, Vex 2 V | 17.24 | 19.91 | 0.87 |
-| sense lag, ps | tt, Vex 3 V | 16.71 | 19.91 | 0.84 |
-| jitter, ps | tt, Vex 2 V | 0.2792 | 0.2929 | 0.95 |
-| jitter, ps | tt, Vex 3 V | 0.1792 | 0.1838 | 0.97 |
-| dead time, ns | tt, Vex 2 V | 9.412 | 8.709 | 1.08 |
-| dead time, ns | tt, Vex 3 V | 9.329 | 8.622 | 1.08 |
-| quench hold, ns | tt, Vex 2 V | 4.62 | 3.98 | 1.16 |
-| quench hold, ns | tt, Vex 3 V | 4.975 | 4.358 | 1.14 |
-| avalanche in the pulse to re-armed, ns | tt, Vex 2 V | 10.79 | 10.14 | 1.06 |
-| avalanche in the pulse to re-armed, ns | tt, Vex 3 V | 10.25 | 10.05 | 1.02 |
-| en to armed, ns | tt, Vex 2 V | 36.33 | 39.07 | 0.93 |
-| en to armed, ns | tt, Vex 3 V | 36.33 | 38.99 | 0.93 |
+| latency, ps | tt, Vex 2 V | 356.4 | 351.7 | 1.01 |
+| latency, ps | tt, Vex 3 V | 271.3 | 267.2 | 1.02 |
+| sense lag, ps | tt, Vex 2 V | 17.23 | 19.91 | 0.87 |
+| sense lag, ps | tt, Vex 3 V | 16.7 | 19.91 | 0.84 |
+| jitter, ps | tt, Vex 2 V | 0.233 | 0.2929 | 0.80 |
+| jitter, ps | tt, Vex 3 V | 0.1745 | 0.1838 | 0.95 |
+| dead time, ns | tt, Vex 2 V | 9.441 | 8.748 | 1.08 |
+| dead time, ns | tt, Vex 3 V | 9.361 | 8.662 | 1.08 |
+| quench hold, ns | tt, Vex 2 V | 4.621 | 3.976 | 1.16 |
+| quench hold, ns | tt, Vex 3 V | 4.975 | 4.355 | 1.14 |
+| avalanche in the pulse to re-armed, ns | tt, Vex 2 V | 10.82 | 10.21 | 1.06 |
+| avalanche in the pulse to re-armed, ns | tt, Vex 3 V | 10.28 | 10.12 | 1.02 |
+| en to armed, ns | tt, Vex 2 V | 36.53 | 39.08 | 0.93 |
+| en to armed, ns | tt, Vex 3 V | 36.53 | 39.01 | 0.94 |
 | latency shift, ps | tt, Vex 2 V | 5.935 | 4.367 | 1.36 |
-| latency shift, ps | tt, Vex 3 V | 6.372 | 4.364 | 1.46 |
+| latency shift, ps | tt, Vex 3 V | 6.37 | 4.364 | 1.46 |
 | armed current, uA | tt | 3.648 | 3.684 | 0.99 |
-| sleep current, nA | tt | 31.32 | 30.74 | 1.02 |
-| latency, ps | ss_cold, Vex 2 V | 438.3 | 428.6 | 1.02 |
-| latency, ps | ss_cold, Vex 3 V | 342.1 | 331.8 | 1.03 |
-| sense lag, ps | ss_cold, Vex 2 V | 15.77 | 18.7 | 0.84 |
-| sense lag, ps | ss_cold, Vex 3 V | 15.58 | 18.7 | 0.83 |
-| jitter, ps | ss_cold, Vex 2 V | 0.3582 | 0.5285 | 0.68 |
-| jitter, ps | ss_cold, Vex 3 V | 0.195 | 0.3522 | 0.55 |
-| dead time, ns | ss_cold, Vex 2 V | 15.96 | 14.62 | 1.09 |
-| dead time, ns | ss_cold, Vex 3 V | 15.87 | 14.52 | 1.09 |
-| quench hold, ns | ss_cold, Vex 2 V | 7.971 | 7.121 | 1.12 |
-| quench hold, ns | ss_cold, Vex 3 V | 8.317 | 7.492 | 1.11 |
-| avalanche in the pulse to re-armed, ns | ss_cold, Vex 2 V | 18.71 | 17.29 | 1.08 |
-| avalanche in the pulse to re-armed, ns | ss_cold, Vex 3 V | 17.62 | 17.14 | 1.03 |
-| en to armed, ns | ss_cold, Vex 2 V | 46.03 | 43.75 | 1.05 |
-| en to armed, ns | ss_cold, Vex 3 V | 46.03 | 43.68 | 1.05 |
-| latency shift, ps | ss_cold, Vex 2 V | 28.04 | 23.89 | 1.17 |
-| latency shift, ps | ss_cold, Vex 3 V | 27.67 | 23.96 | 1.16 |
+| sleep current, nA | tt | 31.45 | 30.81 | 1.02 |
+| latency, ps | ss_cold, Vex 2 V | 438.1 | 428.6 | 1.02 |
+| latency, ps | ss_cold, Vex 3 V | 341.9 | 331.8 | 1.03 |
+| sense lag, ps | ss_cold, Vex 2 V | 15.76 | 18.7 | 0.84 |
+| sense lag, ps | ss_cold, Vex 3 V | 15.57 | 18.7 | 0.83 |
+| jitter, ps | ss_cold, Vex 2 V | 0.4086 | 0.5285 | 0.77 |
+| jitter, ps | ss_cold, Vex 3 V | 0.2225 | 0.3522 | 0.63 |
+| dead time, ns | ss_cold, Vex 2 V | 16.08 | 14.76 | 1.09 |
+| dead time, ns | ss_cold, Vex 3 V | 15.99 | 14.66 | 1.09 |
+| quench hold, ns | ss_cold, Vex 2 V | 7.942 | 7.113 | 1.12 |
+| quench hold, ns | ss_cold, Vex 3 V | 8.299 | 7.483 | 1.11 |
+| avalanche in the pulse to re-armed, ns | ss_cold, Vex 2 V | 18.91 | 17.53 | 1.08 |
+| avalanche in the pulse to re-armed, ns | ss_cold, Vex 3 V | 17.81 | 17.38 | 1.03 |
+| en to armed, ns | ss_cold, Vex 2 V | 45.94 | 43.79 | 1.05 |
+| en to armed, ns | ss_cold, Vex 3 V | 45.94 | 43.72 | 1.05 |
+| latency shift, ps | ss_cold, Vex 2 V | 28.02 | 23.89 | 1.17 |
+| latency shift, ps | ss_cold, Vex 3 V | 27.64 | 23.96 | 1.15 |
 | armed current, uA | ss_cold | 2.512 | 2.797 | 0.90 |
 
 Four kinds of ratio lie outside 0.85 to 1.15.
 
-- Quench hold at tt, 1.16. The hold-off at code 7 is about 1.18 times its equation in the timer's bench at tt, and the quench hold takes the whole of that error, since it is the hold-off less the quench and plus the release's edges. The tables hold the leg switches without their body effect, and the equations leave out the gate-edge junction that the schematic keeps on every drain.
-- Latency shift at tt, 1.36 and 1.46, and at ss_cold, 1.17 and 1.16. On an ideal sense ramp the equation's output stage moves less with vdd than the bench's, and its sense lag grows faster with vdd (section Latency shift). The output PMOS of eleven fingers carries more of the latency than the eight of the point that section measured.
-- Jitter at ss_cold, 0.55 and 0.68, and sense lag at 0.83 to 0.87. The sizer's jitter takes the first stage's noise over a bandwidth of 1 / (4 t), while the bench's sources hold one value for a step that at ss_cold outlasts the window (`doc/jitter_bench.md`). The sense lag's equation takes the cascode's conductance at the threshold for the whole ramp.
+- Quench hold at tt, 1.16. The hold-off at code 7 runs about 1.18 times its equation in the timer's bench at tt, and the quench hold takes the whole of that error, since it is the hold-off less the quench and plus the release's edges. The tables hold the leg switches without their body effect, and the equations leave out the gate-edge junction that the schematic keeps on every drain.
+- Latency shift at tt, 1.36 and 1.46, and at ss_cold, Vex 2 V, 1.17. On an ideal sense ramp the equation's output stage moves less with vdd than the bench's, and its sense lag grows faster with vdd (section Latency shift). The output PMOS of eleven fingers carries more of the latency than the eight of the point that section measured.
+- Jitter at tt, Vex 2 V, 0.80, and at ss_cold, 0.63 and 0.77, and sense lag at 0.83 to 0.87. The sizer's jitter takes the first stage's noise over a bandwidth of 1 / (4 t), while the bench's sources hold one value for a step that at ss_cold outlasts the window (`doc/jitter_bench.md`). The sense lag's equation takes the cascode's conductance at the threshold for the whole ramp.
 
 ## Latency shift
 
@@ -191,4 +198,4 @@ The bench tests hold the latency and the latency shift within 0.85 to 1.15 at tt
 
 ## Time
 
-The whole `signoff run` of commit 3271453 took 6 min 56 s on eight cores and 47 min of CPU. A jitter run of 64 windows takes 22 to 29 s of CPU now that its source step follows the noise band (`doc/jitter_bench.md`), and the 14 jitter runs of `signoff sim` on commit 7d1f07b took 5 min 9 s of CPU together. A supply run takes about 9 s at its 5 ps step. `.ci/run` prints each stage's time and sign-off's own CPU.
+The whole `signoff run` of commit 3271453 took 6 min 56 s on eight cores and 47 min of CPU. A jitter run of 64 windows takes 22 to 29 s of CPU now that its source step follows the noise band (`doc/jitter_bench.md`), and the 14 jitter runs of `signoff sim` on commit 7d1f07b took 5 min 9 s of CPU together. A supply run takes about 9 s at its 5 ps step. The whole `signoff run` of the design point of commit 355056c took 5 min 32 s on six cores and 30 min of CPU, of which the sleep-entry bench took about 14 s of CPU a corner. `.ci/run` prints each stage's time and sign-off's own CPU.

@@ -34,29 +34,29 @@ The figures without rows are compared with the sizer's prediction at tt in `test
 
 ## Results
 
-The worst value of each row from `signoff run` on the schematic at commit c66229c, at every corner and, for the discriminator's delay, at both excess biases.
+The worst value of each row from `signoff run` on the schematic of the design point that `make size` gave on commit 355056c, at every corner and, for the discriminator's delay, at both excess biases.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| discriminator_threshold | 0.2 to 0.5 V | 0.634 V | fs_cold | missed at two corners |
-| discriminator_delay | at most 200 ps | 292.6 ps | ss_cold, Vex 2 V | missed at six conditions |
-| discriminator_out_unarmed | at most 0.1 | 0.0017 | ff_hot | met |
-| level_shifter_quench_fall | at most 1.5 ns | 0.403 ns | ss_cold | met |
-| level_shifter_quench_rise | at most 1.5 ns | 0.443 ns | ss_hot | met |
-| level_shifter_reset_rise | at most 2 ns | 0.390 ns | ss_hot | met |
-| level_shifter_reset_fall | at most 2 ns | 0.386 ns | ss_cold | met |
+| discriminator_threshold | 0.2 to 0.5 V | 0.694 V | fs_cold | missed at six corners |
+| discriminator_delay | at most 200 ps | 242.6 ps | ss_cold, Vex 2 V | missed at two conditions |
+| discriminator_out_unarmed | at most 0.1 | 0.0024 | ff_hot | met |
+| level_shifter_quench_fall | at most 1.5 ns | 0.419 ns | ss_cold | met |
+| level_shifter_quench_rise | at most 1.5 ns | 0.480 ns | ss_hot | met |
+| level_shifter_reset_rise | at most 2 ns | 0.424 ns | ss_hot | met |
+| level_shifter_reset_fall | at most 2 ns | 0.400 ns | ss_cold | met |
 | level_shifter_flipped | at least 1 | 1 | every corner | met |
-| thin_oxide_drain_max | at most 1.8 V | 1.578 V | sf_hot | met |
-| level_shifter_drain_convergence | at most 10 mV | 2.84 mV | fs_cold | met |
-| holdoff_code7 | at most 8 ns | 7.79 ns | ss_cold | met |
-| holdoff_step | at least 5 % | 15.5 % | ss_cold | met |
-| holdoff_precharge | at most 3.5 ns | 2.29 ns | ss_cold | met |
+| thin_oxide_drain_max | at most 1.8 V | 1.519 V | sf_hot | met |
+| level_shifter_drain_convergence | at most 10 mV | 3.05 mV | fs_cold | met |
+| holdoff_code7 | at most 8 ns | 6.30 ns | ss_cold | met |
+| holdoff_step | at least 5 % | 15.7 % | ss_cold | met |
+| holdoff_precharge | at most 3.5 ns | 1.87 ns | ss_cold | met |
 | holdoff_sleep_expired | at least 1 | 1 | every corner | met |
-| bias_wakeup | at most 20 ns | 32.4 ns | ss_cold | missed at every corner |
-| bias_vcas_sleep | at most 0.05 V | 4.0 uV | ff_hot | met |
+| bias_wakeup | at most 20 ns | 41.2 ns | ss_cold | missed at every corner |
+| bias_vcas_sleep | at most 0.05 V | 3.8 uV | ff_hot | met |
 | bias_nbias_sleep | at most 0.05 V | 6.6 uV | ff_hot | met |
 | function_break | at least 0 ns | 0.35 ns | ff_cold | met |
-| function_wake_break | at least 0 ns | 7.89 ns | fs_cold | met |
+| function_wake_break | at least 0 ns | 9.25 ns | fs_cold | met |
 | every other function_* row | | | every corner | met |
 
 The threshold and the delay of the discriminator miss because a lower threshold or a faster output stage costs armed current at ff_hot through the output PMOS, which the binding armed_current row holds first. The bias misses its wake-up because 1 uA charges the mirror gates on nbias before vcas follows, and the mirror into the vcas diode now carries two reference currents rather than three (finding F8). `doc/bias_wakeup_study.md` records the attempts on it. With vcas at vss in sleep, the native cascodes under the shifters' input pull-downs carry 3 to 6 uA per finger at ss and fs and -20 C against about 200 uA in a latch PMOS, so they cannot set a latch. Each shifter's park branch sets its output low instead, the reset shifter's as soon as `en` falls and the quench shifter's once `en_stretched` has fallen, so that the reset switch opens before the quench switch closes (finding F7 in `doc/design_review.rst`). The sleep-entry bench holds both from the reset pulse and from every wrong latch state (`doc/block_benches.md`).

@@ -76,7 +76,7 @@ The bench's jitter lies within 0.7 to 1.4 times the figure from the `.noise` run
 
 The earlier bench, with its 2 ps step, took 111.3 s of CPU at ss_cold, Vex 2 V (`signoff sim` on commit 0ec2723). Source steps of 98 ps to 4.2 ns leave few breakpoints, so the cap rather than the breakpoints sets the number of time points. The deck that `signoff sim` wrote at fs_cold from the working tree of `noise-band` based on 0ec2723, run in ngspice alone, took 33.2 s of user CPU with a 2 ps cap and 21.1 s with 5 ps. The crossings of the two runs differed by 0.36 ps in the mean and by 0.0025 ps RMS about it.
 
-The design point of commit 3271453 moved the first stage's bandwidth, so the band and the step moved with it. `signoff sim signoff/quench_frontend.toml jitter --schematic` on commit 7d1f07b gave the figures below at Vex 2 V. Its 14 runs took 5 min 9 s of CPU together. On this point the ratio lies outside 0.7 to 1.4 at tt, ff_hot, ff_cold and sf_hot and inside at ss_cold, so tt stands as the listed miss in `tests/test_jitter_bench.py`.
+The design point of commit 3271453 moved the first stage's bandwidth, so the band and the step moved with it. `signoff sim signoff/quench_frontend.toml jitter --schematic` on commit 7d1f07b gave the figures below at Vex 2 V. Its 14 runs took 5 min 9 s of CPU together. On that point the ratio lay outside 0.7 to 1.4 at tt, ff_hot, ff_cold and sf_hot and inside at ss_cold.
 
 | corner | band, MHz | TS, ps | S, nV/rtHz | sigma, mV | jitter, ps | from .noise, ps | ratio |
 |---|---|---|---|---|---|---|---|
@@ -87,6 +87,8 @@ The design point of commit 3271453 moved the first stage's bandwidth, so the ban
 | ff_cold | 2.51 to 4217.0 | 28 | 8.76 | 1.170 | 0.199 | 0.124 | 1.61 |
 | sf_hot | 1.58 to 891.3 | 140 | 20.35 | 1.216 | 0.372 | 0.221 | 1.68 |
 | fs_cold | 2.11 to 1995.3 | 62 | 10.48 | 0.941 | 0.240 | 0.200 | 1.20 |
+
+On the design point of commit 355056c, `tests/test_jitter_bench.py` gives 1.35 at tt, Vex 2 V, inside the band, and 1.91 at ss_cold, Vex 2 V (0.409 ps against 0.214 ps), which stands as its listed miss.
 
 The windows of commit 3271453 stopped with a time step too small at tt, ff_cold and fs_cold, at a breakpoint half a picosecond before each window's stop. The stop now sits a quarter picosecond off the whole and half picoseconds, where no run of steps at the 5 ps cap from a breakpoint ends, and that breakpoint is gone.
 

@@ -80,7 +80,7 @@ A net inside one cell is named `INSTANCE.NET`, and every other net joins cells. 
 | setting | value |
 |---|---|
 | sampler | optuna TPE, multivariate, seed 20261220, one process |
-| trials | 60 trials of the sampler, then at most 60 evaluations of a refinement that steps one size at a time to a neighbouring choice while the rank improves; the committed point's search took 551 s of CPU, about 4.6 s an evaluation, of which the latency spread takes about 0.25 s |
+| trials | 60 trials of the sampler, then at most 60 evaluations of a refinement that steps one size at a time to a neighbouring choice while the rank improves; the committed point's search took 253.6 s of CPU on commit 355056c, about 2.1 s an evaluation |
 | first trial | each size's start in `design/topology.yaml`, a point of an earlier search on the disarmed discriminator with the timer's legs and reference at one finger |
 | objective | the area equation |
 | predictions | with the layout's wire estimate (section Wiring) |
@@ -96,45 +96,47 @@ A row that no trial holds is printed as a miss, with the best value any trial re
 
 ## Predicted rows
 
-`make size` on commit d284eb9 printed the table below for the committed design point, with the layout's wire estimate and, for the rows held on the schematic, once more there. The search took 550.9 s of CPU for 60 trials and 60 refinement steps. No point held every margin. Six rows were out of reach of every trial and were ranked after the others: latency, latency_3sigma_slow and sense_lag with the wire estimate, bias_wakeup, discriminator_threshold and discriminator_delay. The bench figures beside these predictions are in `doc/block_benches.md`.
+`make size` on commit 355056c printed the table below for the committed design point, with the layout's wire estimate and, for the rows held on the schematic, once more there. The search took 253.6 s of CPU for 60 trials and 60 refinement steps on six cores shared with other work. No point held every margin. Seven rows were out of reach of every trial and were ranked after the others: latency, latency_3sigma_slow, sense_lag and deadtime_recharge_rearm with the wire estimate, bias_wakeup, discriminator_threshold and discriminator_delay. The bench figures beside these predictions are in `doc/block_benches.md`.
 
 | row | kind | limit | predicted worst | where | margin |
 |---|---|---|---|---|---|
 | latency | binding | at most 500 ps | 556.6 ps | ss_cold, Vex 2 V | miss; the best trial reached 543.8 ps |
 | jitter | binding | at most 20 ps | 0.465 ps | ss_cold, Vex 2 V | 97.7 % |
-| dead_time | binding | at most 20 ns | 19.23 ns | ss_cold, Vex 2 V | 3.8 %, short of 10 % |
-| enable_to_armed | binding | at most 50 ns | 60.49 ns | ss_cold, Vex 2 V | miss; the best trial reached 44.71 ns |
-| armed_current | binding | at most 10 uA | 8.38 uA | ff_hot | 16.2 % |
+| dead_time | binding | at most 20 ns | 19.43 ns | ss_cold, Vex 2 V | 2.9 %, short of 10 % |
+| enable_to_armed | binding | at most 50 ns | 60.62 ns | ss_cold, Vex 2 V | miss; the best trial reached 44.84 ns |
+| armed_current | binding | at most 10 uA | 8.41 uA | ff_hot | 15.9 % |
 | latency/schematic | binding | at most 500 ps | 428.6 ps | ss_cold, Vex 2 V | 14.3 % |
 | jitter/schematic | binding | at most 20 ps | 0.529 ps | ss_cold, Vex 2 V | 97.4 % |
-| dead_time/schematic | binding | at most 20 ns | 14.62 ns | ss_cold, Vex 2 V | 26.9 % |
-| enable_to_armed/schematic | binding | at most 50 ns | 43.75 ns | ss_cold, Vex 2 V | 12.5 % |
-| armed_current/schematic | binding | at most 10 uA | 8.38 uA | ff_hot | 16.2 % |
-| sleep_current | stretch | at most 10 nA | 30.7 nA | tt | miss |
+| dead_time/schematic | binding | at most 20 ns | 14.76 ns | ss_cold, Vex 2 V | 26.2 % |
+| enable_to_armed/schematic | binding | at most 50 ns | 43.79 ns | ss_cold, Vex 2 V | 12.4 % |
+| armed_current/schematic | binding | at most 10 uA | 8.41 uA | ff_hot | 15.9 % |
+| sleep_current | stretch | at most 10 nA | 30.8 nA | tt | miss |
 | latency_shift | stretch | at most 20 ps per 100 mV | 38.0 ps | ss_cold, Vex 2 V | miss |
-| area | stretch | at most 600 um2 | 1632 um2 | | miss |
+| area | stretch | at most 600 um2 | 1932 um2 | | miss |
 | sense_lag | own | at most 40 ps | 54.1 ps | ss_hot, Vex 2 V | miss; the best trial reached 36.4 ps |
 | latency_3sigma_slow | own | at most 500 ps | 591.1 ps | ss_cold, Vex 2 V | miss |
 | latency_3sigma_slow/schematic | own | at most 500 ps | 449.4 ps | ss_cold, Vex 2 V | 10.1 % |
 | sense_max | own | at most 1.8 V | 1.37 V | ff_hot | 23.9 % |
-| quench_hold | own | at least 3 ns | 3.45 ns | ff_cold, Vex 2 V | 15.1 % |
-| quench_hold/schematic | own | at least 3 ns | 3.33 ns | ff_hot, Vex 2 V | 11.1 % |
-| deadtime_recharge_rearm | own | at most 20 ns | 23.11 ns | ss_cold, Vex 2 V | miss |
-| deadtime_recharge_rearm/schematic | own | at most 20 ns | 17.29 ns | ss_cold, Vex 2 V | 13.5 % |
+| quench_hold | own | at least 3 ns | 3.47 ns | ff_cold, Vex 2 V | 15.5 % |
+| quench_hold/schematic | own | at least 3 ns | 3.34 ns | ff_hot, Vex 2 V | 11.2 % |
+| deadtime_recharge_rearm | own | at most 20 ns | 23.40 ns | ss_cold, Vex 2 V | miss; the best trial reached 18.18 ns |
+| deadtime_recharge_rearm/schematic | own | at most 20 ns | 17.53 ns | ss_cold, Vex 2 V | 12.4 % |
 | holdoff_step | own | at least 5 % | 15.8 % | ss_hot | 216 % |
 | holdoff_code7 | own | at most 8 ns | 6.13 ns | ss_cold | 23.4 % |
 | holdoff_precharge | own | at most 3.5 ns | 1.90 ns | ss_cold | 45.7 % |
-| thin_oxide_drain_max | own | at most 1.8 V | 1.53 V | fs_cold | 14.8 % |
-| bias_wakeup | own | at most 20 ns | 55.6 ns | ss_cold | miss; the best trial reached 44.0 ns |
+| thin_oxide_drain_max | own | at most 1.8 V | 1.54 V | fs_cold | 14.5 % |
+| bias_wakeup | own | at most 20 ns | 55.6 ns | ss_cold | miss; the best trial reached 39.7 ns |
 | discriminator_threshold | own | 0.2 to 0.5 V | 0.694 V | fs_cold | miss; the best trial reached 0.647 V |
-| discriminator_delay | own | at most 200 ps | 352 ps | ss_cold, Vex 2 V | miss; the best trial reached 337 ps |
-| level shifter edges | own | at most 1.5 and 2 ns | 0.76 ns | ss_hot | 49 % or more |
-| shifter_flip | check | at least 2 | 2.58 | ss_cold, Vex 2 V | |
-| break_before_make | check | at least 0 ns | 0.64 ns | ff_cold, Vex 2 V | |
-| reset_pulse | check | at least 0.5 ns | 0.72 ns | ff_hot, Vex 2 V | |
-| detect_release | check | at least 0 ns | 0.12 ns | ss_cold, Vex 2 V | |
+| discriminator_delay | own | at most 200 ps | 352 ps | ss_cold, Vex 2 V | miss; the best trial reached 338 ps |
+| level shifter edges | own | at most 1.5 and 2 ns | 0.82 ns | ss_hot | 45 % or more |
+| shifter_flip | check | at least 2 | 2.13 | ss_cold, Vex 2 V | |
+| shifter_park_flip | check | at least 2 | 2.05 | ss_cold, Vex 2 V | |
+| break_before_make | check | at least 0 ns | 0.66 ns | ff_cold, Vex 2 V | |
+| sleep_break | check | at least 0 ns | 1.37 ns | ff_cold, Vex 2 V | |
+| reset_pulse | check | at least 0.5 ns | 0.70 ns | ff_hot, Vex 2 V | |
+| detect_release | check | at least 0 ns | 0.23 ns | fs_cold, Vex 2 V | |
 
-The wire estimate and the drains' junctions add 128 ps to the latency, 4.6 ns to the dead time and 17 ns to the enable time at ss_cold, Vex 2 V, over the same point on the schematic. The latency on the schematic now keeps 14 %, because the discriminator's output PMOS has eleven fingers and its armed NMOS 32: the sense pull-up no longer draws from the armed current (finding F13), which pays for the output PMOS's leakage at ff_hot. The dead time with wire falls short of its 10 % because the search held the quench hold on the schematic first, and both rest on the same hold-off. The anode stage's rows are printed as before and not held. The stretch rows are printed and not held.
+The wire estimate and the drains' junctions add 128 ps to the latency, 4.7 ns to the dead time and 17 ns to the enable time at ss_cold, Vex 2 V, over the same point on the schematic. The latency on the schematic keeps 14 %, because the discriminator's output PMOS has eleven fingers and its armed NMOS 32: the sense pull-up no longer draws from the armed current (finding F13), which pays for the output PMOS's leakage at ff_hot. The dead time with wire falls short of its 10 % because the search held the quench hold on the schematic first, and both rest on the same hold-off. The search took the shifters' input pull-downs from five fingers to four, which leaves the two flip checks 6.3 and 2.6 % above their least at ss_cold, and the park branch's pull-down takes the same size. The anode stage's rows are printed as before and not held. The stretch rows are printed and not held.
 
 ## Second simulations
 
@@ -152,10 +154,11 @@ The wire estimate and the drains' junctions add 128 ps to the latency, 4.6 ns to
 | discriminator vdd current, armed | ff_hot | 1868 nA | 1870 nA | 0.999 |
 | anode stage vdd current, armed | ff_hot | 1.358 uA | 1.357 uA | 1.001 |
 | recharge, anode bench | tt, Vex 2 V | 0.817 ns | 0.905 ns | 0.903 |
+| quench shifter's park branch, falling edge, vcas at vss | ss_cold | 113.8 ps | 85.0 ps | 1.339 |
 
 The discriminator's deck drives the sense node from an ideal ramp at the anode slope, so its prediction is the detection on the same ramp, with the devices' junctions and no wire. On the working tree of eq-shift based on b83751e the deck gave 185.4 ps against 181.0 ps predicted, a ratio of 1.02, with the first stage at 114.6 against 112.8 ps and the output stage at 70.7 against 68.2 ps.
 
-A shifter of one pull-down finger against four latch fingers, which the flip check rejects with a ratio of 0.14, does not flip at ss_cold in the same deck. The deck steps the shifter's inputs in 20 ps, holds vcas and draws no wire, and is compared with the equation for those conditions. The two shifter rows and the recharge row are from the test's run on the working tree of eq-timing based on b83751e. The falling edge sat at 0.708 while the equation held the output's latch PMOS at full current from the start, although that PMOS carries nothing while the output still sits at vq. The cell benches' ratios at every corner are in `doc/cell_benches.md`.
+A shifter of one pull-down finger against four latch fingers, which the flip check rejects with a ratio of 0.14, does not flip at ss_cold in the same deck, and with vcas at vss its park branch, which the park check rejects with a ratio of 0.51, leaves the output of a wrong latch at 2.76 V. The park branch's row is from the test's run on commit 355056c. Its edge sits at 1.34, inside the band but near its top, and why the equation runs short there was not looked into. The deck steps the shifter's inputs in 20 ps, holds vcas and draws no wire, and is compared with the equation for those conditions. The two shifter rows and the recharge row are from the test's run on the working tree of eq-timing based on b83751e. The falling edge sat at 0.708 while the equation held the output's latch PMOS at full current from the start, although that PMOS carries nothing while the output still sits at vq. The cell benches' ratios at every corner are in `doc/cell_benches.md`.
 
 ## Latency spread
 
