@@ -189,6 +189,22 @@ def deck_lines(deck, first, last):
     return "\n".join(lines[begin:end + 1])
 
 
+def run_on_wave(folder, deck, names, wave, body):
+    """figures that body prints after a 10 ns run of one planted pwl source on the node wave, with the
+    define lines of the bench deck, which must define names."""
+    text = f"""measures of {Path(deck).name}
+vwave wave 0 pwl({wave})
+rwave wave 0 1k
+.control
+{deck_defines(deck, names)}
+tran 10p 10n 0 50p
+{body}
+.endc
+.end
+"""
+    return spice.figures(spice.run(text, folder))
+
+
 def committed_circuit(wiring=None):
     """The equations' circuit of the committed design point, on the schematic that the benches
     simulate unless another wiring is given."""

@@ -8,7 +8,7 @@ import pytest
 
 from kotsa import equations, spice
 from tests.simulate import (ROOT, committed_circuit, compare, condition, deck_defines, deck_lines,
-                            simulate_bench)
+                            run_on_wave, simulate_bench)
 
 CORNER = "tt"
 CORNERS = ("tt", "ss_cold")
@@ -160,23 +160,20 @@ def test_a_block_rearmed_after_the_first_run_gets_its_dead_time_and_no_later_cas
         assert short_first_run[name] == 0, name
 
 
+# the functions of the bench that its tests run
+DEFINED = {"crossing", "larger", "smaller", "whole_ns"}
+
+
 def measures():
-    return deck_defines(DECK, {"crossing", "larger", "smaller", "whole_ns"})
+    return deck_defines(DECK, DEFINED)
+
+
+# a ramp up from 1 to 2 ns, down from 4 to 5 ns and up again from 7 to 8 ns
+WAVE = "0 0 1n 0 2n 1 4n 1 5n 0 7n 0 8n 1"
 
 
 def run_measures(tmp_path, body):
-    # a ramp up from 1 to 2 ns, down from 4 to 5 ns and up again from 7 to 8 ns
-    deck = f"""measures of the dead-time bench
-vwave wave 0 pwl(0 0 1n 0 2n 1 4n 1 5n 0 7n 0 8n 1)
-rwave wave 0 1k
-.control
-{measures()}
-tran 10p 10n 0 50p
-{body}
-.endc
-.end
-"""
-    return spice.figures(spice.run(deck, tmp_path))
+    return run_on_wave(tmp_path, DECK, DEFINED, WAVE, body)
 
 
 def test_crossing_interpolates_rising_and_falling_edges(tmp_path):

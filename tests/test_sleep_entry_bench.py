@@ -6,7 +6,7 @@ import pytest
 
 from kotsa import equations, spice
 from tests.simulate import (ROOT, committed_circuit, compare, condition, deck_defines, deck_lines,
-                            simulate_bench)
+                            run_on_wave, simulate_bench)
 
 DECK = ROOT / "benches" / "sleep_entry.sp"
 CORNER = "ss_cold"
@@ -20,27 +20,24 @@ ASLEEP = 30e-9
 CHECK = 5e-9
 
 
+# the functions of the bench that its tests run
+DEFINED = {"first_below", "larger", "smaller"}
+
+
 def measures():
-    return deck_defines(DECK, {"first_below", "larger", "smaller"})
+    return deck_defines(DECK, DEFINED)
 
 
 def bench_lines(first, last):
     return deck_lines(DECK, first, last)
 
 
+# a wave at 1 V that falls to 0 from 2 to 3 ns and rises again from 6 to 7 ns
+WAVE = "0 1 2n 1 3n 0 6n 0 7n 1"
+
+
 def run_measures(tmp_path, body):
-    # a wave at 1 V that falls to 0 from 2 to 3 ns and rises again from 6 to 7 ns
-    deck = f"""measures of the sleep-entry bench
-vwave wave 0 pwl(0 1 2n 1 3n 0 6n 0 7n 1)
-rwave wave 0 1k
-.control
-{measures()}
-tran 10p 10n 0 50p
-{body}
-.endc
-.end
-"""
-    return spice.figures(spice.run(deck, tmp_path))
+    return run_on_wave(tmp_path, DECK, DEFINED, WAVE, body)
 
 
 def test_first_below_takes_the_first_sample_past_the_level_after_since(tmp_path):
