@@ -1,7 +1,7 @@
 import pytest
 
-from kotsa import equations
-from tests.simulate import committed_circuit, compare, condition, simulate_bench
+from kotsa import equations, spice
+from tests.simulate import ROOT, committed_circuit, compare, condition, deck_defines, deck_lines, simulate_bench
 
 CORNERS = ("tt", "ss_cold")
 LOW, HIGH = 0.85, 1.15
@@ -113,3 +113,60 @@ def test_the_code0_holdoff_by_hand(benches, circuit):
                f"ratio {value:.3f}")
     print(message)
     assert HAND_LOW <= value <= HAND_HIGH, message
+
+
+MISMATCH_DECK = ROOT / "benches" / "holdoff_mismatch.sp"
+
+
+def planted_holdoff(tmp_path, start, expired):
+    """holdoff_code0_ns of the mismatch bench's measures on planted start and expired waves, with set
+    at 0.5 ns and the window ending at 10 ns."""
+    text = f"""measures of the mismatch bench
+vstart start 0 pwl({start})
+vexpired expired 0 pwl({expired})
+xdut planted
+.subckt planted
+vtiming timing 0 1
+.ends planted
+.control
+{deck_defines(MISMATCH_DECK, {"crossing", "smaller"})}
+tran 10p 12n 0 50p
+set half = 0.5
+set set_time = 0.5n
+set window_end = 10n
+{deck_lines(MISMATCH_DECK, "let started", 'echo "timing_last_v')}
+.endc
+.end
+"""
+    return spice.figures(spice.run(text, tmp_path))
+
+
+def test_the_mismatch_holdoff_runs_from_start_to_expired(tmp_path):
+    found = planted_holdoff(tmp_path, "0 0 1n 0 1.1n 1", "0 0 6n 0 6.1n 1")
+    assert found["holdoff_code0_ns"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_the_mismatch_holdoff_skips_an_expired_edge_before_start(tmp_path):
+    found = planted_holdoff(tmp_path, "0 0 2n 0 2.1n 1", "0 0 0.8n 0 0.9n 1 1.4n 1 1.5n 0 7n 0 7.1n 1")
+    assert found["holdoff_code0_ns"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_a_sample_that_never_expires_prints_the_window_end(tmp_path):
+    found = planted_holdoff(tmp_path, "0 0 1n 0 1.1n 1", "0 0")
+    assert found["holdoff_code0_ns"] == pytest.approx(10 - 1.05, abs=0.05)
+
+
+def test_a_start_that_never_rises_prints_a_negative_holdoff(tmp_path):
+    # signoff refuses a figure under a lone maximum that holds by its sign alone
+    found = planted_holdoff(tmp_path, "0 0", "0 0 6n 0 6.1n 1")
+    assert found["holdoff_code0_ns"] < 0
+
+
+def test_the_mismatch_bench_matches_the_cell_bench_at_code0(benches, tmp_path):
+    """A second simulation of the nominal code-0 hold-off: the mismatch bench holds start high through
+    the hold latch with en high throughout, the cell bench steps through every code first."""
+    corner = "tt"
+    nominal = simulate_bench(tmp_path, "holdoff_mismatch", corner, samples=0)
+    value, message = ratio(nominal[corner]["holdoff_code0_ns"], benches(corner)["holdoff_code0_ns"],
+                           "code-0 hold-off, mismatch bench over cell bench", corner)
+    assert 0.95 <= value <= 1.05, message

@@ -11,6 +11,7 @@ Every bench that needs `ibias` takes it from a pfet_01v8_lvt mirror from vdd fed
 | `discriminator.sp` | discriminator | the detector model on an anode stage, vcas from the bias cell, the control's detect inverter on `detect_b` and 10 fF on `out`; a DC sweep of the sense node | threshold, delay at Vex 2 V and 3 V, `out` with the armed flag low |
 | `level_shifter.sp` | level_shifter | both shifters on the switch gates of one anode stage with 0.2 pF on the anode, vcas from the bias cell, inputs from gates of three unit gates' drive, `park` from a unit inverter on `en` | the delay of each switch-gate edge, the flip of both latches in every state, the highest drain of the six thin-oxide pull-downs under a cascode and its change at gmin 1e-18 |
 | `holdoff.sp` | holdoff_timer | nbias from the bias cell, `start` from a NAND2 of four unit gates' drive in a latch with the timer's `expired`, the control's loads on `expired` | hold-off at every code from 7 to 0, the least step between codes, the precharge, `expired` held high in sleep |
+| `holdoff_mismatch.sp` | holdoff_timer | as in `holdoff.sp`, with `en` high throughout, `dt` at 0 and one set pulse, over a 1 us window on each of 20 mismatch samples at ff_hot, ss_hot and sf_hot | the hold-off at code 0 on every sample |
 | `bias.sp` | bias | the timer's mirror legs on nbias, the anode stage's cascode and four shifter cascodes on vcas, `en_b` from a unit inverter | wake-up, nbias and vcas in sleep, the pin current armed and asleep |
 | `function.sp` | quench_frontend | the whole block with the detector model at Vex 3 V and `dt` at 7, in three runs | see below |
 
@@ -52,6 +53,7 @@ The worst value of each row from `signoff run` on the schematic of the design po
 | holdoff_step | at least 5 % | 15.7 % | ss_cold | met |
 | holdoff_precharge | at most 3.5 ns | 1.87 ns | ss_cold | met |
 | holdoff_sleep_expired | at least 1 | 1 | every corner | met |
+| holdoff_code0_mismatch | at most 100 ns | 999.8 ns | ff_hot, sample 1 | missed at ff_hot |
 | bias_wakeup | at most 20 ns | 41.2 ns | ss_cold | missed at every corner |
 | bias_vcas_sleep | at most 0.05 V | 3.8 uV | ff_hot | met |
 | bias_nbias_sleep | at most 0.05 V | 6.6 uV | ff_hot | met |
