@@ -418,3 +418,9 @@ These were found by probing cells after they landed.
        discharges a capacitor through a mirror of nbias as the hold-off timer does, would take most
        of it back at ss_cold. The dead time keeps 25 % there on the schematic.
      - Row dead_time; the sizer's check reset_pulse.
+   * - F16
+     - At code 0 and 85 C the hold-off rested on the precharge PMOS's leakage.
+     - Four 0.42/0.35 um fingers leaked about one leg's current.
+     - major
+     - Eight fingers at 1 um (R9).
+     - Row holdoff_code0_mismatch.

@@ -45,6 +45,8 @@ FIGURES = {
 # rows that no equation predicts, with the reason
 UNPREDICTED = {
     "latency_sigma": "the Monte Carlo at tt; latency_3sigma_slow holds the spread at ss_cold, where it is larger",
+    "holdoff_code0_mismatch": "a Monte Carlo row; the equations give the nominal hold-off at code 0, with the precharge "
+                              "device's leakage against the leg",
     "anode_sense_convergence": "a property of the simulator's gmin, not of the sizes",
     "sense_max_convergence": "a property of the simulator's gmin, not of the sizes",
     "current_drain_convergence": "a property of the simulator's gmin, not of the sizes",

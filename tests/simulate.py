@@ -21,11 +21,16 @@ JOBS = 2
 
 
 def bench_figures(output, bench):
-    """{where: {figure: value or None}} from the lines that `signoff sim` prints for one bench."""
-    found = {}
+    """{where: {figure: value or None}} from the lines that `signoff sim` prints for one bench. A bench
+    whose rows all have a Monte Carlo prints only its summary lines, and gives {}; sample_figures
+    reads its samples."""
+    found, sampled = {}, False
     for line in output.splitlines():
         match = RESULT_LINE.match(line.strip())
-        if not match or match["bench"] != bench or match["where"].strip().endswith(MISMATCH):
+        if not match or match["bench"] != bench:
+            continue
+        if match["where"].strip().endswith(MISMATCH):
+            sampled = True
             continue
         figures = {}
         for item in MORE.sub("", match["items"]).split(", "):
@@ -37,7 +42,7 @@ def bench_figures(output, bench):
                 continue
             figures[name.strip()] = None if text.strip() == "none" else float(text)
         found[match["where"].strip()] = figures
-    if not found:
+    if not found and not sampled:
         raise ValueError(f"signoff sim printed no figures for the bench {bench!r}")
     return found
 

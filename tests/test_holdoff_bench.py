@@ -1,7 +1,11 @@
+import shutil
+import subprocess
+
 import pytest
 
-from kotsa import equations, spice
-from tests.simulate import ROOT, committed_circuit, compare, condition, deck_defines, deck_lines, simulate_bench
+from kotsa import design, devices, equations, spice
+from tests.simulate import (ROOT, committed_circuit, compare, condition, deck_defines, deck_lines, sample_figures,
+                            simulate_bench)
 
 CORNERS = ("tt", "ss_cold")
 LOW, HIGH = 0.85, 1.15
@@ -170,3 +174,51 @@ def test_the_mismatch_bench_matches_the_cell_bench_at_code0(benches, tmp_path):
     value, message = ratio(nominal[corner]["holdoff_code0_ns"], benches(corner)["holdoff_code0_ns"],
                            "code-0 hold-off, mismatch bench over cell bench", corner)
     assert 0.95 <= value <= 1.05, message
+
+
+SHORT_CHANNEL = ROOT / "tests" / "faults" / "precharge_short_channel.patch"
+LEAKY = "ff_hot"
+BOUND_NS = 100
+
+
+def test_the_code0_holdoff_at_ff_hot_against_its_prediction(tmp_path, circuit):
+    """At ff_hot the precharge device's off current works against the one leg of code 0, which the
+    equations take from the tables."""
+    nominal = simulate_bench(tmp_path, "holdoff_mismatch", LEAKY, samples=0)[LEAKY]
+    value, message = ratio(nominal["holdoff_code0_ns"], equations.holdoff(circuit, condition(LEAKY), 0) * 1e9,
+                           "hold-off at code 0, ns", LEAKY)
+    assert LOW <= value <= HIGH, message
+
+
+@pytest.fixture(scope="module")
+def short_channel(tmp_path_factory):
+    """The patched design folder of the planted fault precharge_short_channel."""
+    assert SHORT_CHANNEL.read_text().lower().startswith("deliberate test bug")
+    folder = tmp_path_factory.mktemp("precharge_short_channel")
+    for part in ("design", "cells"):
+        shutil.copytree(ROOT / part, folder / part)
+    applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(SHORT_CHANNEL)], cwd=folder,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return folder
+
+
+def test_the_short_channel_precharge_is_caught(short_channel):
+    netlist = (short_channel / "cells" / "holdoff_timer.spice").read_text()
+    runs = short_channel / "samples"
+    simulate_bench(runs, "holdoff_mismatch", LEAKY, netlists={"holdoff_timer": netlist}, may_miss=True)
+    longest = max(sample["holdoff_code0_ns"] for sample in sample_figures(runs / "runs", "holdoff_mismatch", LEAKY))
+    assert longest > BOUND_NS
+
+
+def test_the_equations_see_the_short_channel_leakage(short_channel):
+    """The planted precharge device lengthens code 0 at ff_hot on the nominal devices, and the
+    equations of the patched design point follow the bench."""
+    netlist = (short_channel / "cells" / "holdoff_timer.spice").read_text()
+    nominal = simulate_bench(short_channel / "nominal", "holdoff_mismatch", LEAKY,
+                             netlists={"holdoff_timer": netlist}, samples=0)[LEAKY]
+    patched = equations.Circuit(devices.Tables(), design.load_block(short_channel / "design" / "quench_frontend.yaml"),
+                                wiring=equations.Wiring.schematic())
+    value, message = ratio(nominal["holdoff_code0_ns"], equations.holdoff(patched, condition(LEAKY), 0) * 1e9,
+                           "hold-off at code 0 with the planted precharge device, ns", LEAKY)
+    assert LOW <= value <= HIGH, message

@@ -65,6 +65,13 @@ def test_bench_lines_refuse_an_output_without_the_bench():
         bench_figures("latency tt: latency_ps=300\n", "anode")
 
 
+def test_a_bench_with_only_a_monte_carlo_gives_no_nominal_figures():
+    output = "holdoff_mismatch ff_hot mismatch: holdoff_code0_ns=26.3..79.0(sigma 15.9)\n"
+    assert bench_figures(output, "holdoff_mismatch") == {}
+    with pytest.raises(ValueError, match="no figures"):
+        bench_figures(output, "holdoff")
+
+
 def test_a_shortened_line_keeps_its_first_figures():
     assert bench_figures("function tt: a=1, b=2 and 20 more\n", "function") == {"tt": {"a": 1.0, "b": 2.0}}
 
