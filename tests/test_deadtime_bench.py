@@ -75,13 +75,7 @@ def test_the_dead_time_against_its_prediction(runs, circuit, corner):
     assert LOW <= value <= HIGH, message
 
 
-QUENCH_HOLD_TT = pytest.mark.xfail(strict=True, reason=(
-    "quench hold at tt, Vex 2 V: 4.621 ns simulated against 3.976 ns predicted, ratio 1.162; the hold-off at code 7 "
-    "is 1.180 times its equation at tt on this design point (3.983 ns in the timer's bench against 3.375 ns), and the "
-    "quench hold takes that whole error"))
-
-
-@pytest.mark.parametrize("corner", [pytest.param("tt", marks=QUENCH_HOLD_TT), "ss_cold"])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_the_quench_hold_against_its_prediction(runs, circuit, corner):
     value, message = ratio(runs(corner)["quench_hold_ns"], equations.quench_hold(circuit, condition(corner, VEX)) * 1e9,
                            "quench hold", corner)

@@ -1,6 +1,7 @@
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
 from kotsa import design, devices, equations, spice
@@ -14,13 +15,15 @@ HAND_LOW, HAND_HIGH = 0.8, 1.25
 CELL = "holdoff_timer"
 # The tables put the leg switches' follower level without their body effect, and the schematic keeps
 # each drain's gate-edge junction, which the equations leave out with the rest of the junction. With
-# seven timing capacitor fingers both weigh most at code 7.
+# six timing capacitor fingers both weigh most at code 7.
 SHORT = ("the tables hold the leg switches without their body effect, and the equations leave out the gate-edge "
          "junction that the schematic keeps on every drain")
 # codes whose ratio lies outside the band, with the figures that put them there
 MISSES = {
-    ("tt", "holdoff_code7"): "bench 3.983 ns, predicted 3.375 ns, ratio 1.180",
-    ("tt", "holdoff_step"): "bench 20.5 %, predicted 25.4 %, ratio 0.807",
+    ("tt", "holdoff_code7"): "bench 4.106 ns, predicted 3.518 ns, ratio 1.167",
+    ("ss_cold", "holdoff_code7"): "bench 6.008 ns, predicted 5.121 ns, ratio 1.173, outside since the timing capacitor "
+                                  "went from seven fingers to six",
+    ("tt", "holdoff_step"): "bench 20.5 %, predicted 24.7 %, ratio 0.830",
 }
 
 
@@ -89,8 +92,9 @@ def test_the_code0_holdoff_by_hand(benches, circuit):
     """The timing node ramps from vdd to the comparator's threshold on leg 0 alone, which mirrors the
     1 uA reference by its finger ratio. The node holds the capacitor's gate, the comparator's gates and
     the drains of the precharge device and the four leg switches, each taken from the tables at the
-    middle of the ramp. The comparator's switching on the slow ramp is left out, so the bench runs a
-    few percent longer."""
+    middle of the ramp. As start rises, the precharge PMOS turns off and hands the charge of its
+    gate-drain capacitance to the node, which the leg then has to take off as well. The comparator's
+    switching on the slow ramp is left out, so the bench runs a few percent longer."""
     corner = "tt"
     figures = benches(corner)
     c = condition(corner)
@@ -108,12 +112,17 @@ def test_the_code0_holdoff_by_hand(benches, circuit):
         + circuit.capacitance(CELL, "sharpen_p", "cgg", c, c.vdd - middle, half)
         + circuit.capacitance(CELL, "precharge", "cdd", c, 0.0, c.vdd - middle)
         + sum(circuit.capacitance(CELL, f"leg{leg}_switch", "cdd", c, 0.0, middle) for leg in range(4)))
+    gates = np.linspace(0.0, c.vdd, 25)
+    least = circuit.least_vds(CELL, "precharge")
+    handed = np.trapezoid([circuit.capacitance(CELL, "precharge", "cgd", c, c.vdd - gate, least) for gate in gates],
+                          gates)
     mirror = circuit.device(CELL, "leg0_mirror").fingers / circuit.device("bias", "reference").fingers
     current = circuit.inputs["ibias_ua"] * 1e-6 * mirror
-    hand = capacitance * (c.vdd - threshold) / current * 1e9
+    hand = (capacitance * (c.vdd - threshold) + handed) / current * 1e9
     value = figures["holdoff_code0_ns"] / hand
     message = (f"code-0 hold-off at {corner}: bench {figures['holdoff_code0_ns']:.3g} ns, hand "
-               f"{capacitance * 1e15:.1f} fF x {c.vdd - threshold:.3f} V / {current * 1e6:.2f} uA = {hand:.3g} ns, "
+               f"({capacitance * 1e15:.1f} fF x {c.vdd - threshold:.3f} V + {handed * 1e15:.1f} fC) / "
+               f"{current * 1e6:.2f} uA = {hand:.3g} ns, "
                f"ratio {value:.3f}")
     print(message)
     assert HAND_LOW <= value <= HAND_HIGH, message

@@ -397,9 +397,13 @@ def precharge(circuit, c):
     level = float(np.interp(turned, discharge["times"], discharge["levels"]))
     level -= timer["coupling"] * c.vdd / float(np.interp(level, levels, node))
     least = circuit.least_vds(TIMER, "precharge")
+    # The precharge PMOS conducts over the whole lift and ends it in triode, so its drain takes the
+    # on-state capacitance, half its channel, in place of the off-state one that the node holds.
+    drain = np.maximum(c.vdd - levels, least)
+    node = node + np.array([_schematic(circuit, TIMER, "precharge", c, c.vdd, vds)
+                            - _schematic(circuit, TIMER, "precharge", c, 0.0, vds) for vds in drain])
     drains = np.linspace(least, c.vdd - least, 12)
-    pulled = np.interp(np.maximum(c.vdd - levels, least), drains,
-                       _timer_sweep(circuit, "precharge", "id", c, c.vdd, drains))
+    pulled = np.interp(drain, drains, _timer_sweep(circuit, "precharge", "id", c, c.vdd, drains))
     span = (levels >= level) & (levels <= 0.98 * c.vdd)
     points = np.concatenate(([level], levels[span], [0.98 * c.vdd]))
     rates = np.interp(points, levels, node / pulled)
