@@ -65,7 +65,7 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 ## Results
 
-`signoff run` on the design point that `make size` gave on commit 355056c judged every row on the schematic. The block has no layout, so every row below stands open in `signoff/pending` whatever its value.
+`signoff run` on the design point that `make size` gave on commit dff14a2 judged every row on the schematic. The block has no layout, so every row below stands open in `signoff/pending` whatever its value.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
@@ -73,25 +73,25 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | latency_3sigma_slow | at most 500 ps | 470.4 ps | ss_cold, Vex 2 V, 40 samples | 5.9 % |
 | jitter | at most 20 ps | 0.410 ps | sf_hot, Vex 2 V | 97.9 % |
 | latency_sigma | at most 25 ps | 4.80 ps | tt, Vex 2 V, 40 samples | 80.8 % |
-| dead_time | at most 20 ns | 16.08 ns | ss_cold, Vex 2 V | 19.6 % |
+| dead_time | at most 20 ns | 15.92 ns | ss_cold, Vex 2 V | 20.4 % |
 | enable_to_armed | at most 50 ns | 45.9 ns | ss_cold, Vex 2 V | 8.1 % |
 | armed_current | at most 10 uA | 8.69 uA | ff_hot | 13.1 % |
 | sleep_current (stretch) | at most 10 nA | 31.5 nA | tt | missed |
 | latency_shift (stretch) | at most 20 ps per 100 mV | 28.0 ps | ss_cold, Vex 2 V | missed |
 | sense_lag | at most 40 ps | 23.7 ps | ss_hot, Vex 2 V | 40.8 % |
-| sense_max and sense_max_* | at most 1.8 V | 1.686 V | ff_hot, Vex 3 V, dead-time bench | 6.3 % |
-| sense_max_convergence, deadtime_sense_convergence | at most 10 mV | 0.065 mV | fs_cold, dead-time bench | |
-| quench_hold | at least 3 ns | 3.86 ns | ff_hot, Vex 2 V | 28.7 % |
-| thin_oxide_drain_max_enable | at most 1.8 V | 1.522 V | ss_cold, Vex 2 V | 15.4 % |
-| thin_oxide_drain_max_supply | at most 1.8 V | 1.764 V | fs_cold, Vex 3 V | 2.0 % |
+| sense_max and sense_max_* | at most 1.8 V | 1.688 V | ff_hot, Vex 3 V, dead-time bench | 6.2 % |
+| sense_max_convergence, deadtime_sense_convergence | at most 10 mV | 0.106 mV | ff_cold, Vex 3 V, dead-time bench | |
+| quench_hold | at least 3 ns | 3.98 ns | ff_hot, Vex 2 V | 32.7 % |
+| thin_oxide_drain_max_enable | at most 1.8 V | 1.529 V | ff_hot, Vex 3 V | 15.0 % |
+| thin_oxide_drain_max_supply | at most 1.8 V | 1.761 V | fs_cold, Vex 3 V | 2.2 % |
 | thin_oxide_drain_max_jitter | at most 1.8 V | 1.531 V | fs_cold, Vex 3 V | 14.9 % |
 | thin_oxide_drain_max_current | at most 1.8 V | 1.492 V | fs_cold | 17.1 % |
-| thin_oxide_drain_max_deadtime | at most 1.8 V | 1.748 V | fs_cold, Vex 3 V | 2.9 % |
-| thin_oxide_drain_max_sleep_entry | at most 1.8 V | 1.738 V | fs_cold | 3.4 % |
-| current_drain_convergence, deadtime_drain_convergence | at most 10 mV | 3.12 mV | fs_cold, dead-time bench | |
-| deadtime_rearm_latency | at most 500 ps | 460.9 ps | ss_cold, Vex 2 V | 7.8 % |
-| deadtime_rearm_hold | at least 0.95 | 1.0006 | ss_cold, Vex 3 V | |
-| deadtime_recharge_rearm | at most 20 ns | 18.91 ns | ss_cold, Vex 2 V | 5.4 % |
+| thin_oxide_drain_max_deadtime | at most 1.8 V | 1.742 V | fs_cold, Vex 2 V | 3.2 % |
+| thin_oxide_drain_max_sleep_entry | at most 1.8 V | 1.710 V | fs_cold | 5.0 % |
+| current_drain_convergence, deadtime_drain_convergence | at most 10 mV | 3.16 mV | fs_cold, Vex 3 V, dead-time bench | |
+| deadtime_rearm_latency | at most 500 ps | 460.8 ps | ss_cold, Vex 2 V | 7.8 % |
+| deadtime_rearm_hold | at least 0.95 | 1.0008 | ss_cold, Vex 3 V | |
+| deadtime_recharge_rearm | at most 20 ns | 18.75 ns | ss_cold, Vex 2 V | 6.2 % |
 | deadtime_rearm_rearmed, deadtime_recharge_quench_*, deadtime_recharge_rearmed_* | at least 1 | 1 | every condition | |
 | enable_latency | at most 500 ps | 451.1 ps | ss_cold, Vex 2 V | 9.8 % |
 | enable_out_before_armed | at most 0.1 | 0.0055 | ff_hot, Vex 2 V | |
@@ -113,13 +113,13 @@ The faults were all caught in the same run.
 
 | fault | caught by | figure |
 |---|---|---|
-| holdoff_reference_wide | spec:dead_time | 40.8 to 88.5 ns, outside at all 14 conditions |
+| holdoff_reference_wide | spec:dead_time | 42.2 to 56.8 ns, outside at all 14 conditions |
 | cascode_fifth | spec:sense_lag | 53.6 to 100.6 ps, outside at all 14 conditions |
 | powerdown_stuck_on | make check-sleep | exit 2 with "the bias branch conducts in sleep" |
 
 ## Prediction
 
-The bench figures at tt and ss_cold from the same run, set beside the sizer's equations on the schematic's wiring for the committed design point, which is the wiring these benches simulate. The table was written by a script from that run's `spec/values.csv` and `kotsa.equations`. The bench tests hold dead time, quench hold, hold-off, the control's edges, latency and the latency shift within 0.85 to 1.15 at tt and ss_cold, and the other figures within 0.7 to 1.4, or 0.6 to 1.6 for jitter, and keep each ratio outside as a listed miss.
+The bench figures at tt and ss_cold from the same run, set beside the sizer's equations on the schematic's wiring for the committed design point, which is the wiring these benches simulate. The simulated figures are read from that run's `spec/values.csv` and the predicted ones computed with `kotsa.equations`. The bench tests hold dead time, quench hold, hold-off, the control's edges, latency and the latency shift within 0.85 to 1.15 at tt and ss_cold, and the other figures within 0.7 to 1.4, or 0.6 to 1.6 for jitter, and keep each ratio outside as a listed miss.
 
 | figure | condition | simulated | predicted | ratio |
 |---|---|---|---|---|
@@ -129,12 +129,12 @@ The bench figures at tt and ss_cold from the same run, set beside the sizer's eq
 | sense lag, ps | tt, Vex 3 V | 16.7 | 19.91 | 0.84 |
 | jitter, ps | tt, Vex 2 V | 0.233 | 0.2929 | 0.80 |
 | jitter, ps | tt, Vex 3 V | 0.1745 | 0.1838 | 0.95 |
-| dead time, ns | tt, Vex 2 V | 9.441 | 8.748 | 1.08 |
-| dead time, ns | tt, Vex 3 V | 9.361 | 8.662 | 1.08 |
-| quench hold, ns | tt, Vex 2 V | 4.621 | 3.976 | 1.16 |
-| quench hold, ns | tt, Vex 3 V | 4.975 | 4.355 | 1.14 |
-| avalanche in the pulse to re-armed, ns | tt, Vex 2 V | 10.82 | 10.21 | 1.06 |
-| avalanche in the pulse to re-armed, ns | tt, Vex 3 V | 10.28 | 10.12 | 1.02 |
+| dead time, ns | tt, Vex 2 V | 9.651 | 8.983 | 1.07 |
+| dead time, ns | tt, Vex 3 V | 9.571 | 8.897 | 1.08 |
+| quench hold, ns | tt, Vex 2 V | 4.711 | 4.098 | 1.15 |
+| quench hold, ns | tt, Vex 3 V | 5.065 | 4.477 | 1.13 |
+| avalanche in the pulse to re-armed, ns | tt, Vex 2 V | 11.02 | 10.44 | 1.05 |
+| avalanche in the pulse to re-armed, ns | tt, Vex 3 V | 10.47 | 10.35 | 1.01 |
 | en to armed, ns | tt, Vex 2 V | 36.53 | 39.08 | 0.93 |
 | en to armed, ns | tt, Vex 3 V | 36.53 | 39.01 | 0.94 |
 | latency shift, ps | tt, Vex 2 V | 5.935 | 4.367 | 1.36 |
@@ -147,21 +147,20 @@ The bench figures at tt and ss_cold from the same run, set beside the sizer's eq
 | sense lag, ps | ss_cold, Vex 3 V | 15.57 | 18.7 | 0.83 |
 | jitter, ps | ss_cold, Vex 2 V | 0.4086 | 0.5285 | 0.77 |
 | jitter, ps | ss_cold, Vex 3 V | 0.2225 | 0.3522 | 0.63 |
-| dead time, ns | ss_cold, Vex 2 V | 16.08 | 14.76 | 1.09 |
-| dead time, ns | ss_cold, Vex 3 V | 15.99 | 14.66 | 1.09 |
-| quench hold, ns | ss_cold, Vex 2 V | 7.942 | 7.113 | 1.12 |
-| quench hold, ns | ss_cold, Vex 3 V | 8.299 | 7.483 | 1.11 |
-| avalanche in the pulse to re-armed, ns | ss_cold, Vex 2 V | 18.91 | 17.53 | 1.08 |
-| avalanche in the pulse to re-armed, ns | ss_cold, Vex 3 V | 17.81 | 17.38 | 1.03 |
+| dead time, ns | ss_cold, Vex 2 V | 15.92 | 14.48 | 1.10 |
+| dead time, ns | ss_cold, Vex 3 V | 15.83 | 14.39 | 1.10 |
+| quench hold, ns | ss_cold, Vex 2 V | 7.598 | 6.662 | 1.14 |
+| quench hold, ns | ss_cold, Vex 3 V | 7.955 | 7.033 | 1.13 |
+| avalanche in the pulse to re-armed, ns | ss_cold, Vex 2 V | 18.75 | 17.26 | 1.09 |
+| avalanche in the pulse to re-armed, ns | ss_cold, Vex 3 V | 17.65 | 17.11 | 1.03 |
 | en to armed, ns | ss_cold, Vex 2 V | 45.94 | 43.79 | 1.05 |
 | en to armed, ns | ss_cold, Vex 3 V | 45.94 | 43.72 | 1.05 |
 | latency shift, ps | ss_cold, Vex 2 V | 28.02 | 23.89 | 1.17 |
 | latency shift, ps | ss_cold, Vex 3 V | 27.64 | 23.96 | 1.15 |
 | armed current, uA | ss_cold | 2.512 | 2.797 | 0.90 |
 
-Four kinds of ratio lie outside 0.85 to 1.15.
+Three kinds of ratio lie outside 0.85 to 1.15. The quench hold at tt, 1.15, sits at the band's edge, since the hold-off at code 7 runs about 1.17 times its equation in the timer's bench at tt and the quench hold takes the whole of that error.
 
-- Quench hold at tt, 1.16. The hold-off at code 7 runs about 1.18 times its equation in the timer's bench at tt, and the quench hold takes the whole of that error, since it is the hold-off less the quench and plus the release's edges. The tables hold the leg switches without their body effect, and the equations leave out the gate-edge junction that the schematic keeps on every drain.
 - Latency shift at tt, 1.36 and 1.46, and at ss_cold, Vex 2 V, 1.17. On an ideal sense ramp the equation's output stage moves less with vdd than the bench's, and its sense lag grows faster with vdd (section Latency shift). The output PMOS of eleven fingers carries more of the latency than the eight of the point that section measured.
 - Jitter at tt, Vex 2 V, 0.80, and at ss_cold, 0.63 and 0.77, and sense lag at 0.83 to 0.87. The sizer's jitter takes the first stage's noise over a bandwidth of 1 / (4 t), while the bench's sources hold one value for a step that at ss_cold outlasts the window (`doc/jitter_bench.md`). The sense lag's equation takes the cascode's conductance at the threshold for the whole ramp.
 

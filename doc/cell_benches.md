@@ -35,7 +35,7 @@ The figures without rows are compared with the sizer's prediction at tt in `test
 
 ## Results
 
-The worst value of each row from `signoff run` on the schematic of the design point that `make size` gave on commit 355056c, at every corner and, for the discriminator's delay, at both excess biases.
+The worst value of each row from `signoff run` on the schematic of the design point that `make size` gave on commit dff14a2, at every corner and, for the discriminator's delay, at both excess biases.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -49,11 +49,11 @@ The worst value of each row from `signoff run` on the schematic of the design po
 | level_shifter_flipped | at least 1 | 1 | every corner | met |
 | thin_oxide_drain_max | at most 1.8 V | 1.519 V | sf_hot | met |
 | level_shifter_drain_convergence | at most 10 mV | 3.05 mV | fs_cold | met |
-| holdoff_code7 | at most 8 ns | 6.30 ns | ss_cold | met |
-| holdoff_step | at least 5 % | 15.7 % | ss_cold | met |
-| holdoff_precharge | at most 3.5 ns | 1.87 ns | ss_cold | met |
+| holdoff_code7 | at most 8 ns | 6.01 ns | ss_cold | met |
+| holdoff_step | at least 5 % | 15.8 % | ss_cold | met |
+| holdoff_precharge | at most 3.5 ns | 2.80 ns | ss_cold | met |
 | holdoff_sleep_expired | at least 1 | 1 | every corner | met |
-| holdoff_code0_mismatch | at most 100 ns | 999.8 ns | ff_hot, sample 1 | missed at ff_hot |
+| holdoff_code0_mismatch | at most 100 ns | 79.0 ns | ff_hot, sample 16 | met |
 | bias_wakeup | at most 20 ns | 41.2 ns | ss_cold | missed at every corner |
 | bias_vcas_sleep | at most 0.05 V | 3.8 uV | ff_hot | met |
 | bias_nbias_sleep | at most 0.05 V | 6.6 uV | ff_hot | met |

@@ -96,38 +96,38 @@ A row that no trial holds is printed as a miss, with the best value any trial re
 
 ## Predicted rows
 
-`make size` on commit 355056c printed the table below for the committed design point, with the layout's wire estimate and, for the rows held on the schematic, once more there. The search took 253.6 s of CPU for 60 trials and 60 refinement steps on six cores shared with other work. No point held every margin. Seven rows were out of reach of every trial and were ranked after the others: latency, latency_3sigma_slow, sense_lag and deadtime_recharge_rearm with the wire estimate, bias_wakeup, discriminator_threshold and discriminator_delay. The bench figures beside these predictions are in `doc/block_benches.md`.
+`make size` on commit 4ccdb18 printed the table below for the committed design point, with the layout's wire estimate and, for the rows held on the schematic, once more there. The search took 261.7 s of CPU for 60 trials and 60 refinement steps on eight cores shared with other work. No point held every margin. Eight rows were out of reach of every trial and were ranked after the others: latency, latency_3sigma_slow, sense_lag, enable_to_armed and deadtime_recharge_rearm with the wire estimate, bias_wakeup, discriminator_threshold and discriminator_delay. The bench figures beside these predictions are in `doc/block_benches.md`.
 
 | row | kind | limit | predicted worst | where | margin |
 |---|---|---|---|---|---|
-| latency | binding | at most 500 ps | 556.6 ps | ss_cold, Vex 2 V | miss; the best trial reached 543.8 ps |
+| latency | binding | at most 500 ps | 556.6 ps | ss_cold, Vex 2 V | miss; the best trial reached 545.7 ps |
 | jitter | binding | at most 20 ps | 0.465 ps | ss_cold, Vex 2 V | 97.7 % |
-| dead_time | binding | at most 20 ns | 19.43 ns | ss_cold, Vex 2 V | 2.9 %, short of 10 % |
-| enable_to_armed | binding | at most 50 ns | 60.62 ns | ss_cold, Vex 2 V | miss; the best trial reached 44.84 ns |
+| dead_time | binding | at most 20 ns | 19.28 ns | ss_cold, Vex 2 V | 3.6 %, short of 10 % |
+| enable_to_armed | binding | at most 50 ns | 60.62 ns | ss_cold, Vex 2 V | miss; the best trial reached 49.06 ns |
 | armed_current | binding | at most 10 uA | 8.41 uA | ff_hot | 15.9 % |
 | latency/schematic | binding | at most 500 ps | 428.6 ps | ss_cold, Vex 2 V | 14.3 % |
 | jitter/schematic | binding | at most 20 ps | 0.529 ps | ss_cold, Vex 2 V | 97.4 % |
-| dead_time/schematic | binding | at most 20 ns | 14.76 ns | ss_cold, Vex 2 V | 26.2 % |
+| dead_time/schematic | binding | at most 20 ns | 14.48 ns | ss_cold, Vex 2 V | 27.6 % |
 | enable_to_armed/schematic | binding | at most 50 ns | 43.79 ns | ss_cold, Vex 2 V | 12.4 % |
 | armed_current/schematic | binding | at most 10 uA | 8.41 uA | ff_hot | 15.9 % |
 | sleep_current | stretch | at most 10 nA | 30.8 nA | tt | miss |
 | latency_shift | stretch | at most 20 ps per 100 mV | 38.0 ps | ss_cold, Vex 2 V | miss |
-| area | stretch | at most 600 um2 | 1932 um2 | | miss |
+| area | stretch | at most 600 um2 | 1947 um2 | | miss |
 | sense_lag | own | at most 40 ps | 54.1 ps | ss_hot, Vex 2 V | miss; the best trial reached 36.4 ps |
 | latency_3sigma_slow | own | at most 500 ps | 591.1 ps | ss_cold, Vex 2 V | miss |
 | latency_3sigma_slow/schematic | own | at most 500 ps | 449.4 ps | ss_cold, Vex 2 V | 10.1 % |
 | sense_max | own | at most 1.8 V | 1.37 V | ff_hot | 23.9 % |
-| quench_hold | own | at least 3 ns | 3.47 ns | ff_cold, Vex 2 V | 15.5 % |
-| quench_hold/schematic | own | at least 3 ns | 3.34 ns | ff_hot, Vex 2 V | 11.2 % |
-| deadtime_recharge_rearm | own | at most 20 ns | 23.40 ns | ss_cold, Vex 2 V | miss; the best trial reached 18.18 ns |
-| deadtime_recharge_rearm/schematic | own | at most 20 ns | 17.53 ns | ss_cold, Vex 2 V | 12.4 % |
+| quench_hold | own | at least 3 ns | 3.61 ns | ff_hot, Vex 2 V | 20.3 % |
+| quench_hold/schematic | own | at least 3 ns | 3.45 ns | ff_hot, Vex 2 V | 15.0 % |
+| deadtime_recharge_rearm | own | at most 20 ns | 23.25 ns | ss_cold, Vex 2 V | miss; the best trial reached 18.68 ns |
+| deadtime_recharge_rearm/schematic | own | at most 20 ns | 17.26 ns | ss_cold, Vex 2 V | 13.7 % |
 | holdoff_step | own | at least 5 % | 15.8 % | ss_hot | 216 % |
-| holdoff_code7 | own | at most 8 ns | 6.13 ns | ss_cold | 23.4 % |
-| holdoff_precharge | own | at most 3.5 ns | 1.90 ns | ss_cold | 45.7 % |
+| holdoff_code7 | own | at most 8 ns | 5.86 ns | ss_cold | 26.8 % |
+| holdoff_precharge | own | at most 3.5 ns | 2.87 ns | ss_cold | 17.9 % |
 | thin_oxide_drain_max | own | at most 1.8 V | 1.54 V | fs_cold | 14.5 % |
-| bias_wakeup | own | at most 20 ns | 55.6 ns | ss_cold | miss; the best trial reached 39.7 ns |
+| bias_wakeup | own | at most 20 ns | 55.6 ns | ss_cold | miss; the best trial reached 44.0 ns |
 | discriminator_threshold | own | 0.2 to 0.5 V | 0.694 V | fs_cold | miss; the best trial reached 0.647 V |
-| discriminator_delay | own | at most 200 ps | 352 ps | ss_cold, Vex 2 V | miss; the best trial reached 338 ps |
+| discriminator_delay | own | at most 200 ps | 352 ps | ss_cold, Vex 2 V | miss; the best trial reached 342 ps |
 | level shifter edges | own | at most 1.5 and 2 ns | 0.82 ns | ss_hot | 45 % or more |
 | shifter_flip | check | at least 2 | 2.13 | ss_cold, Vex 2 V | |
 | shifter_park_flip | check | at least 2 | 2.05 | ss_cold, Vex 2 V | |
@@ -136,7 +136,7 @@ A row that no trial holds is printed as a miss, with the best value any trial re
 | reset_pulse | check | at least 0.5 ns | 0.70 ns | ff_hot, Vex 2 V | |
 | detect_release | check | at least 0 ns | 0.23 ns | fs_cold, Vex 2 V | |
 
-The wire estimate and the drains' junctions add 128 ps to the latency, 4.7 ns to the dead time and 17 ns to the enable time at ss_cold, Vex 2 V, over the same point on the schematic. The latency on the schematic keeps 14 %, because the discriminator's output PMOS has eleven fingers and its armed NMOS 32: the sense pull-up no longer draws from the armed current (finding F13), which pays for the output PMOS's leakage at ff_hot. The dead time with wire falls short of its 10 % because the search held the quench hold on the schematic first, and both rest on the same hold-off. The search took the shifters' input pull-downs from five fingers to four, which leaves the two flip checks 6.3 and 2.6 % above their least at ss_cold, and the park branch's pull-down takes the same size. The anode stage's rows are printed as before and not held. The stretch rows are printed and not held.
+The wire estimate and the drains' junctions add 128 ps to the latency, 4.8 ns to the dead time and 17 ns to the enable time at ss_cold, Vex 2 V, over the same point on the schematic. The latency on the schematic keeps 14 %, because the discriminator's output PMOS has eleven fingers and its armed NMOS 32: the sense pull-up no longer draws from the armed current (finding F13), which pays for the output PMOS's leakage at ff_hot. The dead time with wire falls short of its 10 % because the search held the quench hold on the schematic first, and both rest on the same hold-off. The search took the shifters' input pull-downs from five fingers to four, which leaves the two flip checks 6.3 and 2.6 % above their least at ss_cold, and the park branch's pull-down takes the same size. The anode stage's rows are printed as before and not held. The stretch rows are printed and not held.
 
 ## Second simulations
 
