@@ -2,6 +2,7 @@ quench_frontend: sleep, wake, armed, one avalanche, quench, hold-off, recharge a
 .include $ROOT/benches/spad.sp
 .param t_enable=10n t_photon=100n t_stop=160n t_edge=100p
 .param t_third=200n t_wake_again=260n t_sequence=340n
+.param t_short_fall=100n t_short_low=6n t_short_wait=80n t_short_tail=20n
 
 * supplies, detector and hold-off code 7
 vvdd vdd 0 {vdd}
@@ -33,6 +34,10 @@ vwake_again_time wake_again_time 0 {t_wake_again}
 vsequence_time sequence_time 0 {t_sequence}
 vedge_time edge_time 0 {t_edge}
 vswitch_off switch_off 0 {vq - 0.5}
+vshort_fall short_fall 0 {t_short_fall}
+vshort_return short_return 0 {t_short_fall + t_edge + t_short_low}
+vshort_photon short_photon 0 {t_short_fall + t_edge + t_short_low + t_edge + t_short_wait}
+vshort_stop short_stop 0 {t_short_fall + t_edge + t_short_low + t_edge + t_short_wait + t_short_tail}
 
 .control
 * the detector model needs a step cap of trise / 2
@@ -190,5 +195,41 @@ meas tran armed_anode_asleep find v(anode) at=159n
 meas tran armed_flag_asleep find v(xdut.armed) at=159n
 let function_sleep_from_armed = (armed_out_asleep lt 0.1 * $half) * (armed_flag_asleep lt 0.1 * $half) * (armed_anode_asleep gt $parked_level)
 echo "function_sleep_from_armed = $&function_sleep_from_armed"
+
+* Fourth run: from the armed idle state en falls for t_short_low, the shortest low time that the
+* documents allow, and one avalanche follows 80 ns after en returns. No rising edge of out may come
+* before it, and it must raise out within the latency row.
+let short_fall = v(short_fall)[0]
+let short_fall_end = short_fall + v(edge_time)[0]
+let short_return = v(short_return)[0]
+let short_return_end = short_return + v(edge_time)[0]
+let short_photon = v(short_photon)[0]
+let short_photon_end = short_photon + 10p
+let short_stop = v(short_stop)[0]
+alter @vtrigger[pwl] = [ 0 0 $&short_photon 0 $&short_photon_end 1 ]
+alter @ven[pwl] = [ 0 0 $enable_time 0 $enable_end $supply $&short_fall $supply $&short_fall_end 0 $&short_return 0 $&short_return_end $supply ]
+set short_fall = $&short_fall
+set short_photon = $&short_photon
+set short_stop = $&short_stop
+tran 5p $short_stop 0 50p
+let short_high = v(out) gt $half
+let samples = length(short_high)
+let out_rises = (short_high[1,samples - 1] - short_high[0,samples - 2]) gt 0
+let rise_times = time[1,samples - 1]
+let before_photon = (rise_times gt $short_fall) * (rise_times lt $short_photon)
+let short_early = out_rises * before_photon
+let function_short_sleep_out_edges = mean(short_early) * length(short_early)
+echo "function_short_sleep_out_edges = $&function_short_sleep_out_edges"
+* out's first upward crossing of half the supply after the trigger's, found between samples since
+* the run's 50 ps step would otherwise add up to a step to the latency; 1 s when there is none
+let out_above = v(out) - $half
+let out_lead = out_above[0,samples - 2]
+let out_lag = out_above[1,samples - 1]
+let time_lead = time[0,samples - 2]
+let crossed = out_rises * (rise_times gt $short_photon)
+let crossing_times = time_lead - out_lead * (rise_times - time_lead) / (out_lag - out_lead + 1 - crossed)
+let short_out_rise = vecmin(crossed * crossing_times + 1 - crossed)
+let function_short_sleep_latency_ps = (short_out_rise - $short_photon - 5p) * 1e12
+echo "function_short_sleep_latency_ps = $&function_short_sleep_latency_ps"
 .endc
 .end

@@ -1,7 +1,7 @@
 import pytest
 
-from kotsa import equations
-from tests.simulate import committed_circuit, compare, condition, simulate_bench
+from kotsa import equations, spice
+from tests.simulate import ROOT, committed_circuit, compare, condition, deck_lines, simulate_bench
 
 CORNER = "tt"
 LOW, HIGH = 0.7, 1.4
@@ -70,3 +70,61 @@ def test_out_stays_high_from_detection_until_the_phase_disarms_the_discriminator
 def circuit_enable_time(bench):
     """en to the armed flag in ns: en crosses vdd / 2 at the middle of its 100 ps edge from 10 ns."""
     return (bench["armed_s"] - 10.05e-9) * 1e9
+
+
+DECK = ROOT / "benches" / "function.sp"
+
+
+def short_sleep_measures(tmp_path, out):
+    """The fourth run's figures on a planted out wave, with en falling at 1 ns, the photon at 5 ns
+    and half the supply at 0.6 V."""
+    text = f"""measures of the short sleep run
+vout out 0 pwl({out})
+rout out 0 1k
+.control
+tran 10p 10n 0 50p
+set half = 0.6
+set short_fall = 1n
+set short_photon = 5n
+{deck_lines(DECK, "let short_high", 'echo "function_short_sleep_latency_ps')}
+.endc
+.end
+"""
+    return spice.figures(spice.run(text, tmp_path))
+
+
+def test_the_short_sleep_latency_is_taken_between_samples(tmp_path):
+    found = short_sleep_measures(tmp_path, "0 0 5.2n 0 5.4n 1.2")
+    assert found["function_short_sleep_out_edges"] == 0
+    assert found["function_short_sleep_latency_ps"] == pytest.approx(300 - 5, abs=2)
+
+
+def test_an_edge_of_out_before_the_photon_counts_and_the_photon_still_needs_its_own(tmp_path):
+    found = short_sleep_measures(tmp_path, "0 0 2n 0 2.2n 1.2 3n 1.2 3.2n 0 6n 0 6.2n 1.2")
+    assert found["function_short_sleep_out_edges"] == 1
+    assert found["function_short_sleep_latency_ps"] == pytest.approx(1100 - 5, abs=2)
+
+
+def test_out_already_high_at_the_photon_gives_no_latency(tmp_path):
+    found = short_sleep_measures(tmp_path, "0 0 3n 0 3.2n 1.2")
+    assert found["function_short_sleep_out_edges"] == 1
+    assert found["function_short_sleep_latency_ps"] > 1e11
+
+
+def test_out_that_never_rises_gives_no_latency(tmp_path):
+    found = short_sleep_measures(tmp_path, "0 0")
+    assert found["function_short_sleep_out_edges"] == 0
+    assert found["function_short_sleep_latency_ps"] > 1e11
+
+
+def test_an_edge_before_en_falls_is_not_counted(tmp_path):
+    found = short_sleep_measures(tmp_path, "0 0 0.3n 0 0.5n 1.2 0.7n 1.2 0.9n 0 5.2n 0 5.4n 1.2")
+    assert found["function_short_sleep_out_edges"] == 0
+
+
+def test_the_short_sleep_latency_matches_the_first_runs(bench):
+    """A second measure of the same kind of avalanche from the armed idle state: the first run's, at
+    a 10 ps step cap, against the fourth run's, found between 50 ps samples."""
+    value, message = ratio(bench["function_short_sleep_latency_ps"], bench["latency_ps"],
+                           "latency after a short sleep over the first run's")
+    assert 0.95 <= value <= 1.05, message

@@ -13,11 +13,11 @@ Every bench that needs `ibias` takes it from a pfet_01v8_lvt mirror from vdd fed
 | `holdoff.sp` | holdoff_timer | nbias from the bias cell, `start` from a NAND2 of four unit gates' drive in a latch with the timer's `expired`, the control's loads on `expired` | hold-off at every code from 7 to 0, the least step between codes, the precharge, `expired` held high in sleep |
 | `holdoff_mismatch.sp` | holdoff_timer | as in `holdoff.sp`, with `en` high throughout, `dt` at 0 and one set pulse, over a 1 us window on each of 20 mismatch samples at ff_hot, ss_hot and sf_hot | the hold-off at code 0 on every sample |
 | `bias.sp` | bias | the timer's mirror legs on nbias, the anode stage's cascode and four shifter cascodes on vcas, `en_b` from a unit inverter | wake-up, nbias and vcas in sleep, the pin current armed and asleep |
-| `function.sp` | quench_frontend | the whole block with the detector model at Vex 3 V and `dt` at 7, in three runs | see below |
+| `function.sp` | quench_frontend | the whole block with the detector model at Vex 3 V and `dt` at 7, in four runs | see below |
 
 ## Functional bench
 
-The first run wakes the block at 10 ns and fires one avalanche at 100 ns. The second repeats it, fires a second avalanche halfway through the first one's reset pulse (review R4), fires a third one with `en` falling halfway through its hold-off, and wakes the block again. The third run fires an avalanche during the wake recharge, before the armed flag rises, and lets `en` fall in the armed idle state. The later two runs take their instants from the first, so that each case lands where it is meant to at every corner, and they run at a 50 ps step cap because they judge states rather than instants.
+The first run wakes the block at 10 ns and fires one avalanche at 100 ns. The second repeats it, fires a second avalanche halfway through the first one's reset pulse (review R4), fires a third one with `en` falling halfway through its hold-off, and wakes the block again. The third run fires an avalanche during the wake recharge, before the armed flag rises, and lets `en` fall in the armed idle state. The fourth run wakes the block, lets `en` fall at 100 ns from the armed idle state for 6 ns, the shortest low time that the documents allow, and fires one avalanche 80 ns after `en` returns. The later three runs take their instants from the first, so that each case lands where it is meant to at every corner, and they run at a 50 ps step cap because they judge states rather than instants. The fourth run finds `out`'s rising edge between samples, so its latency carries no error of the step.
 
 | row | holds |
 |---|---|
@@ -30,6 +30,8 @@ The first run wakes the block at 10 ns and fires one avalanche at 100 ns. The se
 | function_sleep_from_holdoff, function_rewake_rearmed | `en` falling in a hold-off parks the anode with `out` and the armed flag low, and the block wakes again |
 | function_wake_avalanche_out_ratio, function_wake_avalanche_out_edges, function_wake_avalanche_rearmed | an avalanche during the wake recharge raises `out` once, after the armed flag, and the block re-arms |
 | function_sleep_from_armed | `en` falling in the armed idle state parks the anode with `out` and the armed flag low |
+| function_short_sleep_out_edges | no rising edge of `out` from `en` falling for 6 ns until the avalanche that follows |
+| function_short_sleep_latency | that avalanche raises `out` within 500 ps, the latency row's limit |
 
 The figures without rows are compared with the sizer's prediction at tt in `tests/test_function.py`: the latency, the onset to the anode re-armed, the reset pulse, `en` to the armed flag, and the width of `out` against the bench's own instants.
 
