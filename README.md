@@ -2,6 +2,21 @@
 
 KOTSA sizes, draws and signs off single-photon avalanche diode (SPAD) front ends on sky130. The first release is one block, `quench_frontend`, an active quench-and-recharge front end that sleeps between laser shots and is armed shortly before each shot. The plan of that release is kept outside this repository. The block is built cell by cell from one design point. This version holds the schematic netlists of every cell and of the block, the layout of the central cell `anode_stage` (quench switch, reset switch, keeper, native cascode and sense pull-up), a bench for every row of the specification on the block's schematic, the project's checks of the sleep current and of the jitter bench's noise sources, and three of the plan's six faults. The other cells' layouts, the block's layout and its views are not drawn yet, so `signoff/pending` lists every row that is judged on the schematic only.
 
+## The block
+
+| port | direction | domain | function |
+|---|---|---|---|
+| anode | inout | vq | SPAD anode |
+| out | output | vdd | high from detection until the anode is recharged; its rising edge is the timing edge |
+| en | input | vdd | high arms the block, low puts it to sleep |
+| dt[2:0] | input | vdd | hold-off code, 0 for the longest hold-off and 7 for the shortest |
+| ibias | input | vdd | bias current from the array periphery, 1 uA, sunk while armed |
+| vdd | supply | | 1.2 V +/- 10 % |
+| vq | supply | | 3.3 V quench rail |
+| vss | supply | | ground and substrate |
+
+Every figure assumes `en` driven with edges of 100 ps, as every bench drives it; `en` loads its driver with 85 fF. `en` must stay low for at least 6 ns. The block benches' set-up in `doc/block_benches.md` gives the conditions of both.
+
 ## Commands
 
 Two commands do all the set-up on a fresh machine of the project's kind. Both create the Python virtual environment in `.venv` on first use.

@@ -8,6 +8,8 @@ Every bench instances the whole block with the detector model of `benches/spad.s
 
 With `en` held at vdd, the operating point is the armed idle state at every corner. The benches that need no wake-up start there, and a nodeset on `start` and `armed` keeps the hold-off latch released and the armed latch set where the netlist alone would leave them open. The detector needs a step near 10 ps while the avalanche runs, so a PULSE source on a spare node puts breakpoints every 5 to 25 ps around each avalanche, and the rest of a run takes a coarser step. Each bench states its step where it sets one.
 
+Every figure assumes `en` driven with edges of 100 ps, as every bench drives it; `en` loads its driver with 85 fF. That is the sizer's capacitance of the `en` net at ff_hot, the largest over the corners, with its wire estimate of 18 fF. A slower driver delays the wake-up pulse and the arming, which count against enable_to_armed. `en` must stay low for at least 6 ns. The functional bench's fourth run holds that time at every corner (rows function_short_sleep_out_edges and function_short_sleep_latency). Shorter low times from the armed idle state can leave the block disarmed until the next longer sleep, or raise `out` with no avalanche.
+
 Each bench prints the highest sense-node voltage it sees, and each bench that moves the shifters prints the highest drain of the six thin-oxide pull-downs under their cascodes, the input pull-downs and the park branches, both over the whole run with the edges included. These figures are judged at the configuration's gmin of 1e-15. The current and dead-time benches repeat their longest parked state at 1e-18 and print the change.
 
 ## Benches
@@ -77,7 +79,7 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | enable_to_armed | at most 50 ns | 45.9 ns | ss_cold, Vex 2 V | 8.1 % |
 | armed_current | at most 10 uA | 8.69 uA | ff_hot | 13.1 % |
 | sleep_current (stretch) | at most 10 nA | 31.5 nA | tt | missed |
-| latency_shift (stretch) | at most 20 ps per 100 mV | 28.0 ps | ss_cold, Vex 2 V | missed |
+| latency_shift (stretch) | at most 20 ps per 100 mV | 28.0 ps | ss_cold, Vex 2 V, vdd from 1.08 V down to 0.98 V | missed |
 | sense_lag | at most 40 ps | 23.7 ps | ss_hot, Vex 2 V | 40.8 % |
 | sense_max and sense_max_* | at most 1.8 V | 1.688 V | ff_hot, Vex 3 V, dead-time bench | 6.2 % |
 | sense_max_convergence, deadtime_sense_convergence | at most 10 mV | 0.106 mV | ff_cold, Vex 3 V, dead-time bench | |
@@ -100,6 +102,8 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | function_sleep_entry_parked | at least 3.2 V | 3.300 V | every corner | |
 | function_sleep_entry_quench_gate, function_sleep_entry_reset_gate | at most 0.33 V | 3.4 uV | ff_hot and fs_cold | |
 | function_sleep_entry_break | at least 0 ns | 1.30 ns | ff_cold | |
+
+The latency shift misses with 28.0 ps at ss_cold, Vex 2 V, for the step from 1.08 V down to 0.98 V, below the specified supply range; the step up to 1.18 V gives 16.3 ps in the same run.
 
 The avalanche at 25 % of the reset pulse gives the longest time to re-armed at every condition, 2.83 ns above the dead time at ss_cold, Vex 2 V, because the second quench waits for the rest of the pulse and the pulse outlasts the recharge there by 3.3 ns (finding F15).
 
