@@ -210,6 +210,19 @@ tran 10p 10n 0 50p
     return spice.figures(spice.run(text, folder))
 
 
+def patched_copy(folder, patch):
+    """folder holding copies of design/ and cells/ with a planted fault's patch applied; the patch
+    must say that it is a deliberate test bug."""
+    assert Path(patch).read_text().lower().startswith("deliberate test bug"), f"{patch} does not say what it is"
+    folder = Path(folder)
+    for part in ("design", "cells"):
+        shutil.copytree(ROOT / part, folder / part)
+    applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(patch)], cwd=folder, capture_output=True,
+                             text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return folder
+
+
 def committed_circuit(wiring=None):
     """The equations' circuit of the committed design point, on the schematic that the benches
     simulate unless another wiring is given."""

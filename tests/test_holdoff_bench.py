@@ -1,12 +1,9 @@
-import shutil
-import subprocess
-
 import numpy as np
 import pytest
 
 from kotsa import design, devices, equations, spice
-from tests.simulate import (ROOT, committed_circuit, compare, condition, deck_defines, deck_lines, sample_figures,
-                            simulate_bench)
+from tests.simulate import (ROOT, committed_circuit, compare, condition, deck_defines, deck_lines, patched_copy,
+                            sample_figures, simulate_bench)
 
 CORNERS = ("tt", "ss_cold")
 LOW, HIGH = 0.85, 1.15
@@ -202,14 +199,7 @@ def test_the_code0_holdoff_at_ff_hot_against_its_prediction(tmp_path, circuit):
 @pytest.fixture(scope="module")
 def short_channel(tmp_path_factory):
     """The patched design folder of the planted fault precharge_short_channel."""
-    assert SHORT_CHANNEL.read_text().lower().startswith("deliberate test bug")
-    folder = tmp_path_factory.mktemp("precharge_short_channel")
-    for part in ("design", "cells"):
-        shutil.copytree(ROOT / part, folder / part)
-    applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(SHORT_CHANNEL)], cwd=folder,
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    return folder
+    return patched_copy(tmp_path_factory.mktemp("precharge_short_channel"), SHORT_CHANNEL)
 
 
 def test_the_short_channel_precharge_is_caught(short_channel):

@@ -1,12 +1,10 @@
 import importlib
-import shutil
-import subprocess
 
 import pytest
 
 from kotsa import equations, spice
 from tests.simulate import (ROOT, committed_circuit, compare, condition, deck_defines, deck_lines,
-                            run_on_wave, simulate_bench)
+                            patched_copy, run_on_wave, simulate_bench)
 
 DECK = ROOT / "benches" / "sleep_entry.sp"
 CORNER = "ss_cold"
@@ -226,13 +224,7 @@ def test_the_break_against_the_park_branch_equation(bench):
 @pytest.fixture(scope="module")
 def grounded(tmp_path_factory):
     """The bench on the level shifter of the planted fault park_gate_grounded."""
-    assert FAULT.read_text().lower().startswith("deliberate test bug")
-    folder = tmp_path_factory.mktemp("park_gate_grounded")
-    for part in ("design", "cells"):
-        shutil.copytree(ROOT / part, folder / part)
-    applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(FAULT)], cwd=folder, capture_output=True,
-                             text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    folder = patched_copy(tmp_path_factory.mktemp("park_gate_grounded"), FAULT)
     netlist = (folder / "cells" / "level_shifter.spice").read_text()
     return simulate_bench(folder / "runs", "sleep_entry", CORNER, netlists={"level_shifter": netlist},
                           may_miss=True)[CORNER]
