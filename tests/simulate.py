@@ -194,20 +194,26 @@ def deck_lines(deck, first, last):
     return "\n".join(lines[begin:end + 1])
 
 
-def run_on_wave(folder, deck, names, wave, body):
-    """figures that body prints after a 10 ns run of one planted pwl source on the node wave, with the
-    define lines of the bench deck, which must define names."""
+def run_on_waves(folder, deck, names, waves, body, stop="10n", netlist=""):
+    """figures that body prints after a run to stop of planted pwl sources ({node: wave}) and any
+    netlist lines, with the define lines of the bench deck, which must define names."""
+    sources = "\n".join(f"v{node} {node} 0 pwl({wave})\nr{node} {node} 0 1k" for node, wave in waves.items())
     text = f"""measures of {Path(deck).name}
-vwave wave 0 pwl({wave})
-rwave wave 0 1k
+{sources}
+{netlist}
 .control
 {deck_defines(deck, names)}
-tran 10p 10n 0 50p
+tran 10p {stop} 0 50p
 {body}
 .endc
 .end
 """
     return spice.figures(spice.run(text, folder))
+
+
+def run_on_wave(folder, deck, names, wave, body):
+    """run_on_waves for a 10 ns run of one planted source on the node wave."""
+    return run_on_waves(folder, deck, names, {"wave": wave}, body)
 
 
 def patched_copy(folder, patch):

@@ -1,7 +1,8 @@
 import pytest
 
-from kotsa import equations, spice
-from tests.simulate import ROOT, committed_circuit, compare, condition, deck_lines, simulate_bench
+from kotsa import equations
+from tests.simulate import (ROOT, committed_circuit, compare, condition, deck_lines, run_on_waves,
+                            simulate_bench)
 
 CORNER = "tt"
 LOW, HIGH = 0.7, 1.4
@@ -78,19 +79,9 @@ DECK = ROOT / "benches" / "function.sp"
 def short_sleep_measures(tmp_path, out):
     """The fourth run's figures on a planted out wave, with en falling at 1 ns, the photon at 5 ns
     and half the supply at 0.6 V."""
-    text = f"""measures of the short sleep run
-vout out 0 pwl({out})
-rout out 0 1k
-.control
-tran 10p 10n 0 50p
-set half = 0.6
-set short_fall = 1n
-set short_photon = 5n
-{deck_lines(DECK, "let short_high", 'echo "function_short_sleep_latency_ps')}
-.endc
-.end
-"""
-    return spice.figures(spice.run(text, tmp_path))
+    body = "\n".join(["set half = 0.6", "set short_fall = 1n", "set short_photon = 5n",
+                      deck_lines(DECK, "let short_high", 'echo "function_short_sleep_latency_ps')])
+    return run_on_waves(tmp_path, DECK, set(), {"out": out}, body)
 
 
 def test_the_short_sleep_latency_is_taken_between_samples(tmp_path):

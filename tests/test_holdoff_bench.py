@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from kotsa import design, devices, equations, spice
-from tests.simulate import (ROOT, committed_circuit, compare, condition, deck_defines, deck_lines, patched_copy,
+from kotsa import design, devices, equations
+from tests.simulate import (ROOT, committed_circuit, compare, condition, deck_lines, patched_copy, run_on_waves,
                             sample_figures, simulate_bench)
 
 CORNERS = ("tt", "ss_cold")
@@ -131,24 +131,11 @@ MISMATCH_DECK = ROOT / "benches" / "holdoff_mismatch.sp"
 def planted_holdoff(tmp_path, start, expired):
     """holdoff_code0_ns of the mismatch bench's measures on planted start and expired waves, with set
     at 0.5 ns and the window ending at 10 ns."""
-    text = f"""measures of the mismatch bench
-vstart start 0 pwl({start})
-vexpired expired 0 pwl({expired})
-xdut planted
-.subckt planted
-vtiming timing 0 1
-.ends planted
-.control
-{deck_defines(MISMATCH_DECK, {"crossing", "smaller"})}
-tran 10p 12n 0 50p
-set half = 0.5
-set set_time = 0.5n
-set window_end = 10n
-{deck_lines(MISMATCH_DECK, "let started", 'echo "timing_last_v')}
-.endc
-.end
-"""
-    return spice.figures(spice.run(text, tmp_path))
+    body = "\n".join(["set half = 0.5", "set set_time = 0.5n", "set window_end = 10n",
+                      deck_lines(MISMATCH_DECK, "let started", 'echo "timing_last_v')])
+    planted = ".subckt planted\nvtiming timing 0 1\n.ends planted\nxdut planted"
+    return run_on_waves(tmp_path, MISMATCH_DECK, {"crossing", "smaller"}, {"start": start, "expired": expired}, body,
+                        stop="12n", netlist=planted)
 
 
 def test_the_mismatch_holdoff_runs_from_start_to_expired(tmp_path):
